@@ -29,7 +29,8 @@ op
 let a = v(xbuf.s1p)
 let b = v(xbuf.s1n)
 let vctl = v(vctl)
-wrdata shift_a.dat a b vctl
+let vfix = v(vfix)
+wrdata shift_a.dat a b vctl vfix
 dc vid -1.2 1.2 2m
 let out = v(bp) - v(bn)
 wrdata reach_a.dat vid out
@@ -39,7 +40,8 @@ op
 let a = v(xbuf.s1p)
 let b = v(xbuf.s1n)
 let vctl = v(vctl)
-wrdata shift_b.dat a b vctl
+let vfix = v(vfix)
+wrdata shift_b.dat a b vctl vfix
 dc vid -1.2 1.2 2m
 let out = v(bp) - v(bn)
 wrdata reach_b.dat vid out

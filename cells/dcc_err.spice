@@ -26,10 +26,6 @@ XM8 sb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58
 * control cap, lvt MOS: vctl stays above its threshold in the window
 XM9 vss vctl vss vss sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* vfix: lvt diode at 10 uA, sits mid-way in the load window and tracks its cut-off
-XM10 vfix vfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM11 vfix nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * enable low: vctl tied to vfix
 XM12 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM13 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

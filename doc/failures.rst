@@ -87,3 +87,53 @@ ff_hot), moved the centre at all three corners together and did not fix the spre
 +193/-311 mV at ff_hot and +223/-188 mV at ss_cold with 110 um, +236/-266 mV and
 +267/-145 mV with 150 um. The cell was left as it was; the row is pending. A replica of
 the load in triode at half the drop, servoed against a resistor, is the next candidate.
+
+Centring replica off by the stage-1 tail current
+------------------------------------------------
+With the centring loop in place, phase B's drop still sat 14 mV under the middle of phase
+A's span at tt and ss_cold and 16 mV under it at ff_hot (DC operating points of
+``dcc_buf`` with ``vctl`` at 0.1 V and at vdd). Near the middle of the span the phase-B load
+runs close to saturation and behaves as a current source, so any gap between the stage-1
+and replica currents moves B's drop by the whole gap times R. The replica tails sat at
+1.2 V of V_DS and the stage-1 tails at 0.4 V, so the stage-1 drop came out 2 to 5 % under
+the replica's. Every replica now carries a copy of the input device, its gate on the input
+common mode taken from ``inp`` and ``inn`` through two 45 kOhm resistors, so the replica
+tails sit at the stage-1 tail voltage. The error fell to 6 mV at tt and 7 mV at ss_cold.
+
+Centring OTA output squeezed at ff_hot
+--------------------------------------
+At ff_hot ``vfix`` settles near vdd - 0.31 V, where the W = 2 um mirror of the centring OTA
+left its output device at the edge of triode. Its systematic offset reached 16.5 mV (DC
+operating point, ff_hot). The mirror is now W = 8 um, L = 1 um, which lowers its Vsg and
+brings the offset under 5 mV at every corner.
+
+Phase-A load leaking at the top of the control range
+----------------------------------------------------
+With W = 24 um, L = 0.35 um loads, ``shift_range`` came out 191.9 mV at ff_hot_low (DC
+operating points of the shift bench). The duty OTA lifts ``vctl`` only to vdd - 57 mV
+there, and at 105 C the short lvt load still drew 9.8 uA, which took 44 mV off phase A's
+drop with its load off. The loads are now W = 34 um, L = 0.5 um (replicas scaled with
+them). This keeps the on-resistance and cuts the leakage about five times, and the shift
+went to 209 mV at ff_hot_low. The window edge moves about 80 mV lower with the longer
+device (0.95 V at ss_cold, 1.35 V at tt).
+
+Settled vctl close to the window edge at ss_cold
+------------------------------------------------
+With the W = 34 um, L = 0.5 um phase loads, ``clock`` at ss_cold and input duty 55 %
+settled with ``vctl`` at 0.913 V, 38 mV inside the load's window edge of 0.951 V, against
+the 50 mV that the Architecture, Loop section asks for (tt: 73 mV, ff_hot: 130 mV; both
+outputs inside 48.5 to 51.5 % at all three). Near the middle of the span the load
+conducts only a few times its threshold current, so a load that is wide enough for the
+span at 1.62 V must sit within a few tens of mV of its edge to weaken phase A by the 5
+points that input duty 55 % needs. A narrower load moves ``vctl`` further in but shortens
+the span at ff_hot_low, where the shift is 211 mV. No change was made; the figure stands
+as measured (one attempt).
+
+Duty-OTA output high at ff_hot
+------------------------------
+At ff_hot the centring loop sets ``vfix`` to 1.58 V, about 0.4 V under vdd, because the lvt
+threshold is low there. ``clock`` at ff_hot and input duty 55 % settled with ``vctl`` at
+1.64 V, above the vdd - 0.5 V up to which the duty-error OTA's output device stays
+saturated, and the two outputs came out 51.17 and 49.59 % (within the 48.5 to 51.5 %
+row, but 0.44 point worse than with the earlier lvt diode). The duty-error OTA's output
+range sets this, not the buffer. The duty row is met; no change was made here.

@@ -271,4 +271,32 @@ test clock-stuck {a stuck output reads 100 % and gives no delay} -setup {
     removeDirectory stuck_case
 } -result {{duty_pct = 100} {swing_pct = 0} {duty_pct = 0} {swing_pct = 0} {common_pct = 0}}
 
+# shift post script on written operating points and sweeps
+proc shift_capture {folder} {
+    set ::captured {}
+    rename ::wave::emit ::wave::emit_saved
+    proc ::wave::emit {name value {format %.6g}} {
+        lappend ::captured "$name = [format $format $value]"
+    }
+    try {
+        shift_figures $folder
+    } finally {
+        rename ::wave::emit {}
+        rename ::wave::emit_saved ::wave::emit
+    }
+    return $::captured
+}
+
+test shift-record {the shift post script reads known points: ranges, reach, centre, controls} -body {
+    shift_capture [file join $cases shift_known]
+} -result {{range_mv = 200} {range_mv = 250} {reach_mv = 150} {reach_mv = 200} {centre_mv = -25} {vctl_v = 0.1} {vctl_v = 1.7} {vfix_v = 1} {vfix_v = 1.05}}
+
+test shift-no-vfix {a point written without vfix fails} -body {
+    shift_capture [file join $cases shift_no_vfix]
+} -returnCodes error -match glob -result {*no vector 'vfix'*}
+
+test shift-missing {a run folder with no records fails} -body {
+    shift_capture [file join $cases no_such_folder]
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests
