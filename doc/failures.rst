@@ -88,6 +88,13 @@ ff_hot), moved the centre at all three corners together and did not fix the spre
 +267/-145 mV with 150 um. The cell was left as it was; the row is pending. A replica of
 the load in triode at half the drop, servoed against a resistor, is the next candidate.
 
+The second attempt fixed it. ``vfix`` now comes from a centring loop in ``dcc_buf``: a
+replica of phase B's half circuit at a quarter of the current is held by its own OTA at
+the level of a second replica whose drop is the middle of phase A's span, and the lvt
+diode in ``dcc_err`` is gone. With the loads widened (see the notes below), ``shift`` gave
+at least 222.5 mV each way at tt, ss_cold and ff_hot and at least 211.3 mV at the six
+crossings (ff_hot_low), with phase B at most 12.3 mV from the middle (ff_hot_rhigh).
+
 Centring replica off by the stage-1 tail current
 ------------------------------------------------
 With the centring loop in place, phase B's drop still sat 14 mV under the middle of phase
@@ -137,3 +144,26 @@ threshold is low there. ``clock`` at ff_hot and input duty 55 % settled with ``v
 saturated, and the two outputs came out 51.17 and 49.59 % (within the 48.5 to 51.5 %
 row, but 0.44 point worse than with the earlier lvt diode). The duty-error OTA's output
 range sets this, not the buffer. The duty row is met; no change was made here.
+
+Stage-1 pair short of saturation at ff_hot_low
+----------------------------------------------
+Once the replicas held the stage-1 drop itself at 0.3 vdd, the stage-1 current rose by
+about 5 %, and with the full 400 mV input step held static and load A off, the pair kept
+only 29 mV of V_DS above V_GS - V_T at ff_hot_low against the 50 mV of the Architecture,
+Budgets section (DC operating points of ``dcc_buf``; 44 mV before the change). The pair is
+now W = 8 um (two fingers) and its replica copies are scaled with it, which gives 55 mV at
+ff_hot_low and 251 mV at ff_hot.
+
+Duty-step overshoot at ss_cold after the load change
+----------------------------------------------------
+``step`` at ss_cold gave 27.2 % overshoot on the step from input duty 55 back to 45 %
+against the 15 % row (5.9 % on the step up; 10.9 % worst before the change), and
+``step`` at tt gave 17.3 % (4.4 % on the step up). The output duty
+returns from 40 % to 50 % in about 55 ns, runs on to 52.7 % and settles back over another
+60 ns. The wider phase loads raise K_d, most near the window edge where ``vctl`` sits at
+input duty 55 %, so the duty loop crosses over closer to the averager pole and loses
+phase margin. The buffer's span needs the wide loads, so the compensation of the duty
+loop (the duty-error OTA's g_m against its control capacitance) has to bring the
+crossover back. A higher stage-1 gain would also lower K_d, at the cost of reach (182 mV
+at ss_cold against the 130 mV budget). Not fixed here; the row fails at tt and ss_cold
+with this buffer.
