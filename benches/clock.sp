@@ -39,7 +39,8 @@ let vsup = v(vdd)
 let isup = -i(vdd)
 let info_vctl = v(xdut.vctl)
 let info_vfix = v(xdut.vfix)
-let tail_err_ota = v(xdut.xerr.ta)
+* the duty OTA's two sources each follow their own averager's ripple: keep the lower
+let tail_err_ota = 0.5*(v(xdut.xerr.ta) + v(xdut.xerr.tb)) - 0.5*abs(v(xdut.xerr.ta) - v(xdut.xerr.tb))
 let tail_rep_ota = v(xdut.xbuf.ot)
 let tail_stage1 = v(xdut.xbuf.t1a)
 let tail_stage2 = v(xdut.xbuf.t2)

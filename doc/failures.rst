@@ -87,3 +87,24 @@ ff_hot), moved the centre at all three corners together and did not fix the spre
 +193/-311 mV at ff_hot and +223/-188 mV at ss_cold with 110 um, +236/-266 mV and
 +267/-145 mV with 150 um. The cell was left as it was; the row is pending. A replica of
 the load in triode at half the drop, servoed against a resistor, is the next candidate.
+
+Duty-OTA tail short of 0.2 V
+----------------------------
+``clock`` printed 0.072 V on the duty OTA's tail at ss_cold and 0.138 V at tt. The node is
+the pair's common source, not the enable switch: the W/L = 1 lvt pair needed about 0.74 V
+of V_GS at 10 uA with its gates at vdd/2. The pair now runs in weak inversion, and the
+enable acts on the tail bias instead of switches in series with the tails. At W/L = 16
+(L = 2 um) the sources sat at 0.233 V at ss_cold in a DC operating point of ``dcc_err``
+with its inputs at vdd/2, which leaves no room for the averager ripple that each source
+follows through the degeneration. The pair is W/L = 32 (0.257 V in the same run), and the
+averager resistor went from 100 to 36 kOhm to hold tau near 10 ns with the larger gate
+load (8.5 ns at ff_hot, 12 ns at ss_cold, from a small step on one averager).
+
+Control voltage floating with en low
+------------------------------------
+With ``en`` low at ss_cold the nfet_01v8 and pfet_01v8 transmission gate between ``vctl``
+and ``vfix`` had a dead band around 0.9 V, so once the OTA was off ``vctl`` kept its last
+correction for microseconds. The gate is now of lvt devices (nfet W = 2 um, L = 0.15 um;
+pfet W = 8 um, L = 0.35 um). Its resistance, from a DC sweep of both nodes 10 mV apart with
+``en`` low, is 4.5 kOhm at most at ss_cold (near 0.8 V) over 0.6 to 1.96 V, about 12 ns
+on the control cap.

@@ -250,6 +250,25 @@ proc wave::average {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# value at one instant, interpolated between samples
+proc wave::value_at {times values at} {
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "wave: $at lies outside the record"
+    }
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 $times v1 $values {
+        if {$t1 >= $at} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+}
+
 proc wave::extremes {times values from to} {
     set low Inf
     set high -Inf

@@ -7,6 +7,7 @@ source [file join $root measure clock.tcl]
 source [file join $root measure startup.tcl]
 source [file join $root measure step.tcl]
 source [file join $root measure shift.tcl]
+source [file join $root measure enable.tcl]
 set cases [file join $root tests cases]
 
 # trapezoid clock: period, share of the period above mid-level, 0-100 % edge, delay, levels
@@ -183,6 +184,15 @@ test zero-none {a sweep with no zero crossing fails} -body {
     wave::zero {0 1 2} {1 2 3}
 } -returnCodes error -match glob -result {*0 zero crossings*}
 
+# value at an instant
+test value-at-known {interpolated between samples} -body {
+    format %.3f [wave::value_at {0 1e-9 2e-9} {0.0 1.0 3.0} 1.5e-9]
+} -result 2.000
+
+test value-at-outside {an instant past the record fails} -body {
+    wave::value_at {0 1e-9 2e-9} {0.0 1.0 3.0} 3e-9
+} -returnCodes error -match glob -result {*outside the record*}
+
 # files
 test read-missing {a missing file fails} -body {
     wave::read [file join $cases no_such_file.dat]
@@ -270,5 +280,105 @@ test clock-stuck {a stuck output reads 100 % and gives no delay} -setup {
 } -cleanup {
     removeDirectory stuck_case
 } -result {{duty_pct = 100} {swing_pct = 0} {duty_pct = 0} {swing_pct = 0} {common_pct = 0}}
+
+# enable: en falls at 19.5 ns, the tie decays with 40 ns, en rises again at rise_ns
+proc figures_capture {command args} {
+    set ::captured {}
+    rename ::wave::emit ::wave::emit_saved
+    proc ::wave::emit {name value {format %.6g}} {
+        append ::captured "$name = [format $format $value]\n"
+    }
+    try {
+        $command {*}$args
+    } finally {
+        rename ::wave::emit {}
+        rename ::wave::emit_saved ::wave::emit
+    }
+    return [split [string trim $::captured] \n]
+}
+
+proc enable_record {path sign fall_ns rise_ns duty_p duty_n} {
+    set times [samples 139e-9 1e-9]
+    foreach x [lrange [samples 60e-9 2e-12] 1 end] {
+        lappend times [expr {139e-9 + $x}]
+    }
+    set en {}
+    set vctl {}
+    foreach x $times {
+        set low [expr {$x >= $fall_ns * 1e-9 && $x < $rise_ns * 1e-9}]
+        lappend en [expr {$low ? 0.0 : 1.8}]
+        set decay [expr {exp(-max(0.0, $x - 19.5e-9) / 40e-9)}]
+        lappend vctl [expr {0.9 + $sign * 0.1 * $decay}]
+    }
+    set fixed [lrepeat [llength $times] 0.9]
+    set supply [lrepeat [llength $times] 1.8]
+    set outp [clock_wave $times 2e-9 $duty_p 100e-12 0.5e-9 0 1.8]
+    set outn [clock_wave $times 2e-9 $duty_n 100e-12 1.5e-9 0 1.8]
+    write_record $path {time en outp outn vsup vctl vfix} \
+        [list $times $en $outp $outn $supply $vctl $fixed]
+}
+
+test enable-record {tie and duty of a known record} -setup {
+    set folder [makeDirectory enable_case]
+    enable_record [file join $folder enable.dat] 1 20 130 0.51 0.495
+} -body {
+    lmap line [figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9] {
+        lassign $line name equals value
+        format "%s = %.2f" $name $value
+    }
+} -cleanup {
+    removeDirectory enable_case
+} -result {{gap_mv = 99.38} {tie_mv = 8.21} {duty_pct = 51.00} {duty_pct = 49.50}}
+
+test enable-swapped {vctl below vfix and the duties swapped read the same magnitudes, in order} -setup {
+    set folder [makeDirectory enable_swap]
+    enable_record [file join $folder enable.dat] -1 20 130 0.495 0.51
+} -body {
+    lmap line [figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9] {
+        lassign $line name equals value
+        format "%s = %.2f" $name $value
+    }
+} -cleanup {
+    removeDirectory enable_swap
+} -result {{gap_mv = 99.38} {tie_mv = 8.21} {duty_pct = 49.50} {duty_pct = 51.00}}
+
+test enable-early-rise {en rising before the tie is read fails} -setup {
+    set folder [makeDirectory enable_early]
+    enable_record [file join $folder enable.dat] 1 20 60 0.5 0.5
+} -body {
+    figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9
+} -cleanup {
+    removeDirectory enable_early
+} -returnCodes error -match glob -result {*before the tie is read*}
+
+test enable-no-rise {en that stays low after its fall fails} -setup {
+    set folder [makeDirectory enable_low]
+    enable_record [file join $folder enable.dat] 1 20 1000 0.5 0.5
+} -body {
+    figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9
+} -cleanup {
+    removeDirectory enable_low
+} -returnCodes error -match glob -result {*does not rise again*}
+
+test enable-no-fall {en that never falls fails} -setup {
+    set folder [makeDirectory enable_high]
+    enable_record [file join $folder enable.dat] 1 1000 1000 0.5 0.5
+} -body {
+    figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9
+} -cleanup {
+    removeDirectory enable_high
+} -returnCodes error -match glob -result {*never falls*}
+
+test enable-missing {a missing record fails} -body {
+    enable_figures [file join $cases no_such_file.dat] 100e-9 50e-9
+} -returnCodes error -match glob -result {*cannot read*}
+
+test enable-garbled {a garbled record fails} -body {
+    enable_figures [file join $cases garbled.dat] 100e-9 50e-9
+} -returnCodes error -match glob -result {*is not a number*}
+
+test enable-no-vfix {a record without vfix fails} -body {
+    enable_figures [file join $cases two_rows.dat] 100e-9 50e-9
+} -returnCodes error -match glob -result {*no vector*}
 
 cleanupTests

@@ -1,0 +1,68 @@
+# Figures of the enable bench from enable.dat in the run folder
+source [file join [file dirname [info script]] wave.tcl]
+
+# delay: how long after en falls the tie is read; window: settled duty at the end
+proc enable_figures {path delay window} {
+    set data [wave::read $path]
+    set times [wave::column $data time]
+    set supply [lindex [wave::column $data vsup] end]
+    set half [expr {$supply / 2.0}]
+
+    # en falls once, then rises and stays high to the end
+    set fall {}
+    set rise {}
+    foreach crossing [wave::crossings $times [wave::column $data en] $half] {
+        lassign $crossing t direction
+        if {$fall eq {}} {
+            if {$direction == -1} {
+                set fall $t
+            }
+        } elseif {$rise eq {}} {
+            set rise $t
+        } else {
+            error "en falls again at $t after rising at $rise"
+        }
+    }
+    if {$fall eq {}} {
+        error "en never falls"
+    }
+    if {$rise eq {}} {
+        error "en does not rise again after falling at $fall"
+    }
+
+    # tie of vctl to vfix with the loop open
+    set reading [expr {$fall + $delay}]
+    if {$reading > $rise} {
+        error "en rises [expr {($rise - $fall) * 1e9}] ns after falling, before the tie is read"
+    }
+    set difference [lmap control [wave::column $data vctl] fixed [wave::column $data vfix] {
+        expr {$control - $fixed}
+    }]
+    wave::emit gap_mv [expr {1e3 * abs([wave::value_at $times $difference $fall])}]
+    wave::emit tie_mv [expr {1e3 * abs([wave::value_at $times $difference $reading])}]
+
+    # settled duty once the loop is closed again
+    set to [lindex $times end]
+    set from [expr {$to - $window}]
+    if {$from < $rise} {
+        error "the duty window starts before en rises again"
+    }
+    foreach name {outp outn} {
+        set values [wave::column $data $name]
+        set cycles [wave::cycles $times $values $half $from $to]
+        if {[llength $cycles]} {
+            set duty [wave::cycles_duty $cycles $from $to]
+        } else {
+            set duty [wave::high_share $times $values $half $from $to]
+            puts stderr "enable: $name does not switch in the last [expr {$window * 1e9}] ns"
+        }
+        wave::emit duty_pct $duty
+    }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
+    if {[catch {enable_figures [file join $::env(SIGNOFF_DIR) enable.dat] 100e-9 50e-9} message]} {
+        puts stderr "enable: $message"
+        exit 1
+    }
+}
