@@ -16,10 +16,10 @@ XM2 vctl vn tb vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=
 * Degeneration holds Gm at 17 to 21 uS over corners. With K_d near 0.6 /V and
 * 2.5 pF on vctl, the loop crosses over near 2.6 MHz at tt and 2.2 MHz at ss_cold.
 XRS ta tb vss sky130_fd_pr__res_high_po_0p35 l=90
-* long, wide mirror: output resistance sets the DC gain, and a low Vsg keeps the
-* output device saturated up to vctl = vdd - 0.5 V at ff_hot
-XM3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM4 vctl od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* long, wide mirror: output resistance sets the DC gain. W/L = 8 keeps the output device
+* near saturation at the top of vctl at ff_hot (1.55 V at input duty 55 %).
+XM3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XM4 vctl od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * tails, 1 unit each
 XM7 ta bias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8 tb bias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,8 +34,8 @@ XM11 vfix nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4
 * enable low: vctl tied to vfix
 XM12 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM13 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* lvt tie: it must conduct from 0.6 to 1.9 V at every corner. Near 0.8 V at ss_cold both
-* devices sit just above threshold, and these widths give 4.5 kOhm there, 12 ns on vctl.
+* lvt tie: it must conduct from 0.6 V to the supply at every corner. Near 0.8 V at ss_cold
+* both devices sit just above threshold, and these widths give 4.5 kOhm there, 11 ns on vctl.
 XM14 vctl enb vfix vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM15 vctl en vfix vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 

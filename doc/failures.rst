@@ -108,3 +108,22 @@ correction for microseconds. The gate is now of lvt devices (nfet W = 2 um, L = 
 pfet W = 8 um, L = 0.35 um). Its resistance, from a DC sweep of both nodes 10 mV apart with
 ``en`` low, is 4.5 kOhm at most at ss_cold (near 0.8 V) over 0.6 to 1.96 V, about 12 ns
 on the control cap.
+
+Duty loop crossing over near 5 MHz
+----------------------------------
+With the weak-inversion pair and 43 kOhm of degeneration (Gm 36 uS at tt), ``step`` at tt
+gave 10.8 % overshoot. The loop crossed over near 5 MHz at tt, above the 2 to 3 MHz of
+the Architecture, Loop, in equations: K_d is about 0.6 /V in the step record (10.7 points
+of duty over 0.175 V of ``vctl``), and the control cap is 2.5 pF (AC run of ``dcc_err``).
+The degeneration went to 98 kOhm, which gives Gm of 17 to 21 uS over corners and an
+estimated crossover of 2.6 MHz at tt and 2.2 MHz at ss_cold.
+
+Duty-OTA gain lost near the top of vctl at ff_hot
+-------------------------------------------------
+After the degeneration change, ``clock`` at ff_hot and input duty 55 % settled at 50.99 %
+on outp and 49.82 % on outn (50.75 and 50.06 % before). ``vctl`` sits at 1.55 V there,
+0.43 V under the supply, where the W = 16 um mirror output runs in triode: the OTA's
+output conductance rose to 5 uS in a DC sweep of ``dcc_err`` (0.4 uS at 1.0 V), so its
+gain fell to about 4 with Gm at 20 uS. The mirror is now W = 32 um, L = 4 um, which halves
+its saturation voltage and keeps the output conductance at 2 uS there. The same ``clock``
+run gave 50.63 and 50.17 %.
