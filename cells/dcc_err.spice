@@ -14,7 +14,7 @@ XCA2 vn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XM1 od vp ta vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XM2 vctl vn tb vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 * Degeneration holds Gm at 17 to 21 uS over corners. With K_d near 0.6 /V and
-* 2.5 pF on vctl, the loop crosses over near 2.6 MHz at tt and 2.2 MHz at ss_cold.
+* 2.5 pF on vctl, the crossover estimates to 2.6 MHz at tt and 2.2 MHz at ss_cold.
 XRS ta tb vss sky130_fd_pr__res_high_po_0p35 l=90
 * long, wide mirror: output resistance sets the DC gain. W/L = 8 keeps the output device
 * near saturation at the top of vctl at ff_hot (1.55 V at input duty 55 %).

@@ -116,7 +116,10 @@ gave 10.8 % overshoot. The loop crossed over near 5 MHz at tt, above the 2 to 3 
 the Architecture, Loop, in equations: K_d is about 0.6 /V in the step record (10.7 points
 of duty over 0.175 V of ``vctl``), and the control cap is 2.5 pF (AC run of ``dcc_err``).
 The degeneration went to 98 kOhm, which gives Gm of 17 to 21 uS over corners and an
-estimated crossover of 2.6 MHz at tt and 2.2 MHz at ss_cold.
+estimated crossover of 2.6 MHz at tt and 2.2 MHz at ss_cold. ``step`` then gave 0.18 %
+overshoot at tt and 0.78 % at ss_cold. Its ``vctl`` record decays with 32 to 39 ns at tt,
+faster than the 48 ns that this estimate and the averager predict, so the real crossover
+may lie up to 1.5 times higher; no bench breaks the loop to measure it.
 
 Duty-OTA gain lost near the top of vctl at ff_hot
 -------------------------------------------------
