@@ -106,8 +106,10 @@ With ``en`` low at ss_cold the nfet_01v8 and pfet_01v8 transmission gate between
 and ``vfix`` had a dead band around 0.9 V, so once the OTA was off ``vctl`` kept its last
 correction for microseconds. The gate is now of lvt devices (nfet W = 2 um, L = 0.15 um;
 pfet W = 8 um, L = 0.35 um). Its resistance, from a DC sweep of both nodes 10 mV apart with
-``en`` low, is 4.5 kOhm at most at ss_cold (near 0.8 V) over 0.6 to 1.96 V, about 12 ns
-on the control cap.
+``en`` low, is 4.5 kOhm at most at ss_cold (near 0.8 V) over 0.6 to 1.96 V, about 11 ns
+on the control cap. ``enable`` reads 4.5 mV at ss_cold 100 ns after ``en`` falls. What is
+left is the drop across the gate while the vfix diode carries the control cap's charge:
+the tie pulls ``vfix`` up by about 80 mV, and the two then fall back together.
 
 Duty loop crossing over near 5 MHz
 ----------------------------------
