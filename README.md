@@ -111,6 +111,6 @@ Wall time on this machine (8 cores):
 - `tests/`: tcltest cases of the measurements (`tests/cases/` holds their inputs) and the
   planted faults (`tests/faults/`), each a patch that the sign-off applies to a copy.
 - `signoff/`: `dcc.toml` (the benches, faults and the project's own row `common_duty`),
-  the locked limits `dcc.limits.toml`, `crossings.toml` and `pending`.
+  the locked limits `dcc.limits.toml`, and `pending`.
 - `doc/`: `design_review.rst` (findings of the plan's review and what covers them),
   `failures.rst` (each design failure met, its cause and fix).
