@@ -2,7 +2,7 @@
 CONFIG := signoff/dcc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all clock test unit signoff crossings clean
+.PHONY: all clock test unit signoff crossings layout clean
 
 all: clock
 
@@ -26,3 +26,7 @@ crossings:
 
 clean:
 	rm -rf build
+
+# drawn core: build/layout/dcc_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dcc_core.tcl

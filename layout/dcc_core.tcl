@@ -1,0 +1,639 @@
+# Layout of dcc_core (duty-adjust buffer and converter) from the kit's device generators
+#
+# Devices sit in rows with their gate contacts on top. Every gate contact and resistor
+# head is wired straight up, and every source, drain and resistor foot straight down,
+# on metal1 to a metal2 track of its net in the channel above or below the row. The
+# tracks of one net in different channels meet on a metal3 riser. Within a channel the
+# tracks that serve the row below lie under those that serve the row above, so the
+# metal1 stubs from the two sides never cross.
+
+# start from an empty folder: load would read an earlier dcc_core.mag
+set out build/layout
+file delete -force $out
+file mkdir $out
+cd $out
+load dcc_core
+units microns
+drc off
+snap internal
+
+# sizes in um
+set track_pitch 0.48
+set track_width 0.32
+set channel_margin 0.6
+set riser_pitch 0.8
+set row_gap 0.45
+set resistor_gap 1.0
+set ring_margin 1.2
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# shapes of a generated cell, in um, read back from its .mag file
+proc shapes_of {def} {
+    global shapes_cache
+    if {[info exists shapes_cache($def)]} {
+        return $shapes_cache($def)
+    }
+    writeall force $def
+    set channel [open $def.mag r]
+    set layer {}
+    set shapes [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * 0.005}}]
+        }
+    }
+    close $channel
+    set shapes_cache($def) $shapes
+    return $shapes
+}
+
+proc extent {shapes} {
+    set box {Inf Inf -Inf -Inf}
+    dict for {layer list} $shapes {
+        if {$layer eq "checkpaint"} continue
+        foreach r $list {
+            lassign $box a b c d
+            lassign $r x1 y1 x2 y2
+            set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        }
+    }
+    return $box
+}
+
+proc centres_x {list} {
+    lsort -real -index 0 [lmap r $list {list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] {*}$r}]
+}
+
+# Place one generated device with its lower left corner at (x, 0) and return
+# its terminals relative to that corner: {net x y side}, where side "up" goes
+# to the channel above the row and "down" to the one below.
+proc generate {name device params x} {
+    box ${x}um 0um ${x}um 0um
+    magic::gencell sky130::$device $name {*}$params
+    set shapes [shapes_of [instance list celldef $name]]
+    lassign [extent $shapes] cx1 cy1 cx2 cy2
+    select clear
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    return [list [expr {$bx1 - $cx1}] [expr {$by1 - $cy1}] [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] $shapes]
+}
+
+# MOS: one gate net a finger, one net a source or drain strip, left to right
+proc mos {name device w l gates strips} {
+    set nf [llength $gates]
+    if {[llength $strips] != $nf + 1} {
+        error "$name: $nf fingers need [expr {$nf + 1}] strip nets"
+    }
+    return [list kind mos name $name device $device gates $gates strips $strips \
+        params [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
+}
+
+# poly resistors of one length side by side: head nets (top) and foot nets (bottom)
+proc resistors {name device l heads feet} {
+    return [list kind res name $name device $device heads $heads feet $feet \
+        params [list l $l nx [llength $heads] guard 0]]
+}
+
+proc terminals_of {item dx dy shapes} {
+    set result {}
+    if {[dict get $item kind] eq "mos"} {
+        set contacts {}
+        foreach layer {ndiffc pdiffc} {
+            if {[dict exists $shapes $layer]} {
+                set contacts [centres_x [dict get $shapes $layer]]
+            }
+        }
+        set gates [centres_x [dict get $shapes polycont]]
+        foreach strip $contacts net [dict get $item strips] {
+            lassign $strip x x1 y1 x2 y2
+            lappend result [list $net [expr {$x + $dx}] [expr {$y1 + $dy}] down]
+        }
+        # a short gate may get its contact at the bottom whatever topc and botc say
+        foreach gate $gates net [dict get $item gates] {
+            lassign $gate x x1 y1 x2 y2
+            lappend result [list $net [expr {$x + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}] [expr {$y1 > 0 ? "up" : "down"}]]
+        }
+        if {[llength $contacts] != [llength [dict get $item strips]] || [llength $gates] != [llength [dict get $item gates]]} {
+            error "[dict get $item name]: generated cell has [llength $contacts] strips and [llength $gates] gate contacts"
+        }
+    } else {
+        set heads {}
+        set feet {}
+        foreach contact [centres_x [dict get $shapes xpolycontact]] {
+            lassign $contact x x1 y1 x2 y2
+            if {$y1 > 0} {
+                lappend heads [list [expr {$x + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}]]
+            } else {
+                lappend feet [list [expr {$x + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}]]
+            }
+        }
+        foreach head $heads net [dict get $item heads] {
+            lappend result [list $net {*}$head up]
+        }
+        foreach foot $feet net [dict get $item feet] {
+            lappend result [list $net {*}$foot down]
+        }
+    }
+    return $result
+}
+
+# repeat a list n times
+proc times {n list} {
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend result {*}$list
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Devices. Sizes follow cells/dcc_buf.spice and cells/dcc_conv.spice; a size or
+# a count changes here only.
+
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set rpo sky130_fd_pr__res_high_po_0p69
+set rpo_narrow sky130_fd_pr__res_high_po_0p35
+
+# tail mirrors on ns1, 5 um fingers: each drain strip serves two fingers
+set tail_w 5
+set tail_drains {t2 t1a t1b t2 rep t2 t1b t1a t2}
+proc tail_strips {drains} {
+    set strips {vss vss}
+    foreach drain $drains {
+        lappend strips $drain vss
+    }
+    lappend strips vss
+    return $strips
+}
+
+# stage-1 pair, stage-2 pair and converter pair: one finger a unit, ABBA between dummies
+set pair1_w 2
+set pair2_w 3
+set conv_pair_w 2.5
+
+# phase loads A (vctl) and B (vfix): two-finger units ABBA between dummies
+set load_w 3
+set load_l 0.35
+
+# stage-1 loads and swing replica: 4.75 um segments, two in series for each resistor
+set load_segment 4.75
+
+set rows {}
+
+# row 0: tail mirrors
+lappend rows [list \
+    [mos tail_mirror $nfet $tail_w 1 [list vss {*}[times 18 ns1] vss] [tail_strips $tail_drains]] \
+    [mos conv_tail $nfet 5 0.5 [times 10 nb] [list vss {*}[times 5 {tail vss}]]] \
+    [mos ota_tail $nfet 2 0.5 nb {vss ot}]]
+
+# row 1: input pairs, replica OTA pair, converter NMOS
+# Fingers of 0.15 um with different gates are separate cells: the generator joins
+# the gate heads of a multi-finger device when they are too close for two.
+lappend rows [list \
+    [mos pair1_dummy_l $nlvt $pair1_w 0.15 vss {vss vss}] \
+    [mos pair1_a1 $nlvt $pair1_w 0.15 inp {t1a s1n}] \
+    [mos pair1_b1 $nlvt $pair1_w 0.15 inn {t1b s1p}] \
+    [mos pair1_b2 $nlvt $pair1_w 0.15 inn {s1p t1b}] \
+    [mos pair1_a2 $nlvt $pair1_w 0.15 inp {s1n t1a}] \
+    [mos pair1_dummy_r $nlvt $pair1_w 0.15 vss {vss vss}] \
+    [mos pair2_dummy_l $nlvt $pair2_w 0.15 vss {vss vss}] \
+    [mos pair2_a1 $nlvt $pair2_w 0.15 s1p {t2 bn}] \
+    [mos pair2_b1 $nlvt $pair2_w 0.15 s1n {t2 bp}] \
+    [mos pair2_b2 $nlvt $pair2_w 0.15 s1n {bp t2}] \
+    [mos pair2_a2 $nlvt $pair2_w 0.15 s1p {bn t2}] \
+    [mos pair2_dummy_r $nlvt $pair2_w 0.15 vss {vss vss}] \
+    [mos conv_dummy_l $nlvt $conv_pair_w 0.15 vss {vss vss}] \
+    [mos conv_a1 $nlvt $conv_pair_w 0.15 bp {tail x}] \
+    [mos conv_b1 $nlvt $conv_pair_w 0.15 bn {tail y}] \
+    [mos conv_b2 $nlvt $conv_pair_w 0.15 bn {y tail}] \
+    [mos conv_a2 $nlvt $conv_pair_w 0.15 bp {x tail}] \
+    [mos conv_dummy_r $nlvt $conv_pair_w 0.15 vss {vss vss}] \
+    [mos ota_pair $nlvt 2 0.5 {rep set} {ob ot ns1}] \
+    [mos ndiode_x $nfet 2 0.15 mirror_x {mirror_x vss}] \
+    [mos ndiode_y $nfet 2 0.15 mirror_y {vss mirror_y}] \
+    [mos down_p $nfet 2.8 0.15 mirror_x {p vss}] \
+    [mos down_pbar $nfet 2.8 0.15 mirror_y {vss p_bar}] \
+    [mos latch_pn $nfet 0.5 0.15 p_bar {p vss}] \
+    [mos latch_bn $nfet 0.5 0.15 p {vss p_bar}] \
+    [mos op_n $nfet 0.9 0.15 p {op vss}] \
+    [mos on_n $nfet 0.9 0.15 p_bar {vss on}]]
+
+# row 2: resistors and the replica loop capacitor
+lappend rows [list \
+    [mos loop_cap $nfet 10 5 {ns1 ns1} {vss vss vss}] \
+    [resistors stage1_loads $rpo $load_segment \
+        {vdd rm vdd vdd s1n s1p rm rep} \
+        {replica_a replica_a load_a load_b load_b load_a replica_b replica_b}] \
+    [resistors degeneration $rpo 5 {t1a t1b} {degeneration degeneration}] \
+    [resistors stage2_loads $rpo 4.2 {vdd vdd} {bp bn}] \
+    [resistors divider_top $rpo_narrow 7 {vdd top_1 top_1 set} {top_0 top_0 top_2 top_2}] \
+    [resistors divider_middle $rpo_narrow 8 {set middle_1 middle_1 dm} {middle_0 middle_0 middle_2 middle_2}] \
+    [resistors divider_bottom $rpo_narrow 8.25 {dm bottom_1 bottom_1 vss} {bottom_0 bottom_0 bottom_2 bottom_2}]]
+
+# row 3: phase loads, replica OTA mirror, converter PMOS (one finger a cell)
+lappend rows [list \
+    [mos phase_loads $plvt $load_w $load_l \
+        [list vdd vctl vctl vfix vfix vfix vfix vctl vctl vdd] \
+        {vdd vdd s1p vdd s1n vdd s1n vdd s1p vdd vdd}] \
+    [mos ota_mirror $plvt 2 1 {ob ob} {ob vdd ns1}] \
+    [mos diode_x_1 $pfet 2.85 0.15 x {vdd x}] \
+    [mos diode_x_2 $pfet 2.85 0.15 x {x vdd}] \
+    [mos diode_y_1 $pfet 2.85 0.15 y {vdd y}] \
+    [mos diode_y_2 $pfet 2.85 0.15 y {y vdd}] \
+    [mos cross_x $pfet 2 0.15 y {x vdd}] \
+    [mos cross_y $pfet 2 0.15 x {vdd y}] \
+    [mos feed_x_1 $pfet 2.9 0.15 x {vdd mirror_x}] \
+    [mos feed_x_2 $pfet 2.9 0.15 x {mirror_x vdd}] \
+    [mos feed_y_1 $pfet 2.9 0.15 y {vdd mirror_y}] \
+    [mos feed_y_2 $pfet 2.9 0.15 y {mirror_y vdd}] \
+    [mos up_p_1 $pfet 3.1 0.15 y {vdd p}] \
+    [mos up_p_2 $pfet 3.1 0.15 y {p vdd}] \
+    [mos up_pbar_1 $pfet 3.1 0.15 x {vdd p_bar}] \
+    [mos up_pbar_2 $pfet 3.1 0.15 x {p_bar vdd}] \
+    [mos latch_pp $pfet 0.8 0.15 p_bar {p vdd}] \
+    [mos latch_bp $pfet 0.8 0.15 p {vdd p_bar}] \
+    [mos op_p $pfet 1.65 0.15 p {op vdd}] \
+    [mos on_p $pfet 1.65 0.15 p_bar {vdd on}]]
+
+# the guard rings run through the channel between these rows
+set ring_row 3
+set tap_channels {1 2}
+
+set ports {vdd vss inp inn vctl vfix nb op on}
+set probes {t1a xbuf_t1a t2 xbuf_t2 ot xbuf_ot s1p xbuf_s1p s1n xbuf_s1n ns1 xbuf_ns1}
+
+# ---------------------------------------------------------------------------
+# Placement along x, all rows at y = 0 for now
+
+set row_count [llength $rows]
+set placed {}
+set x_min Inf
+set x_max -Inf
+for {set r 0} {$r < $row_count} {incr r} {
+    set x 0.0
+    set height 0.0
+    set terminals {}
+    set previous {}
+    foreach item [lindex $rows $r] {
+        # poly resistors keep 0.48 um from diffusion
+        if {$previous ne {} && "res" in [list $previous [dict get $item kind]] && $previous ne [dict get $item kind]} {
+            set x [expr {$x + $::resistor_gap - $::row_gap}]
+        }
+        set previous [dict get $item kind]
+        lassign [generate [dict get $item name] [dict get $item device] [dict get $item params] $x] dx dy width item_height shapes
+        lappend terminals {*}[terminals_of $item $dx $dy $shapes]
+        set height [expr {max($height, $item_height)}]
+        set x [expr {$x + $width + $::row_gap}]
+    }
+    set width [expr {$x - $::row_gap}]
+    lappend placed [dict create items [lindex $rows $r] width $width height $height terminals $terminals]
+}
+
+# centre the rows on each other
+set widest 0.0
+foreach row $placed {
+    set widest [expr {max($widest, [dict get $row width])}]
+}
+for {set r 0} {$r < $row_count} {incr r} {
+    set row [lindex $placed $r]
+    set shift [expr {round(($widest - [dict get $row width]) / 2.0 / 0.005) * 0.005}]
+    foreach item [dict get $row items] {
+        select clear
+        select cell [dict get $item name]
+        move e ${shift}um
+    }
+    set moved {}
+    foreach terminal [dict get $row terminals] {
+        lassign $terminal net x y side
+        lappend moved [list $net [expr {$x + $shift}] $y $side]
+    }
+    dict set row terminals $moved
+    lset placed $r $row
+}
+set ring_left [expr {-$ring_margin}]
+set ring_right [expr {$widest + $ring_margin}]
+
+# ---------------------------------------------------------------------------
+# Channels: channel c lies under row c; side "up" of row r lands in channel r + 1
+
+# {channel side} -> {net -> list of x}
+set landing [dict create]
+proc land {key net x} {
+    global landing
+    set nets {}
+    if {[dict exists $landing $key]} {
+        set nets [dict get $landing $key]
+    }
+    dict lappend nets $net $x
+    dict set landing $key $nets
+}
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach terminal [dict get [lindex $placed $r] terminals] {
+        lassign $terminal net x y side
+        set channel [expr {$side eq "up" ? $r + 1 : $r}]
+        land [list $channel $side] $net $x
+    }
+}
+
+# each ring ties to its supply where the supply's track crosses the ring's sides
+foreach side_x [list [expr {$ring_left - 0.7}] [expr {$ring_right + 0.7}]] {
+    land [list 0 down] vss $side_x
+    land [list $row_count up] vdd $side_x
+}
+
+# risers: a net with tracks in more than one channel or side
+set net_places [dict create]
+dict for {key nets} $landing {
+    dict for {net xs} $nets {
+        dict lappend net_places $net [list [lindex $key 0] {*}$xs]
+    }
+}
+set slots {}
+for {set x [expr {$ring_left + 1.0}]} {$x < $ring_right - 0.9} {set x [expr {$x + $riser_pitch}]} {
+    lappend slots [expr {round($x / 0.005) * 0.005}]
+}
+set risers [dict create]
+set taken [dict create]
+foreach net [lsort [dict keys $net_places]] {
+    set places [dict get $net_places $net]
+    if {[llength $places] < 2} continue
+    set low Inf
+    set high -Inf
+    set sum 0.0
+    set count 0
+    foreach place $places {
+        set low [expr {min($low, [lindex $place 0])}]
+        set high [expr {max($high, [lindex $place 0])}]
+        foreach x [lrange $place 1 end] {
+            set sum [expr {$sum + $x}]
+            incr count
+        }
+    }
+    set mean [expr {$sum / $count}]
+    set best {}
+    set by_distance [lsort -real -index 1 [lmap slot $slots {list $slot [expr {abs($slot - $mean)}]}]]
+    foreach entry $by_distance {
+        set slot [lindex $entry 0]
+        set free 1
+        set spans {}
+        if {[dict exists $taken $slot]} {
+            set spans [dict get $taken $slot]
+        }
+        foreach span $spans {
+            lassign $span a b
+            if {$low <= $b && $high >= $a} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            set best $slot
+            break
+        }
+    }
+    if {$best eq {}} {
+        error "no riser slot for $net"
+    }
+    dict lappend taken $best [list $low $high]
+    dict set risers $net [list $best $low $high]
+}
+
+# tracks: spans, then left-edge packing of each channel side
+# {channel side} -> list of {net x1 x2 index}
+set tracks [dict create]
+dict for {key nets} $landing {
+    set spans {}
+    dict for {net xs} $nets {
+        if {[dict exists $risers $net]} {
+            lappend xs [lindex [dict get $risers $net] 0]
+        }
+        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]]
+    }
+    set ends {}
+    set packed {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + 0.4 > $x1} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $index $x2
+        }
+        lappend packed [list $net $x1 $x2 $index]
+    }
+    dict set tracks $key [list [llength $ends] $packed]
+}
+
+proc track_count {channel side} {
+    global tracks
+    if {[dict exists $tracks [list $channel $side]]} {
+        return [lindex [dict get $tracks [list $channel $side]] 0]
+    }
+    return 0
+}
+
+# ---------------------------------------------------------------------------
+# Heights: channels and rows from the bottom up
+
+set ring_gap 2.6
+set y 0.0
+set row_y {}
+set channel_y {}
+for {set c 0} {$c <= $row_count} {incr c} {
+    set bottom $y
+    set up [track_count $c up]
+    set down [track_count $c down]
+    # first up track just above the row below, down tracks above them
+    set up_base [expr {$bottom + $channel_margin}]
+    set down_base [expr {$up_base + $up * $track_pitch}]
+    if {$c == $ring_row} {
+        set ring_y [expr {$down_base + 0.35}]
+        set down_base [expr {$down_base + $ring_gap}]
+    }
+    set top [expr {$down_base + max(0, $down - 1) * $track_pitch + $channel_margin}]
+    if {$down == 0} {
+        set top [expr {$down_base + $channel_margin - $track_pitch}]
+    }
+    if {$c == 0} {
+        # room under the lowest tracks for the p+ ring
+        set up_base [expr {$up_base + 1.2}]
+        set down_base [expr {$down_base + 1.2}]
+        set top [expr {$top + 1.2}]
+    }
+    if {$c == $row_count} {
+        set top [expr {$top + 1.2}]
+    }
+    lappend channel_y [list $up_base $down_base]
+    set y [expr {round($top / 0.005) * 0.005}]
+    if {$c < $row_count} {
+        lappend row_y $y
+        set y [expr {$y + [dict get [lindex $placed $c] height]}]
+    }
+}
+set total_height $y
+
+proc track_y {channel side index} {
+    global channel_y track_pitch
+    lassign [lindex $channel_y $channel] up_base down_base
+    if {$side eq "up"} {
+        return [expr {$up_base + $index * $track_pitch}]
+    }
+    set down [track_count $channel down]
+    return [expr {$down_base + ($down - 1 - $index) * $track_pitch}]
+}
+
+# lift the rows into place
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach item [dict get [lindex $placed $r] items] {
+        select clear
+        select cell [dict get $item name]
+        move n [lindex $row_y $r]um
+    }
+}
+select clear
+
+# ---------------------------------------------------------------------------
+# Wiring
+
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# track index of each net on each channel side
+set index_of [dict create]
+dict for {key entry} $tracks {
+    foreach track [lindex $entry 1] {
+        lassign $track net x1 x2 index
+        dict set index_of [list {*}$key $net] $index
+        set ty [track_y {*}$key $index]
+        rect metal2 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
+        dict lappend track_places $net [list $x1 $x2 $ty]
+    }
+}
+
+# stubs
+for {set r 0} {$r < $row_count} {incr r} {
+    set base [lindex $row_y $r]
+    foreach terminal [dict get [lindex $placed $r] terminals] {
+        lassign $terminal net x y side
+        set y [expr {$y + $base}]
+        set channel [expr {$side eq "up" ? $r + 1 : $r}]
+        set ty [track_y $channel $side [dict get $index_of [list $channel $side $net]]]
+        if {$side eq "up"} {
+            rect metal1 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        } else {
+            rect metal1 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] [expr {$y + 0.05}]
+        }
+        via1_at $x $ty
+    }
+}
+
+# risers
+dict for {net riser} $risers {
+    lassign $riser x low high
+    set ys {}
+    foreach key [dict keys $tracks] {
+        if {[dict exists $index_of [list {*}$key $net]]} {
+            lappend ys [track_y {*}$key [dict get $index_of [list {*}$key $net]]]
+        }
+    }
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    foreach ty $ys {
+        via2_at $x $ty
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Guard rings: p+ on vss round the NMOS and the resistors, n+ on vdd in the
+# n-well round the PMOS
+
+# li only: an mcon line stacked on the tap contacts breaks the licon rules
+proc ring {left bottom right top contact diffusion} {
+    box ${left}um ${bottom}um ${right}um ${top}um
+    # the kit's procedure reads box sizes as internal units
+    units internal
+    sky130::guard_ring_draw $contact $diffusion
+    units microns
+}
+
+# a tap line across the p+ ring, for latch-up distance
+proc tap_line {left right y} {
+    box ${left}um [expr {$y - 0.085}]um ${right}um [expr {$y + 0.085}]um
+    paint li
+    box [expr {$left + 0.3}]um [expr {$y - 0.085}]um [expr {$right - 0.3}]um [expr {$y + 0.085}]um
+    paint psc
+    box ${left}um [expr {$y - 0.085}]um ${right}um [expr {$y + 0.085}]um
+    paint psd
+}
+
+# li tab from a ring side out to a via stack on the supply track
+proc ring_tap {x outside y} {
+    set x_out [expr {$x + $outside}]
+    rect li [expr {min($x, $x_out) - 0.085}] [expr {$y - 0.17}] [expr {max($x, $x_out) + 0.175}] [expr {$y + 0.17}]
+    rect viali [expr {$x_out - 0.085}] [expr {$y - 0.085}] [expr {$x_out + 0.085}] [expr {$y + 0.085}]
+    via1_at $x_out $y
+}
+
+set p_bottom [expr {[lindex $channel_y 0 1] - 1.0}]
+set n_bottom [expr {$ring_y + 1.5}]
+set n_top [expr {$total_height - 0.6}]
+ring $ring_left $p_bottom $ring_right $ring_y psc psd
+ring $ring_left $n_bottom $ring_right $n_top nsc nsd
+rect nwell [expr {$ring_left - 0.6}] [expr {$n_bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$n_top + 0.6}]
+
+# the supplies' tracks end on the rings' tabs
+foreach x [list $ring_left $ring_right] outside {-0.7 0.7} {
+    ring_tap $x $outside [track_y 0 down [dict get $index_of [list 0 down vss]]]
+    ring_tap $x $outside [track_y $row_count up [dict get $index_of [list $row_count up vdd]]]
+}
+
+# tap lines between the NMOS rows
+foreach channel $tap_channels {
+    lassign [lindex $channel_y $channel] up_base down_base
+    tap_line $ring_left $ring_right [expr {$down_base - $track_pitch / 2.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Labels on metal2: the ports, and the inner nets that the benches probe
+
+proc label_net {net text} {
+    global track_places
+    if {![dict exists $track_places $net]} {
+        error "no track for $net"
+    }
+    lassign [lindex [dict get $track_places $net] 0] x1 x2 ty
+    set x [expr {($x1 + $x2) / 2.0}]
+    box ${x}um ${ty}um ${x}um ${ty}um
+    label $text c metal2
+}
+
+foreach port $ports {
+    label_net $port $port
+}
+foreach {net text} $probes {
+    label_net $net $text
+}
+
+select top cell
+puts "dcc_core: [format %.2f [expr {$ring_right - $ring_left + 1.2}]] x [format %.2f $total_height] um"
+
+gds write dcc_core.gds
+quit -noprompt
