@@ -2,7 +2,7 @@
 CONFIG := signoff/dcc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all clock test unit signoff crossings layout clean
+.PHONY: all clock test unit signoff crossings layout plot clean
 
 all: clock
 
@@ -30,3 +30,7 @@ clean:
 # drawn core: build/layout/dcc_core.gds
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dcc_core.tcl
+
+# picture of the drawn core, doc/dcc_core.png
+plot: layout
+	$(PYTHON_EXE) layout/plot.py

@@ -87,3 +87,57 @@ ff_hot), moved the centre at all three corners together and did not fix the spre
 +193/-311 mV at ff_hot and +223/-188 mV at ss_cold with 110 um, +236/-266 mV and
 +267/-145 mV with 150 um. The cell was left as it was; the row is pending. A replica of
 the load in triode at half the drop, servoed against a resistor, is the next candidate.
+
+Drawn core: earlier cells read back into the layout
+---------------------------------------------------
+The second ``make layout`` gave a core 74 um tall with every device twice, and
+``signoff extract signoff/dcc_core.toml dcc_core`` found vdd shorted to vss. Magic's
+``load dcc_core`` had read the ``dcc_core.mag`` of the run before from the build folder,
+and the script placed its devices on top of the old ones. The script now empties
+``build/layout`` before it starts.
+
+Drawn core: gate heads joined by the generator
+----------------------------------------------
+LVS found vdd, vss and most converter nets joined. With fingers of L = 0.15 um the kit's
+generator cannot fit one gate contact a finger on one side, so it puts every other one
+at the bottom, whatever ``topc`` and ``botc`` say, and two-finger cells with different
+gate nets (the cross-coupled, latch and output devices) had their gates tied. A bottom
+contact's stub then also crossed the source and drain strips. Fingers of 0.15 um are now
+one cell each; a contact that the generator puts at the bottom is wired down.
+
+Drawn core: guard rings drawn 0.2 um long
+-----------------------------------------
+KLayout's deck reported 728 ``licon.2`` and a few ``difftap.3`` and ``li.3`` errors along
+the ring lines (``signoff run signoff/dcc_core.toml --only drc,lvs``). The kit's
+``sky130::guard_ring_draw`` moves the box by its own size read as internal units, and the
+script ran with ``units microns``, so each ring came out as two close parallel lines at
+one corner. The script switches to internal units around the call. Magic also reported
+``LU.2`` (NMOS more than 15 um from a p+ tap) and ``poly.9`` (poly resistor 0.48 um from
+diffusion): tap lines now cross the NMOS area in two channels, and a resistor keeps
+1 um from its neighbours in a row.
+
+Drawn core: delay doubled by the wiring
+---------------------------------------
+The core's own delay (``core_delay``, input zero crossing to the converter outputs) is
+212 to 217 ps at tt and 245 to 254 ps at ss_cold on the schematic, and came out 392 to
+416 ps at tt and 493 to 512 ps at ss_cold on the extracted layout, against the row's
+300 ps. With the wiring capacitors left out of the extracted netlist the delay at tt fell
+back to 221 to 229 ps, so the devices are drawn as meant and the wires set the delay:
+about 10 to 20 fF on each of ``s1p``, ``s1n``, ``bp``, ``bn``, ``x``, ``y``, ``p`` and
+``p_bar``, nets that the schematic loads with 4 fF or nothing, driven by 4.5 kOhm loads,
+mirrors and the 0.9 um output inverters. Leaving the wiring of one pair of nets out at a
+time gave the largest share to ``p``/``p_bar`` (about 110 ps at tt), then ``s1p``/``s1n``,
+``x``/``y`` and ``op``/``on`` (45 to 55 ps each). Three attempts were made:
+
+- first floorplan (tails, pairs, converter NMOS and loop capacitor, resistors, phase
+  loads, converter PMOS in six rows): 434 to 461 ps at tt;
+- tracks at 0.64 um and risers at 1.6 um pitch in place of 0.48 and 0.8 um, to cut the
+  coupling between neighbours: 434 to 461 ps at tt, no change;
+- four rows, with the resistors under the pairs and the converter's NMOS next to its
+  PMOS across the ring channel: 392 to 416 ps at tt, 493 to 512 ps at ss_cold,
+  320 to 355 ps at ff_hot.
+
+The last layout is kept and the row is missed. The whole circuit on this core is then
+expected near 690 ps at ss_cold against the specification's 600 ps (``core_delay``
+prints 157 to 177 ps in the output buffer there). Reaching the budget needs a compact
+hand-routed converter or stronger drive on those nets.

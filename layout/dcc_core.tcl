@@ -1,11 +1,4 @@
 # Layout of dcc_core (duty-adjust buffer and converter) from the kit's device generators
-#
-# Devices sit in rows with their gate contacts on top. Every gate contact and resistor
-# head is wired straight up, and every source, drain and resistor foot straight down,
-# on metal1 to a metal2 track of its net in the channel above or below the row. The
-# tracks of one net in different channels meet on a metal3 riser. Within a channel the
-# tracks that serve the row below lie under those that serve the row above, so the
-# metal1 stubs from the two sides never cross.
 
 # start from an empty folder: load would read an earlier dcc_core.mag
 set out build/layout
@@ -18,10 +11,10 @@ drc off
 snap internal
 
 # sizes in um
-set track_pitch 0.48
+set track_pitch 0.56
 set track_width 0.32
 set channel_margin 0.6
-set riser_pitch 0.8
+set riser_pitch 1.2
 set row_gap 0.45
 set resistor_gap 1.0
 set ring_margin 1.2
@@ -196,10 +189,23 @@ lappend rows [list \
     [mos conv_tail $nfet 5 0.5 [times 10 nb] [list vss {*}[times 5 {tail vss}]]] \
     [mos ota_tail $nfet 2 0.5 nb {vss ot}]]
 
-# row 1: input pairs, replica OTA pair, converter NMOS
+# row 1: resistors and the replica loop capacitor
+lappend rows [list \
+    [mos loop_cap $nfet 10 5 {ns1 ns1} {vss vss vss}] \
+    [resistors stage1_loads $rpo $load_segment \
+        {vdd rm vdd vdd s1n s1p rm rep} \
+        {replica_a replica_a load_a load_b load_b load_a replica_b replica_b}] \
+    [resistors degeneration $rpo 5 {t1a t1b} {degeneration degeneration}] \
+    [resistors stage2_loads $rpo 4.2 {bp bn} {vdd vdd}] \
+    [resistors divider_top $rpo_narrow 7 {vdd top_1 top_1 set} {top_0 top_0 top_2 top_2}] \
+    [resistors divider_middle $rpo_narrow 8 {set middle_1 middle_1 dm} {middle_0 middle_0 middle_2 middle_2}] \
+    [resistors divider_bottom $rpo_narrow 8.25 {dm bottom_1 bottom_1 vss} {bottom_0 bottom_0 bottom_2 bottom_2}]]
+
+# row 2: replica OTA pair, input pairs, converter NMOS
 # Fingers of 0.15 um with different gates are separate cells: the generator joins
 # the gate heads of a multi-finger device when they are too close for two.
 lappend rows [list \
+    [mos ota_pair $nlvt 2 0.5 {rep set} {ob ot ns1}] \
     [mos pair1_dummy_l $nlvt $pair1_w 0.15 vss {vss vss}] \
     [mos pair1_a1 $nlvt $pair1_w 0.15 inp {t1a s1n}] \
     [mos pair1_b1 $nlvt $pair1_w 0.15 inn {t1b s1p}] \
@@ -218,7 +224,6 @@ lappend rows [list \
     [mos conv_b2 $nlvt $conv_pair_w 0.15 bn {y tail}] \
     [mos conv_a2 $nlvt $conv_pair_w 0.15 bp {x tail}] \
     [mos conv_dummy_r $nlvt $conv_pair_w 0.15 vss {vss vss}] \
-    [mos ota_pair $nlvt 2 0.5 {rep set} {ob ot ns1}] \
     [mos ndiode_x $nfet 2 0.15 mirror_x {mirror_x vss}] \
     [mos ndiode_y $nfet 2 0.15 mirror_y {vss mirror_y}] \
     [mos down_p $nfet 2.8 0.15 mirror_x {p vss}] \
@@ -227,18 +232,6 @@ lappend rows [list \
     [mos latch_bn $nfet 0.5 0.15 p {vss p_bar}] \
     [mos op_n $nfet 0.9 0.15 p {op vss}] \
     [mos on_n $nfet 0.9 0.15 p_bar {vss on}]]
-
-# row 2: resistors and the replica loop capacitor
-lappend rows [list \
-    [mos loop_cap $nfet 10 5 {ns1 ns1} {vss vss vss}] \
-    [resistors stage1_loads $rpo $load_segment \
-        {vdd rm vdd vdd s1n s1p rm rep} \
-        {replica_a replica_a load_a load_b load_b load_a replica_b replica_b}] \
-    [resistors degeneration $rpo 5 {t1a t1b} {degeneration degeneration}] \
-    [resistors stage2_loads $rpo 4.2 {vdd vdd} {bp bn}] \
-    [resistors divider_top $rpo_narrow 7 {vdd top_1 top_1 set} {top_0 top_0 top_2 top_2}] \
-    [resistors divider_middle $rpo_narrow 8 {set middle_1 middle_1 dm} {middle_0 middle_0 middle_2 middle_2}] \
-    [resistors divider_bottom $rpo_narrow 8.25 {dm bottom_1 bottom_1 vss} {bottom_0 bottom_0 bottom_2 bottom_2}]]
 
 # row 3: phase loads, replica OTA mirror, converter PMOS (one finger a cell)
 lappend rows [list \
@@ -325,6 +318,12 @@ set ring_right [expr {$widest + $ring_margin}]
 
 # ---------------------------------------------------------------------------
 # Channels: channel c lies under row c; side "up" of row r lands in channel r + 1
+#
+# Every gate contact and resistor head is wired straight up, and every source,
+# drain and resistor foot straight down, on metal1 to a metal2 track of its net.
+# In a channel the tracks that serve the row below lie under those that serve the
+# row above, so the metal1 stubs from the two sides never meet. The tracks of one
+# net in different channels are joined by a metal3 riser.
 
 # {channel side} -> {net -> list of x}
 set landing [dict create]

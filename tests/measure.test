@@ -7,6 +7,7 @@ source [file join $root measure clock.tcl]
 source [file join $root measure startup.tcl]
 source [file join $root measure step.tcl]
 source [file join $root measure shift.tcl]
+source [file join $root measure core_delay.tcl]
 set cases [file join $root tests cases]
 
 # trapezoid clock: period, share of the period above mid-level, 0-100 % edge, delay, levels
@@ -165,6 +166,49 @@ test overshoot-order {the worst dip is found in either order} -body {
 test overshoot-flat {a step that leaves the first cycle at the final duty fails} -body {
     wave::overshoot {{0 50} {1 50}} 50 10
 } -returnCodes error -match glob -result {*final duty*}
+
+# core and output-buffer delays from a written record
+proc core_record {path swap} {
+    set inner {}
+    set channel [open $path w]
+    puts $channel "time inp inn cp cn outp outn vsup"
+    foreach t [samples 30e-9 2e-12] {
+        set p [trapezoid $t 2e-9 0.5 300e-12 0.3e-9 1.0 1.4]
+        set n [expr {2.4 - $p}]
+        # cp: rise 200 ps after the input rises, fall 250 ps after it falls
+        set cp [trapezoid $t 2e-9 0.525 60e-12 0.5e-9 0 1.8]
+        # cn: rise 230 ps after the input falls, fall 210 ps after it rises
+        set cn [trapezoid $t 2e-9 0.49 60e-12 1.53e-9 0 1.8]
+        set outp [trapezoid $t 2e-9 0.535 60e-12 0.6e-9 0 1.8]
+        set outn [trapezoid $t 2e-9 0.5 60e-12 1.64e-9 0 1.8]
+        if {$swap} {
+            lassign [list $cn $cp] cp cn
+        }
+        puts $channel "$t $p $n $cp $cn $outp $outn 1.8"
+    }
+    close $channel
+}
+
+test core-delay-known {core 200/250 and 230/210 ps, buffer 100/120 and 110/130 ps} -body {
+    set path [makeFile {} core_delay.dat]
+    core_record $path 0
+    lmap list [core_delays $path 20e-9] {lmap d $list {format %.1f $d}}
+} -cleanup {removeFile core_delay.dat} -result {{200.0 250.0 230.0 210.0} {100.0 120.0 110.0 130.0}}
+
+test core-delay-swapped {converter outputs swapped read other delays} -body {
+    set path [makeFile {} core_delay.dat]
+    core_record $path 1
+    set core [lindex [core_delays $path 20e-9] 0]
+    expr {[format %.1f [lindex $core 0]] != 200.0}
+} -cleanup {removeFile core_delay.dat} -result 1
+
+test core-delay-missing {a missing record fails} -body {
+    core_delays [file join $cases no_such_file.dat] 20e-9
+} -returnCodes error -match glob -result {*cannot read*}
+
+test core-delay-garbled {a garbled record fails} -body {
+    core_delays [file join $cases garbled.dat] 20e-9
+} -returnCodes error -match glob -result {*not a number*}
 
 # shift range
 test shift-opposite {opposite shifts give both magnitudes, in either order} -body {
