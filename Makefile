@@ -7,16 +7,16 @@ SIM := signoff sim $(CONFIG)
 all: clock
 
 # whole circuit at the typical corner, figures printed
-clock:
+clock: layout
 	$(SIM) clock --corner tt --at din=50
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
-test: unit
+test: unit layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 

@@ -2,15 +2,12 @@
 .subckt dcc vdd vss inp inn en outp outn
 
 xref vdd vss nb dcc_ref
-xbuf vdd vss inp inn vctl vfix nb bp bn dcc_buf
-xconv vdd vss bp bn nb cp cn dcc_conv
+xcore vdd vss inp inn vctl vfix nb cp cn dcc_core
 xout vdd vss cp cn outp outn dcc_outbuf
 xerr vdd vss outp outn en nb vctl vfix dcc_err
 
 * estimated wire loads, 0.2 fF/um of metal 2 or 3
 cwnb nb vss 40f
-cwbp bp vss 4f
-cwbn bn vss 4f
 cwcp cp vss 4f
 cwcn cn vss 4f
 cwop outp vss 20f
