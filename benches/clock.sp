@@ -40,9 +40,9 @@ let isup = -i(vdd)
 let info_vctl = v(xdut.vctl)
 let info_vfix = v(xdut.vfix)
 let tail_err_ota = v(xdut.xerr.ta)
-let tail_rep_ota = v(xdut.xcore.xbuf.ot)
-let tail_stage1 = v(xdut.xcore.xbuf.t1a)
-let tail_stage2 = v(xdut.xcore.xbuf.t2)
+let tail_rep_ota = v(xdut.xcore.xbuf_ot)
+let tail_stage1 = v(xdut.xcore.xbuf_t1a)
+let tail_stage2 = v(xdut.xcore.xbuf_t2)
 wrdata clock.dat inp inn outp outn vsup isup info_vctl info_vfix tail_err_ota tail_rep_ota tail_stage1 tail_stage2
 .endc
 .end

@@ -186,7 +186,25 @@ time gave the largest share to ``p``/``p_bar`` (about 110 ps at tt), then ``s1p`
   PMOS across the ring channel: 392 to 416 ps at tt, 493 to 512 ps at ss_cold,
   320 to 355 ps at ff_hot.
 
-The last layout is kept and the row is missed. The whole circuit on this core is then
-expected near 690 ps at ss_cold against the specification's 600 ps (``core_delay``
-prints 157 to 177 ps in the output buffer there). Reaching the budget needs a compact
-hand-routed converter or stronger drive on those nets.
+The last layout is kept and the row is missed. Redrawn for the buffer with the
+centring loop (wider pair and phase loads, three replicas, centring OTA), the same
+floorplan gives 470 to 488 ps at tt, 566 to 576 ps at ss_cold and 386 to 414 ps at
+ff_hot (``signoff run signoff/dcc_core.toml``), with 162 to 176 ps more in the output
+buffer at ss_cold. Reaching the budget needs a compact hand-routed converter or
+stronger drive on those nets.
+
+Drawn core: replica tails between dummies
+-----------------------------------------
+With the one-finger tails of the centring replicas at the ends of the tail mirror,
+each between a dummy and the mirror, LVS counted two nfet_01v8 too many: a dummy shares
+its outer strip with the replica tail's drain, so it is not shorted and is not dropped.
+The replica tails now stand at the ends of the mirror in place of the dummies, and the
+phase-B replica load lost its outer dummy the same way.
+
+Drawn core: inner probes not found
+----------------------------------
+``signoff sim signoff/dcc.toml clock --corner tt`` on the extracted core stopped with
+``RHS "v(xdut.xcore.xbuf.t2)" invalid``. The extracted core is one flat subcircuit, so
+the stage-2 tail is ``xdut.xcore.xbuf_t2`` there, named by its label in the layout. The
+``clock`` deck now probes ``xbuf_ot``, ``xbuf_t1a`` and ``xbuf_t2`` of ``xcore``, which
+holds for the drawn core and under a layout fault, but not with ``--schematic``.

@@ -11,10 +11,10 @@ drc off
 snap internal
 
 # sizes in um
-set track_pitch 0.56
+set track_pitch 0.48
 set track_width 0.32
 set channel_margin 0.6
-set riser_pitch 1.2
+set riser_pitch 1.0
 set row_gap 0.45
 set resistor_gap 1.0
 set ring_margin 1.2
@@ -156,56 +156,115 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set rpo sky130_fd_pr__res_high_po_0p69
 set rpo_narrow sky130_fd_pr__res_high_po_0p35
+set rpo_wide sky130_fd_pr__res_high_po_1p41
 
-# tail mirrors on ns1, 5 um fingers: each drain strip serves two fingers
+# Tail mirrors on ns1, 5 um fingers: each drain strip in the middle serves two
+# fingers, and the one-finger replica tails sit at the ends in place of dummies.
 set tail_w 5
-set tail_drains {t2 t1a t1b t2 rep t2 t1b t1a t2}
-proc tail_strips {drains} {
-    set strips {vss vss}
+set tail_drains {t2 t1a t1b t2 rt t2 t1b t1a t2}
+set tail_ends {bt mt}
+proc tail_strips {drains ends} {
+    lassign $ends left right
+    set strips [list $left vss]
     foreach drain $drains {
         lappend strips $drain vss
     }
-    lappend strips vss
+    lappend strips $right
     return $strips
+}
+proc tail_gates {drains} {
+    return [times [expr {2 * [llength $drains] + 2}] ns1]
 }
 
 # stage-1 pair, stage-2 pair and converter pair: one finger a unit, ABBA between dummies
-set pair1_w 2
+set pair1_w 4
 set pair2_w 3
 set conv_pair_w 2.5
 
 # phase loads A (vctl) and B (vfix): two-finger units ABBA between dummies
-set load_w 3
-set load_l 0.35
+set load_w 8.5
+set load_l 0.5
 
-# stage-1 loads and swing replica: 4.75 um segments, two in series for each resistor
-set load_segment 4.75
+# resistors of 9.5 um as two 4.75 um segments in series
+set segment 4.75
+
+# input common mode for the replicas: 50 um as twelve segments a side
+set cm_segment [expr {50.0 / 12}]
+
+# series chain of resistor segments from one net to another, as head and foot lists
+proc chain {from to count prefix} {
+    set heads {}
+    set feet {}
+    set node $from
+    for {set i 0} {$i < $count} {incr i} {
+        set next [expr {$i == $count - 1 ? $to : "${prefix}_$i"}]
+        if {$i % 2 == 0} {
+            lappend heads $node
+            lappend feet $next
+        } else {
+            lappend feet $node
+            lappend heads $next
+        }
+        set node $next
+    }
+    return [list $heads $feet]
+}
+
+proc chains {args} {
+    set heads {}
+    set feet {}
+    foreach spec $args {
+        lassign [chain {*}$spec] h f
+        lappend heads {*}$h
+        lappend feet {*}$f
+    }
+    return [list $heads $feet]
+}
 
 set rows {}
 
 # row 0: tail mirrors
 lappend rows [list \
-    [mos tail_mirror $nfet $tail_w 1 [list vss {*}[times 18 ns1] vss] [tail_strips $tail_drains]] \
+    [mos tail_mirror $nfet $tail_w 1 [tail_gates $tail_drains] [tail_strips $tail_drains $tail_ends]] \
     [mos conv_tail $nfet 5 0.5 [times 10 nb] [list vss {*}[times 5 {tail vss}]]] \
-    [mos ota_tail $nfet 2 0.5 nb {vss ot}]]
+    [mos ota_tail $nfet 2 0.5 nb {vss ot}] \
+    [mos centre_tail $nfet 2 0.5 nb {vss tc}]]
 
-# row 1: resistors and the replica loop capacitor
+# row 1: divider, replica input common mode, loop capacitor of the swing replica
+lassign [chains {vdd set 4 top} {set dm 4 middle} {dm vss 4 bottom}] divider_heads divider_feet
+lassign [chains {inp cm 12 cm_p} {inn cm 12 cm_n}] cm_heads cm_feet
 lappend rows [list \
     [mos loop_cap $nfet 10 5 {ns1 ns1} {vss vss vss}] \
-    [resistors stage1_loads $rpo $load_segment \
-        {vdd rm vdd vdd s1n s1p rm rep} \
-        {replica_a replica_a load_a load_b load_b load_a replica_b replica_b}] \
+    [resistors divider_top $rpo_narrow 7 [lrange $divider_heads 0 3] [lrange $divider_feet 0 3]] \
+    [resistors divider_middle $rpo_narrow 8 [lrange $divider_heads 4 7] [lrange $divider_feet 4 7]] \
+    [resistors divider_bottom $rpo_narrow 8.25 [lrange $divider_heads 8 11] [lrange $divider_feet 8 11]] \
+    [resistors input_cm $rpo_narrow $cm_segment $cm_heads $cm_feet]]
+
+# row 2: stage-1 loads between the replicas, degeneration, stage-2 loads, links,
+# loop capacitor of the centring loop
+# The two stage-1 loads take the middle four places (ABBA); the swing replica and
+# the two centring replicas lie outside them.
+lassign [chains {vdd rb1 2 rb1a} {rb1 rb2 2 rb2a} {vdd rm 2 rr1} {vdd s1p 2 load_p}] left_heads left_feet
+lassign [chains {vdd s1n 2 load_n}] middle_heads middle_feet
+lassign [chains {rm rep 2 rr2} {rb2 rb3 2 rb3a} {rb3 bfix 2 rb4a}] right_heads right_feet
+lassign [chains {vdd rm1 2 rm1a} {rm1 mtop 2 rm2a} {mtop rm3 2 rm3a} {rm3 mid 2 rm4a}] far_heads far_feet
+set stage1_heads [list {*}[lrange $left_heads 0 5] [lindex $left_heads 6] \
+    {*}$middle_heads [lindex $left_heads 7] {*}$right_heads {*}$far_heads]
+set stage1_feet [list {*}[lrange $left_feet 0 5] [lindex $left_feet 6] \
+    {*}$middle_feet [lindex $left_feet 7] {*}$right_feet {*}$far_feet]
+lappend rows [list \
+    [resistors stage1_loads $rpo $segment $stage1_heads $stage1_feet] \
     [resistors degeneration $rpo 5 {t1a t1b} {degeneration degeneration}] \
     [resistors stage2_loads $rpo 4.2 {bp bn} {vdd vdd}] \
-    [resistors divider_top $rpo_narrow 7 {vdd top_1 top_1 set} {top_0 top_0 top_2 top_2}] \
-    [resistors divider_middle $rpo_narrow 8 {set middle_1 middle_1 dm} {middle_0 middle_0 middle_2 middle_2}] \
-    [resistors divider_bottom $rpo_narrow 8.25 {dm bottom_1 bottom_1 vss} {bottom_0 bottom_0 bottom_2 bottom_2}]]
+    [resistors links $rpo_wide 1.41 {ns1 vfix} {ns1_ota vfix_ota}] \
+    [mos centre_cap $nlvt 10 5 {vfix vfix} {vss vss vss}]]
 
-# row 2: replica OTA pair, input pairs, converter NMOS
+# row 3: replica OTA pair, input pairs, replica inputs, centring pair, converter NMOS
 # Fingers of 0.15 um with different gates are separate cells: the generator joins
 # the gate heads of a multi-finger device when they are too close for two.
 lappend rows [list \
-    [mos ota_pair $nlvt 2 0.5 {rep set} {ob ot ns1}] \
+    [mos ota_pair $nlvt 2 0.5 {rep set} {ob ot ns1_ota}] \
+    [mos swing_input $nlvt 4 0.15 cm {rt rep}] \
     [mos pair1_dummy_l $nlvt $pair1_w 0.15 vss {vss vss}] \
     [mos pair1_a1 $nlvt $pair1_w 0.15 inp {t1a s1n}] \
     [mos pair1_b1 $nlvt $pair1_w 0.15 inn {t1b s1p}] \
@@ -218,6 +277,9 @@ lappend rows [list \
     [mos pair2_b2 $nlvt $pair2_w 0.15 s1n {bp t2}] \
     [mos pair2_a2 $nlvt $pair2_w 0.15 s1p {bn t2}] \
     [mos pair2_dummy_r $nlvt $pair2_w 0.15 vss {vss vss}] \
+    [mos bfix_input $nlvt 2 0.15 cm {bt bfix}] \
+    [mos mid_input $nlvt 2 0.15 cm {mid mt}] \
+    [mos centre_pair $nfet 5 1 {bfix mid} {oc tc vfix_ota}] \
     [mos conv_dummy_l $nlvt $conv_pair_w 0.15 vss {vss vss}] \
     [mos conv_a1 $nlvt $conv_pair_w 0.15 bp {tail x}] \
     [mos conv_b1 $nlvt $conv_pair_w 0.15 bn {tail y}] \
@@ -233,12 +295,14 @@ lappend rows [list \
     [mos op_n $nfet 0.9 0.15 p {op vss}] \
     [mos on_n $nfet 0.9 0.15 p_bar {vss on}]]
 
-# row 3: phase loads, replica OTA mirror, converter PMOS (one finger a cell)
+# row 4: phase loads and their replicas, OTA mirrors, converter PMOS (one finger a cell)
 lappend rows [list \
+    [mos ota_mirror $plvt 2 1 {ob ob} {ob vdd ns1_ota}] \
+    [mos centre_mirror $plvt 4 1 {oc oc oc oc} {vdd oc vdd vfix_ota vdd}] \
+    [mos replica_loads $plvt $load_w $load_l {vdd vss vss vfix} {vdd vdd mtop vdd bfix}] \
     [mos phase_loads $plvt $load_w $load_l \
         [list vdd vctl vctl vfix vfix vfix vfix vctl vctl vdd] \
         {vdd vdd s1p vdd s1n vdd s1n vdd s1p vdd vdd}] \
-    [mos ota_mirror $plvt 2 1 {ob ob} {ob vdd ns1}] \
     [mos diode_x_1 $pfet 2.85 0.15 x {vdd x}] \
     [mos diode_x_2 $pfet 2.85 0.15 x {x vdd}] \
     [mos diode_y_1 $pfet 2.85 0.15 y {vdd y}] \
@@ -259,11 +323,14 @@ lappend rows [list \
     [mos on_p $pfet 1.65 0.15 p_bar {vdd on}]]
 
 # the guard rings run through the channel between these rows
-set ring_row 3
-set tap_channels {1 2}
+set ring_row 4
+set tap_channels {1 2 3}
 
 set ports {vdd vss inp inn vctl vfix nb op on}
-set probes {t1a xbuf_t1a t2 xbuf_t2 ot xbuf_ot s1p xbuf_s1p s1n xbuf_s1n ns1 xbuf_ns1}
+set probes {
+    t1a xbuf_t1a t2 xbuf_t2 ot xbuf_ot s1p xbuf_s1p s1n xbuf_s1n ns1 xbuf_ns1
+    ns1_ota xbuf_ns1_ota vfix_ota xbuf_vfix_ota tc xbuf_tc bfix xbuf_bfix mid xbuf_mid cm xbuf_cm
+}
 
 # ---------------------------------------------------------------------------
 # Placement along x, all rows at y = 0 for now
