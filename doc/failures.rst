@@ -187,10 +187,12 @@ time gave the largest share to ``p``/``p_bar`` (about 110 ps at tt), then ``s1p`
   320 to 355 ps at ff_hot.
 
 The last layout is kept and the row is missed. Redrawn for the buffer with the
-centring loop (wider pair and phase loads, three replicas, centring OTA), the same
-floorplan gives 470 to 488 ps at tt, 566 to 576 ps at ss_cold and 386 to 414 ps at
-ff_hot (``signoff run signoff/dcc_core.toml``), with 162 to 176 ps more in the output
-buffer at ss_cold. Reaching the budget needs a compact hand-routed converter or
+centring loop (wider pair and phase loads, three replicas, centring OTA) in five rows, the
+core gives 470 to 488 ps at tt, 566 to 576 ps at ss_cold and 386 to 414 ps at
+ff_hot (``signoff run signoff/dcc_core.toml``), against 246 to 249 ps and 279 to 293 ps
+on the schematic, with 162 to 176 ps more in the output buffer at ss_cold. The whole
+circuit on this core gave 633 to 640 ps at tt, input duty 50 % (``clock``), against the
+specification's 600 ps. Reaching the budget needs a compact hand-routed converter or
 stronger drive on those nets.
 
 Drawn core: replica tails between dummies
