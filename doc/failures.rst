@@ -88,6 +88,13 @@ ff_hot), moved the centre at all three corners together and did not fix the spre
 +267/-145 mV with 150 um. The cell was left as it was; the row is pending. A replica of
 the load in triode at half the drop, servoed against a resistor, is the next candidate.
 
+The second attempt fixed it. ``vfix`` now comes from a centring loop in ``dcc_buf``: a
+replica of phase B's half circuit at a quarter of the current is held by its own OTA at
+the level of a second replica whose drop is the middle of phase A's span, and the lvt
+diode in ``dcc_err`` is gone. With the loads widened (see the notes below), ``shift`` gave
+at least 222.5 mV each way at tt, ss_cold and ff_hot and at least 211.3 mV at the six
+crossings (ff_hot_low), with phase B at most 12.3 mV from the middle (ff_hot_rhigh).
+
 Centring replica off by the stage-1 tail current
 ------------------------------------------------
 With the centring loop in place, phase B's drop still sat 14 mV under the middle of phase
@@ -137,6 +144,74 @@ threshold is low there. ``clock`` at ff_hot and input duty 55 % settled with ``v
 saturated, and the two outputs came out 51.17 and 49.59 % (within the 48.5 to 51.5 %
 row, but 0.44 point worse than with the earlier lvt diode). The duty-error OTA's output
 range sets this, not the buffer. The duty row is met; no change was made here.
+
+Stage-1 pair short of saturation at ff_hot_low
+----------------------------------------------
+Once the replicas held the stage-1 drop itself at 0.3 vdd, the stage-1 current rose by
+about 5 %, and with the full 400 mV input step held static and load A off, the pair kept
+only 29 mV of V_DS above V_GS - V_T at ff_hot_low against the 50 mV of the Architecture,
+Budgets section (DC operating points of ``dcc_buf``; 44 mV before the change). The pair is
+now W = 8 um (two fingers) and its replica copies are scaled with it, which gives 55 mV at
+ff_hot_low and 251 mV at ff_hot.
+
+Duty-step overshoot at ss_cold after the load change
+----------------------------------------------------
+``step`` at ss_cold gave 27.2 % overshoot on the step from input duty 55 back to 45 %
+against the 15 % row (5.9 % on the step up; 10.9 % worst before the change), and
+``step`` at tt gave 17.3 % (4.4 % on the step up). The output duty
+returns from 40 % to 50 % in about 55 ns, runs on to 52.7 % and settles back over another
+60 ns. The wider phase loads raise K_d, most near the window edge where ``vctl`` sits at
+input duty 55 %, so the duty loop crosses over closer to the averager pole and loses
+phase margin. The buffer's span needs the wide loads, so the compensation of the duty
+loop (the duty-error OTA's g_m against its control capacitance) has to bring the
+crossover back. A higher stage-1 gain would also lower K_d, at the cost of reach (182 mV
+at ss_cold against the 130 mV budget). Not fixed here; the row fails at tt and ss_cold
+with this buffer.
+
+Duty-OTA tail short of 0.2 V
+----------------------------
+``clock`` printed 0.072 V on the duty OTA's tail at ss_cold and 0.138 V at tt. The node is
+the pair's common source, not the enable switch: the W/L = 1 lvt pair needed about 0.74 V
+of V_GS at 10 uA with its gates at vdd/2. The pair now runs in weak inversion, and the
+enable acts on the tail bias instead of switches in series with the tails. At W/L = 16
+(L = 2 um) the sources sat at 0.233 V at ss_cold in a DC operating point of ``dcc_err``
+with its inputs at vdd/2, which leaves no room for the averager ripple that each source
+follows through the degeneration. The pair is W/L = 32 (0.257 V in the same run), and the
+averager resistor went from 100 to 36 kOhm to hold tau near 10 ns with the larger gate
+load (8.5 ns at ff_hot, 12 ns at ss_cold, from a small step on one averager).
+
+Control voltage floating with en low
+------------------------------------
+With ``en`` low at ss_cold the nfet_01v8 and pfet_01v8 transmission gate between ``vctl``
+and ``vfix`` had a dead band around 0.9 V, so once the OTA was off ``vctl`` kept its last
+correction for microseconds. The gate is now of lvt devices (nfet W = 2 um, L = 0.15 um;
+pfet W = 8 um, L = 0.35 um). Its resistance, from a DC sweep of both nodes 10 mV apart with
+``en`` low, is 4.5 kOhm at most at ss_cold (near 0.8 V) over 0.6 to 1.96 V, about 11 ns
+on the control cap. ``enable`` reads 4.5 mV at ss_cold 100 ns after ``en`` falls. What is
+left is the drop across the gate while the vfix diode carries the control cap's charge:
+the tie pulls ``vfix`` up by about 80 mV, and the two then fall back together.
+
+Duty loop crossing over near 5 MHz
+----------------------------------
+With the weak-inversion pair and 43 kOhm of degeneration (Gm 36 uS at tt), ``step`` at tt
+gave 10.8 % overshoot. The loop crossed over near 5 MHz at tt, above the 2 to 3 MHz of
+the Architecture, Loop, in equations: K_d is about 0.6 /V in the step record (10.7 points
+of duty over 0.175 V of ``vctl``), and the control cap is 2.5 pF (AC run of ``dcc_err``).
+The degeneration went to 98 kOhm, which gives Gm of 17 to 21 uS over corners and an
+estimated crossover of 2.6 MHz at tt and 2.2 MHz at ss_cold. ``step`` then gave 0.18 %
+overshoot at tt and 0.78 % at ss_cold. Its ``vctl`` record decays with 32 to 39 ns at tt,
+faster than the 48 ns that this estimate and the averager predict, so the real crossover
+may lie up to 1.5 times higher; no bench breaks the loop to measure it.
+
+Duty-OTA gain lost near the top of vctl at ff_hot
+-------------------------------------------------
+After the degeneration change, ``clock`` at ff_hot and input duty 55 % settled at 50.99 %
+on outp and 49.82 % on outn (50.75 and 50.06 % before). ``vctl`` sits at 1.55 V there,
+0.43 V under the supply, where the W = 16 um mirror output runs in triode: the OTA's
+output conductance rose to 5 uS in a DC sweep of ``dcc_err`` (0.4 uS at 1.0 V), so its
+gain fell to about 4 with Gm at 20 uS. The mirror is now W = 32 um, L = 4 um, which halves
+its saturation voltage and keeps the output conductance at 2 uS there. The same ``clock``
+run gave 50.63 and 50.17 %.
 Drawn core: earlier cells read back into the layout
 ---------------------------------------------------
 The second ``make layout`` gave a core 74 um tall with every device twice, and
