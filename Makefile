@@ -2,21 +2,21 @@
 CONFIG := signoff/dcc.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all clock test unit signoff crossings clean
+.PHONY: all clock test unit signoff crossings layout plot clean
 
 all: clock
 
 # whole circuit at the typical corner, figures printed
-clock:
+clock: layout
 	$(SIM) clock --corner tt --at din=50
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
-test: unit
+test: unit layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
@@ -26,3 +26,11 @@ crossings:
 
 clean:
 	rm -rf build
+
+# drawn core: build/layout/dcc_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dcc_core.tcl
+
+# picture of the drawn core, doc/dcc_core.png
+plot: layout
+	$(PYTHON_EXE) layout/plot.py

@@ -41,9 +41,9 @@ let info_vctl = v(xdut.vctl)
 let info_vfix = v(xdut.vfix)
 * the duty OTA's two sources each follow their own averager's ripple: keep the lower
 let tail_err_ota = 0.5*(v(xdut.xerr.ta) + v(xdut.xerr.tb)) - 0.5*abs(v(xdut.xerr.ta) - v(xdut.xerr.tb))
-let tail_rep_ota = v(xdut.xbuf.ot)
-let tail_stage1 = v(xdut.xbuf.t1a)
-let tail_stage2 = v(xdut.xbuf.t2)
+let tail_rep_ota = v(xdut.xcore.xbuf_ot)
+let tail_stage1 = v(xdut.xcore.xbuf_t1a)
+let tail_stage2 = v(xdut.xcore.xbuf_t2)
 wrdata clock.dat inp inn outp outn vsup isup info_vctl info_vfix tail_err_ota tail_rep_ota tail_stage1 tail_stage2
 .endc
 .end
