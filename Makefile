@@ -1,5 +1,6 @@
 # Duty-corrected CML-to-CMOS clock converter
 CONFIG := signoff/dcc.toml
+CORE := signoff/dcc_core.toml
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all clock test unit signoff crossings layout plot clean
@@ -15,9 +16,11 @@ unit:
 
 signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 test: unit layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	signoff run $(CORE) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI

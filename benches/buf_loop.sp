@@ -8,27 +8,24 @@ vin in 0 1.2
 rsp ip inp 50
 rsn in inn 50
 
-* The duty OTA is replaced by a source that keeps phase A's load gate on vfix, the
-* loop's settled point at input duty 50 %.
-evctl vctl 0 vfix 0 1
-
+* drawn core; the duty-error block with en low ties phase A's load gate to vfix,
+* the loop's settled point at input duty 50 %
 xref vdd 0 nb dcc_ref
-xbuf vdd 0 inp inn vctl vfix nb bp bn dcc_buf
-xconv vdd 0 bp bn nb cp cn dcc_conv
+xcore vdd 0 inp inn vctl vfix nb cp cn dcc_core
+xerr vdd 0 0 0 0 nb vctl vfix dcc_err
 
-* estimated wire loads, as in the whole circuit
+* estimated wire loads outside the core, as in the whole circuit
 cwnb nb 0 40f
-cwbp bp 0 4f
-cwbn bn 0 4f
 cwctl vctl 0 10f
 cwfix vfix 0 10f
 
 * Tian probes across the links: swing replica loop (tail gate line ns1), centring loop (vfix)
 * The links carry gate current only, so the 0 V sources leave the operating point as it is.
-vns1_ota xbuf.ns1 xbuf.ns1_ota dc 0 ac 0
-ins1_ota 0 xbuf.ns1_ota dc 0 ac 0
-vvfix_ota vfix xbuf.vfix_ota dc 0 ac 0
-ivfix_ota 0 xbuf.vfix_ota dc 0 ac 0
+* Nets of the drawn core go by their flat names.
+vns1_ota xcore.xbuf_ns1 xcore.xbuf_ns1_ota dc 0 ac 0
+ins1_ota 0 xcore.xbuf_ns1_ota dc 0 ac 0
+vvfix_ota vfix xcore.xbuf_vfix_ota dc 0 ac 0
+ivfix_ota 0 xcore.xbuf_vfix_ota dc 0 ac 0
 
 .control
 foreach out ns1_ota vfix_ota
@@ -36,7 +33,7 @@ foreach out ns1_ota vfix_ota
   alter v$out acmag=1
   alter i$out acmag=0
   ac dec 40 1e2 1e10
-  let tv = -v(xbuf.$out)/(1 + v(xbuf.$out))
+  let tv = -v(xcore.xbuf_$out)/(1 + v(xcore.xbuf_$out))
   set voltage_plot = $curplot
 
   * current injection

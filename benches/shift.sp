@@ -17,8 +17,7 @@ rsp ip inp 50
 rsn in inn 50
 
 xref vdd 0 nb dcc_ref
-xbuf vdd 0 inp inn vctl vfix nb bp bn dcc_buf
-xconv vdd 0 bp bn nb cp cn dcc_conv
+xcore vdd 0 inp inn vctl vfix nb cp cn dcc_core
 xerr vdd 0 outp outn vdd nb vctl vfix dcc_err
 
 .control
@@ -26,24 +25,24 @@ set wr_singlescale
 set wr_vecnames
 
 op
-let a = v(xbuf.s1p)
-let b = v(xbuf.s1n)
+let a = v(xcore.xbuf_s1p)
+let b = v(xcore.xbuf_s1n)
 let vctl = v(vctl)
 let vfix = v(vfix)
 wrdata shift_a.dat a b vctl vfix
 dc vid -1.2 1.2 2m
-let out = v(bp) - v(bn)
+let out = v(xcore.bp) - v(xcore.bn)
 wrdata reach_a.dat vid out
 
 alter vsel dc = 1
 op
-let a = v(xbuf.s1p)
-let b = v(xbuf.s1n)
+let a = v(xcore.xbuf_s1p)
+let b = v(xcore.xbuf_s1n)
 let vctl = v(vctl)
 let vfix = v(vfix)
 wrdata shift_b.dat a b vctl vfix
 dc vid -1.2 1.2 2m
-let out = v(bp) - v(bn)
+let out = v(xcore.bp) - v(xcore.bn)
 wrdata reach_b.dat vid out
 .endc
 .end

@@ -15,10 +15,20 @@ proc step_figures {path steps window} {
     foreach step $steps end $ends {
         set before [wave::duty $times $differential 0.0 [expr {$step - $window}] $step]
         set after [wave::duty $times $differential 0.0 [expr {$end - $window}] $end]
+
+        # Output cycles count from the first input rise of the new clock. An output
+        # cycle that starts between the step and that rise still carries the old
+        # input, once the delay is longer than the gap between the step and its
+        # last input rise.
+        set inputs [wave::cycles $times $differential 0.0 $step $end]
+        if {![llength $inputs]} {
+            error "no input cycle after the step at $step"
+        }
+        set first [lindex $inputs 0 0]
         foreach name {outp outn} {
             set values [wave::column $data $name]
             set final [wave::duty $times $values $half [expr {$end - $window}] $end]
-            set duties [wave::cycle_duties $times $values $half $step $end]
+            set duties [wave::cycle_duties $times $values $half $first $end]
             wave::emit overshoot_pct [wave::overshoot $duties $final [expr {$after - $before}]]
         }
     }

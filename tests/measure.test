@@ -439,4 +439,43 @@ test enable-no-vfix {a record without vfix fails} -body {
     enable_figures [file join $cases two_rows.dat] 100e-9 50e-9
 } -returnCodes error -match glob -result {*no vector*}
 
+# step record: the input rises at odd ns and steps from 45 to 55 % at 10.6 ns; the
+# outputs (both alike) follow 1.03 ns late, 49.5 % before the step, then 60, 49 and 50 %
+proc cycles_wave {times delay duties edge low high} {
+    set values {}
+    foreach t $times {
+        set k [expr {int(floor(($t - $delay) / 2e-9))}]
+        set x [expr {$t - $delay - 2e-9 * $k}]
+        set duty [lindex $duties [expr {max(0, min($k, [llength $duties] - 1))}]]
+        set high_time [expr {$duty * 2e-9}]
+        if {$x < $high_time} {
+            set u [expr {min(0.5 + $x / $edge, 0.5 + ($high_time - $x) / $edge)}]
+        } else {
+            set u [expr {max(0.5 - ($x - $high_time) / $edge, 0.5 + ($x - 2e-9) / $edge)}]
+        }
+        lappend values [expr {$low + ($high - $low) * min(1.0, max(0.0, $u))}]
+    }
+    return $values
+}
+
+proc step_record {path} {
+    set times [samples 40e-9 2e-12]
+    set input_duties {0.45 0.45 0.45 0.45 0.45 0.55}
+    set output_duties {0.495 0.495 0.495 0.495 0.495 0.6 0.49}
+    set inp [cycles_wave $times 1e-9 [concat $input_duties [lrepeat 15 0.55]] 300e-12 1.0 1.4]
+    set inn {}
+    foreach value $inp { lappend inn [expr {2.4 - $value}] }
+    set outp [cycles_wave $times 2.03e-9 [concat $output_duties [lrepeat 15 0.5]] 60e-12 0 1.8]
+    write_record $path {time inp inn outp outn vsup} \
+        [list $times $inp $inn $outp $outp [lrepeat [llength $times] 1.8]]
+}
+
+test step-late-output {a pre-step output cycle that starts after the step is not counted} -setup {
+    step_record step_late.dat
+} -body {
+    figures_capture step_figures step_late.dat 10e-9 10e-9
+} -cleanup {
+    file delete step_late.dat
+} -result {{overshoot_pct = 10} {overshoot_pct = 10}}
+
 cleanupTests
