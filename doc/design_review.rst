@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading the requirements and the plan and
 working concrete cases through it. The table keeps each finding that held, what was done
 about it, and the test or run that covers it. "CI" means a row of ``signoff run
-signoff/dcc.toml``. A status of *open* means the case is not closed yet and stands in
+signoff/dcc.toml``. Rows D1 and D2 come from a review of the first whole circuit, rows
+C1 to C4 from a review of the centring change. A status of *open* means the case is not closed yet and stands in
 ``signoff/pending`` or below.
 
 .. list-table::
@@ -37,23 +38,25 @@ signoff/dcc.toml``. A status of *open* means the case is not closed yet and stan
      - blocks ``shift_range``
      - A replica loop in ``dcc_buf`` holds the stage-1 drop at 0.3 vdd at every corner.
      - ``shift`` at every corner in CI; ``clock`` prints the stage-1 tail
-     - open: the swing holds, but ``shift_range`` is 184 mV at ff_hot and 186 mV at
-       ss_cold (signoff run at ca51882); replica loop stability has no bench yet; both pending
+     - covered: ``shift_range`` at least 223.5 mV at the three corners on the extracted
+       core, and the swing replica loop 78.3 deg or more in ``buf_loop`` (clean-clone CI run of ccb48eb)
    * - R4
      - OTA input pairs at vdd/2 do not fit at ss_cold.
      - blocks ``duty``, ``ref_pm``
      - Duty OTA: nfet_01v8_lvt pair, degenerated. Reference OTA: pfet_01v8_lvt pair.
      - ``clock`` prints ``tail_err_ota_min_v``; ``ref_loop``
-     - open: duty OTA tail 0.072 V at ss_cold, 0.138 V at tt (signoff run at ca51882),
+     - covered: duty OTA tail 0.223 V at ss_cold (clean-clone CI run of ccb48eb); 0.199 V at the
+       ss_cold_rlow crossing (``make crossings`` at 1ca3d35, outside CI),
        under 0.2 V; pending
    * - R5
      - The PMOS-load window is narrow; a fixed ``vfix`` can sit outside it.
      - blocks ``duty`` at ss_cold
-     - pfet_01v8_lvt loads; ``vfix`` from an lvt diode at 10 uA, which tracks cut-off.
+     - pfet_01v8_lvt loads of W = 34 um, L = 0.5 um; ``vfix`` from the centring loop
+       (D1).
      - ``clock`` prints ``vctl_v`` and ``vfix_v``
-     - covered at the three corners: settled ``vctl`` at most 0.97 V against an edge of
-       1.03 V at ss_cold (54 mV inside), 181 mV inside at tt; one ss_cold mismatch sample
-       settles 33 mV past the edge with its duty met (signoff run at ca51882)
+     - open: settled ``vctl`` 0.908 V at ss_cold, din 55, 43 mV inside the 0.951 V edge
+       against the 50 mV target (clean-clone CI run of ccb48eb; 38.6 mV on the schematic); duty met;
+       pending ``vctl_window``
    * - R6
      - K_d varies about 3 times across the window.
      - removes margin
@@ -98,9 +101,9 @@ signoff/dcc.toml``. A status of *open* means the case is not closed yet and stan
      - Replica loop made part of the first cut; the degenerated pair never switches
        fully, so its drains stay near the balanced drop of 0.3 vdd.
      - ``shift`` at ss_cold and ff_hot in CI; ``tail_stage1_min_v``
-     - open: ``shift_range`` missed at ff_hot and ss_cold and on the crossings ss_hot,
-       ff_hot_low and sf (``make crossings`` at ca51882); the pair keeps 0.24 V of tail at
-       ss_cold; pending
+     - covered: ``shift_range`` at least 223.5 mV in CI (clean-clone CI run of ccb48eb) and at least
+       200.9 mV on the crossings (``make crossings`` at 1ca3d35); stage-1 tail 0.280 V at
+       ss_cold
    * - S2
      - The loop cannot see a duty error common to both outputs; sf and fs were never run.
      - blocks ``duty`` over process
@@ -116,3 +119,58 @@ signoff/dcc.toml``. A status of *open* means the case is not closed yet and stan
        started state and fails when the ramp run ends more than 5 % from it.
      - fault ``ref_no_startup`` in CI
      - covered: the fault fails ``ref_startup`` (signoff run at ca51882)
+   * - D1
+     - The loop's reach is lopsided over corners: ``vfix`` from a saturated lvt diode does
+       not centre phase B's load in phase A's span (shift +184/-320 mV at ff_hot, 147 mV
+       at ss_hot, 135 mV at ff_hot_low).
+     - blocks ``shift_range``
+     - ``vfix`` is made in ``dcc_buf`` by a centring loop: a phase-B replica at I/4 is
+       held at the drop of a second replica whose loads are fully on, which sits exactly
+       at the middle of phase A's span. Every replica carries a copy of the input device.
+     - ``shift`` at every corner in CI (prints ``centre_mv``); ``make crossings``
+     - covered: shift 223.5 to 292.6 mV each way, centring error at most 13.9 mV (clean-
+       clone CI run of ccb48eb); crossings at least 200.9 mV (``make crossings`` at
+       1ca3d35)
+   * - D2
+     - The swing replica loop's stability was not shown.
+     - check not made
+     - Each bias loop of ``dcc_buf`` (swing replica, centring) has a kit-resistor link at
+       its OTA output; ``buf_loop`` puts a Tian probe across each link in turn.
+     - ``buf_loop`` at every corner in CI, row ``buf_pm``
+     - covered: swing replica 78.3 to 83.3 deg, centring 89.5 to 107.2 deg at the three
+       corners, extracted core (clean-clone CI run of ccb48eb)
+   * - C1
+     - The duty-OTA tail (0.072 V at ss_cold) is the pair's common source: the W/L = 1
+       pair needs about 0.74 V of V_GS.
+     - blocks R4
+     - lvt pair in weak inversion at W/L = 32 (W/L = 16 left 0.23 V in DC and the
+       averager ripple rides on each source), averager resistor cut to 36 kOhm to keep
+       tau_a, ``en`` switches the tail bias between ``nb`` and ``vss``.
+     - ``clock`` prints ``tail_err_ota_min_v`` at every corner
+     - covered: tail 0.223 V at ss_cold (clean-clone CI run of ccb48eb); the mismatch row
+       is missed since, pending ``mismatch`` (Design failures)
+   * - C2
+     - At 1.62 V the span leaves no room for centring error (411 mV at ss_cold).
+     - blocks ``shift_range``
+     - Phase loads widened to W = 34 um and lengthened to L = 0.5 um; the longer device
+       cut the leakage that shortened the span at ff_hot_low with ``vctl`` near vdd.
+     - ``shift`` at ss_cold in CI; ``make crossings`` at ss_hot, ff_hot_low, ss_cold_rlow
+     - covered: 223.5 mV at ss_cold in CI (clean-clone CI run of ccb48eb); 223.3 mV at
+       ss_hot, 200.9 mV at ff_hot_low (``make crossings`` at 1ca3d35)
+   * - C3
+     - A centring OTA on an lvt pair has no headroom at ss_cold.
+     - removes margin of C2
+     - Centring OTA on an nfet_01v8 pair, W = 5 um, L = 1 um.
+     - ``buf_loop`` and ``shift`` at ss_cold in CI
+     - covered: centring loop 107.2 deg at ss_cold, centring error 3.9 mV there (clean-
+       clone CI run of ccb48eb)
+   * - C4
+     - With ``en`` low, ``vctl`` floats at ss_cold: the standard-threshold transmission
+       gate has a dead band near 0.9 V.
+     - mode change fails
+     - Tie of lvt devices (nfet_01v8_lvt W = 2 um, pfet_01v8_lvt W = 8 um), 4.5 kOhm at
+       its worst point near 0.8 V at ss_cold.
+     - ``enable`` at every corner in CI, project rows ``enable_tie`` (at most 10 mV) and
+       ``enable_duty``
+     - covered: 1.05 to 4.24 mV, duty after the loop closes again 49.83 to 51.13 % (clean-
+       clone CI run of ccb48eb)

@@ -165,8 +165,10 @@ input duty 55 %, so the duty loop crosses over closer to the averager pole and l
 phase margin. The buffer's span needs the wide loads, so the compensation of the duty
 loop (the duty-error OTA's g_m against its control capacitance) has to bring the
 crossover back. A higher stage-1 gain would also lower K_d, at the cost of reach (182 mV
-at ss_cold against the 130 mV budget). Not fixed here; the row fails at tt and ss_cold
-with this buffer.
+at ss_cold against the 130 mV budget). Not fixed in the buffer. With the duty-error
+OTA's wider degeneration in place (next entries), the same buffer gave 6.3 % at tt,
+10.3 % at ss_cold and 3.8 % at ff_hot (``signoff sim signoff/dcc.toml step``, schematic,
+at 1ca3d35), and the row is met on the schematic.
 
 Duty-OTA tail short of 0.2 V
 ----------------------------
@@ -284,4 +286,41 @@ Drawn core: inner probes not found
 ``RHS "v(xdut.xcore.xbuf.t2)" invalid``. The extracted core is one flat subcircuit, so
 the stage-2 tail is ``xdut.xcore.xbuf_t2`` there, named by its label in the layout. The
 ``clock`` deck now probes ``xbuf_ot``, ``xbuf_t1a`` and ``xbuf_t2`` of ``xcore``, which
-holds for the drawn core and under a layout fault, but not with ``--schematic``.
+holds for the drawn core and under a layout fault, but not with ``--schematic``. The
+``shift`` and ``buf_loop`` decks hold the drawn core too and probe it the same way.
+
+Step overshoot read from a cycle of the old input
+-------------------------------------------------
+``step`` at ss_cold on the extracted core printed 102.6 % overshoot on the step back to
+input duty 45 %. The post script counted output cycles from the nominal step time, 0.6 ns
+before the input actually switches, and with the core's delay near 1 ns the first output
+cycle after that time still came from the old clock: 50.08 % above the final 50.05 %, so
+the real first cycle at 39.9 % was taken for an excursion on the far side. Output cycles
+now count from the first input rise after the step, which belongs to the new clock
+whenever the delay is under one period; tcltest ``step-late-output`` holds a record of
+this kind. The same run then reads 16.0 % (and 3.5 % on the step up).
+
+Step overshoot over the row on the extracted core
+-------------------------------------------------
+With the measurement mended, ``step`` at ss_cold on the extracted core gave 16.0 % on the
+step back to input duty 45 % against the 15 % row, where the schematic gave 10.3 %
+(``signoff sim signoff/dcc.toml step``, 2026-12-22 21:45 UTC). The cause was not
+isolated: the loop's gain and crossover were not measured on the extracted core. The
+row is pending after this one run, and the loop's compensation is to be checked again
+once the core is redrawn for its delay.
+
+Mismatch spread of the duty after the duty-OTA change
+-----------------------------------------------------
+The mismatch row came out 47.40 to 52.67 % with 5 of 80 samples outside 47.5 to 52.5 %
+(clean-clone CI run of ccb48eb, extracted core, tt and ss_cold), where the earlier design
+gave 49.56 to 50.77 %. In every sample the two outputs part by up to 4.9 points while
+their common error stays under 0.46 point, so the loop settles with the output averages
+up to about 90 mV apart: an input offset of the duty-error OTA, not a reach or window
+limit (settled ``vctl`` stays 20 to 110 mV from ``vfix``). The likely source is the pair of
+separate 10 uA tails (W = 2 um, L = 0.5 um): their mismatch current flows through the
+degeneration resistor between the sources, whose length went from 30 to 90 um to bring
+the crossover down, so the offset grew about three times. This was not confirmed by a
+run and not fixed in this change. Candidates are tails of much larger area at the same
+W/L, or a lower degeneration with a larger control capacitor for the same crossover;
+either must keep the slew at ss_cold above 5 V/us and the tail above 0.2 V.
+
