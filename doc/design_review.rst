@@ -74,26 +74,28 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - blocks ``startup``
      - Degenerated OTA tail of 20 uA on about 3 pF; ``startup`` writes ``vctl``.
      - ``startup`` at every corner in CI
-     - covered: 215 ns at ss_cold (signoff run at ca51882)
+     - covered: 394 ns at ss_cold on the extracted core (clean-clone CI run of ccb48eb)
    * - R9
      - Rising edges slow about 1.95 times at ss_cold.
      - blocks ``edges``
      - Output stage of 8.6 um PMOS, 3.5 um NMOS, with the latch ahead of it.
      - ``clock`` ``trf_ps`` at every corner
-     - covered: 86.9 ps at ss_cold (signoff run at ca51882)
+     - covered: 85.9 ps at ss_cold on the extracted core (clean-clone CI run of ccb48eb)
    * - R10
      - Delay at 45 and 55 % input duty was not run.
      - blocks ``delay``
      - ``delay``, ``edges`` and ``function`` run at 45, 50 and 55 %.
      - ``clock`` in CI
-     - covered: row met, 504 ps at ss_cold, din 45; 454 ps at ss_cold, din 50, inside
-       the 480 ps budget (signoff run at ca51882)
+     - open: the row runs at 45, 50 and 55 % and is missed on the extracted core, 845 ps
+       at ss_cold, din 55, and 787 ps at din 50 against the 480 ps budget (clean-clone CI run of ccb48eb);
+       540 ps on the schematic; pending ``delay``
    * - R11
      - CI time.
      - margin
      - ``clock`` starts with ``en`` low for 100 ns and stops at 600 ns; 5 ps steps.
      - README run times
-     - covered: README run times
+     - open: the clean-clone CI run takes 3069 s on the extracted core (clean-clone CI run of ccb48eb);
+       pending ``ci_time``
    * - S1
      - Stage 1 cannot give 190 mV each way at ss_cold and keep headroom at ff_hot when
        its pair fully switches.
@@ -110,8 +112,8 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - ``clock`` prints ``common_pct``; project row ``common_duty`` (within 0.7 point)
        at every corner; ``make crossings`` runs ``clock`` at sf and fs.
      - CI row ``common_duty``; ``make crossings``
-     - covered: common error at most 0.44 point in CI and 0.52 point on the crossings,
-       0.09 at sf, 0.29 at fs (``make crossings`` at ca51882)
+     - covered: common error at most 0.49 point in CI (clean-clone CI run of ccb48eb) and 0.45 point
+       on the crossings, 0.06 at sf, 0.27 at fs (``make crossings`` at 1ca3d35)
    * - S3
      - A reference that never starts on the slow ramp passes ``ref_startup``.
      - blocks ``ref_startup``
@@ -128,8 +130,8 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        held at the drop of a second replica whose loads are fully on, which sits exactly
        at the middle of phase A's span. Every replica carries a copy of the input device.
      - ``shift`` at every corner in CI (prints ``centre_mv``); ``make crossings``
-     - covered: shift 223.5 to 292.6 mV each way, centring error at most 13.9 mV (clean-
-       clone CI run of ccb48eb); crossings at least 200.9 mV (``make crossings`` at
+     - covered: shift 223.5 to 292.6 mV each way, centring error at most 13.9 mV (clean-clone
+       CI run of ccb48eb); crossings at least 200.9 mV (``make crossings`` at
        1ca3d35)
    * - D2
      - The swing replica loop's stability was not shown.
@@ -162,8 +164,8 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - removes margin of C2
      - Centring OTA on an nfet_01v8 pair, W = 5 um, L = 1 um.
      - ``buf_loop`` and ``shift`` at ss_cold in CI
-     - covered: centring loop 107.2 deg at ss_cold, centring error 3.9 mV there (clean-
-       clone CI run of ccb48eb)
+     - covered: centring loop 107.2 deg at ss_cold, centring error 3.9 mV there (clean-clone
+       CI run of ccb48eb)
    * - C4
      - With ``en`` low, ``vctl`` floats at ss_cold: the standard-threshold transmission
        gate has a dead band near 0.9 V.
@@ -172,5 +174,5 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        its worst point near 0.8 V at ss_cold.
      - ``enable`` at every corner in CI, project rows ``enable_tie`` (at most 10 mV) and
        ``enable_duty``
-     - covered: 1.05 to 4.24 mV, duty after the loop closes again 49.83 to 51.13 % (clean-
-       clone CI run of ccb48eb)
+     - covered: 1.05 to 4.24 mV, duty after the loop closes again 49.83 to 51.13 % (clean-clone
+       CI run of ccb48eb)
