@@ -24,7 +24,7 @@ test: unit layout
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: layout
 	tclsh scripts/crossings.tcl
 
 clean:

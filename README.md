@@ -82,7 +82,9 @@ ss_cold; stage-1 tail 0.280 V at ss_cold. Input-referred reach at least 181.6 mV
 `make crossings` at 1ca3d35 (schematic, 2026-12-22 21:12 to 21:25 UTC, outside CI): every
 crossing row met at ss_hot, ff_hot_low, ss_cold_rlow, ff_hot_rhigh, sf and fs; shift at
 least 200.9 mV (ff_hot_low); duty 49.45 to 51.40 % (ff_hot_low, din 55); common error at
-most 0.45 point; reference start at most 48.5 ns. The duty-error OTA's tail reads 0.199 V at ss_cold_rlow.
+most 0.45 point; reference start at most 48.5 ns. `make crossings` now runs on the extracted
+core, like CI; of that, only `shift` at ff_hot_low has been run (202.9 mV, `signoff sim
+scripts/crossings.toml` at 4926e7b). The duty-error OTA's tail reads 0.199 V at ss_cold_rlow.
 
 Rows not met, and parts not built, are in `signoff/pending`, which CI prints. The
 SystemVerilog model and the datasheet are not built yet.
