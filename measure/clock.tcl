@@ -9,10 +9,7 @@ proc clock_figures {path window} {
     set to [lindex $times end]
     set from [expr {$to - $window}]
 
-    set differential {}
-    foreach p [wave::column $data inp] n [wave::column $data inn] {
-        lappend differential [expr {$p - $n}]
-    }
+    set differential [wave::difference $data inp inn]
     set outputs [dict create outp [wave::column $data outp] outn [wave::column $data outn]]
 
     # settled duty and swing, each output
@@ -21,12 +18,10 @@ proc clock_figures {path window} {
     set duties {}
     set switching {}
     dict for {name values} $outputs {
-        set cycles [wave::cycles $times $values $half $from $to]
-        if {[llength $cycles]} {
-            set duty [wave::cycles_duty $cycles $from $to]
+        lassign [wave::output_duty $times $values $half $from $to] duty switches
+        if {$switches} {
             lappend switching $name
         } else {
-            set duty [wave::high_share $times $values $half $from $to]
             puts stderr "clock: $name does not switch in the last [expr {$window * 1e9}] ns"
         }
         lappend duties $duty

@@ -11,10 +11,7 @@ proc core_delays {path window} {
     set to [lindex $times end]
     set from [expr {$to - $window}]
 
-    set differential {}
-    foreach p [wave::column $data inp] n [wave::column $data inn] {
-        lappend differential [expr {$p - $n}]
-    }
+    set differential [wave::difference $data inp inn]
 
     set core {}
     set buffer {}

@@ -35,9 +35,7 @@ proc enable_figures {path delay window} {
     if {$reading > $rise} {
         error "en rises [expr {($rise - $fall) * 1e9}] ns after falling, before the tie is read"
     }
-    set difference [lmap control [wave::column $data vctl] fixed [wave::column $data vfix] {
-        expr {$control - $fixed}
-    }]
+    set difference [wave::difference $data vctl vfix]
     wave::emit gap_mv [expr {1e3 * abs([wave::value_at $times $difference $fall])}]
     wave::emit tie_mv [expr {1e3 * abs([wave::value_at $times $difference $reading])}]
 
@@ -48,12 +46,8 @@ proc enable_figures {path delay window} {
         error "the duty window starts before en rises again"
     }
     foreach name {outp outn} {
-        set values [wave::column $data $name]
-        set cycles [wave::cycles $times $values $half $from $to]
-        if {[llength $cycles]} {
-            set duty [wave::cycles_duty $cycles $from $to]
-        } else {
-            set duty [wave::high_share $times $values $half $from $to]
+        lassign [wave::output_duty $times [wave::column $data $name] $half $from $to] duty switches
+        if {!$switches} {
             puts stderr "enable: $name does not switch in the last [expr {$window * 1e9}] ns"
         }
         wave::emit duty_pct $duty

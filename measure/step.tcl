@@ -6,10 +6,7 @@ proc step_figures {path steps window} {
     set data [wave::read $path]
     set times [wave::column $data time]
     set half [expr {[lindex [wave::column $data vsup] end] / 2.0}]
-    set differential {}
-    foreach p [wave::column $data inp] n [wave::column $data inn] {
-        lappend differential [expr {$p - $n}]
-    }
+    set differential [wave::difference $data inp inn]
     set ends [concat [lrange $steps 1 end] [lindex $times end]]
 
     foreach step $steps end $ends {

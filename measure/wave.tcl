@@ -250,6 +250,23 @@ proc wave::average {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# sample-by-sample difference of two columns, such as the differential input
+proc wave::difference {data first second} {
+    lmap a [column $data $first] b [column $data $second] {
+        expr {$a - $b}
+    }
+}
+
+# settled duty of an output over a window, and whether it switches there: an output
+# that stops switching reads its share of time above the level, 0 or 100 %
+proc wave::output_duty {times values level from to} {
+    set cycles [cycles $times $values $level $from $to]
+    if {[llength $cycles]} {
+        return [list [cycles_duty $cycles $from $to] 1]
+    }
+    return [list [high_share $times $values $level $from $to] 0]
+}
+
 # value at one instant, interpolated between samples
 proc wave::value_at {times values at} {
     if {$at < [lindex $times 0] || $at > [lindex $times end]} {
