@@ -30,7 +30,7 @@ let b = v(xcore.xbuf_s1n)
 let vctl = v(vctl)
 let vfix = v(vfix)
 wrdata shift_a.dat a b vctl vfix
-dc vid -1.2 1.2 2m
+dc vid -1.2 1.2 5m
 let out = v(xcore.bp) - v(xcore.bn)
 wrdata reach_a.dat vid out
 
@@ -41,7 +41,7 @@ let b = v(xcore.xbuf_s1n)
 let vctl = v(vctl)
 let vfix = v(vfix)
 wrdata shift_b.dat a b vctl vfix
-dc vid -1.2 1.2 2m
+dc vid -1.2 1.2 5m
 let out = v(xcore.bp) - v(xcore.bn)
 wrdata reach_b.dat vid out
 .endc
