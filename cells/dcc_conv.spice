@@ -13,38 +13,40 @@ XMdiode_x x x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.7 nf=2 ad=0.8265 as=1.6
 XMdiode_y y y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.7 nf=2 ad=0.8265 as=1.653 pd=6.28 ps=12.56
 
 * cross-coupled loads
-* 0.35 of the diode: regeneration without hysteresis
-XMcross_x x y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcross_y y x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.18 of the diode: at 0.35 they held x and y about 20 ps longer before the crossing
+XMcross_x x y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcross_y y x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * branch for op: p pulled up from y, pulled down from x
-* 1x diode: about 250 uA into the nfet diode
-XMfeed_x mirror_x x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.8 nf=2 ad=0.841 as=1.682 pd=6.38 ps=12.76
-XMndiode_x mirror_x mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.08x diode pull-up against 1.4x nfet pull-down sets equal p edges
-XMup_p p y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.2 nf=2 ad=0.899 as=1.798 pd=6.78 ps=13.56
-XMdown_p p mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* Both branches run at twice the diode current: the wiring of p and p_bar in the
+* drawn core is about as large as their devices, and 1x left p the slowest node.
+* 2x diode: about 500 uA into the nfet diode
+XMfeed_x mirror_x x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.7 nf=3 ad=2.262 as=2.262 pd=16.76 ps=16.76
+XMndiode_x mirror_x mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 2.16x diode pull-up against 1.4x nfet pull-down sets equal p edges
+XMup_p p y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12.3 nf=3 ad=2.378 as=2.378 pd=17.56 ps=17.56
+XMdown_p p mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.6 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
 * branch for on: p_bar pulled up from x, pulled down from y
-XMfeed_y mirror_y y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.8 nf=2 ad=0.841 as=1.682 pd=6.38 ps=12.76
-XMndiode_y mirror_y mirror_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMup_pbar p_bar x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.2 nf=2 ad=0.899 as=1.798 pd=6.78 ps=13.56
-XMdown_pbar p_bar mirror_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfeed_y mirror_y y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.7 nf=3 ad=2.262 as=2.262 pd=16.76 ps=16.76
+XMndiode_y mirror_y mirror_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMup_pbar p_bar x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12.3 nf=3 ad=2.378 as=2.378 pd=17.56 ps=17.56
+XMdown_pbar p_bar mirror_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.6 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 
 * p to p_bar coupling
 * Weak latch: p and p_bar cross together, so the slow nfet-mirror edge of one
 * branch is paced by the fast pfet-mirror edge of the other and op and on stay
 * complementary across nfet/pfet skew. The mirror currents overdrive it.
-XMlatch_pp p p_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMlatch_pn p p_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlatch_bp p_bar p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMlatch_bn p_bar p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlatch_pp p p_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMlatch_pn p p_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlatch_bp p_bar p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMlatch_bn p_bar p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output inverters
-* 1.65/0.9: centres the common duty error at tt
-XMop_p op p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.65 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-XMop_n op p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XMon_p on p_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.65 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-XMon_n on p_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* 3.3/1.8: the ratio of 1.65/0.9, which centres the common duty error at tt
+XMop_p op p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMop_n op p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMon_p on p_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMon_n on p_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 .ends dcc_conv
