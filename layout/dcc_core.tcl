@@ -359,7 +359,7 @@ set blocks [list \
         pads {0 0 0} gap {bp {2 up} bn {2 up} nb {1 up} vdd {3 up} vss {0 down}}]]
 
 # nets that cross the gap between the blocks, one metal3 lane a side each
-set shared {bp bn nb vdd vss}
+set shared {bp nb bn vss vdd}
 set lane_pitch 0.8
 
 set ports {vdd vss inp inn vctl vfix nb op on}
@@ -379,6 +379,27 @@ proc via2_at {x y} {
 
 proc via3_at {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Complementary nets never take neighbouring tracks where their spans overlap:
+# their coupling counts twice, and next to each other it made up a quarter of x
+# and of p.
+set partners {x y y x p p_bar p_bar p mirror_x mirror_y mirror_y mirror_x op on on op
+    s1p s1n s1n s1p bp bn bn bp}
+
+proc beside_partner {net x1 x2 index packed} {
+    global partners
+    if {![dict exists $partners $net]} {
+        return 0
+    }
+    set partner [dict get $partners $net]
+    foreach track $packed {
+        lassign $track other a b other_index
+        if {$other eq $partner && abs($other_index - $index) <= 1 && $a < $x2 && $b > $x1} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc track_count {channel side} {
@@ -597,6 +618,13 @@ foreach {block setup} $blocks {
                     break
                 }
             }
+            # and two slots from its partner's riser
+            if {[dict exists $partners $net] && [dict exists $risers [dict get $partners $net]]} {
+                lassign [dict get $risers [dict get $partners $net]] other a b
+                if {abs($other - $slot) < 1.5 * $riser_pitch && $low <= $b && $high >= $a} {
+                    set free 0
+                }
+            }
             if {$free} {
                 set best $slot
                 break
@@ -625,7 +653,12 @@ foreach {block setup} $blocks {
         foreach span [lsort -real -index 1 $spans] {
             lassign $span net x1 x2
             set index 0
-            while {$index < [llength $ends] && [lindex $ends $index] + 0.4 > $x1} {
+            while {$index < [llength $ends] && ([lindex $ends $index] + 0.4 > $x1 || [beside_partner $net $x1 $x2 $index $packed])} {
+                incr index
+            }
+            # an empty track keeps a partner's last track apart
+            if {$index == [llength $ends] && [beside_partner $net $x1 $x2 $index $packed]} {
+                lappend ends -Inf
                 incr index
             }
             if {$index == [llength $ends]} {
