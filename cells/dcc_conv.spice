@@ -18,8 +18,8 @@ XMcross_x x y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 XMcross_y y x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * branch for op: p pulled up from y, pulled down from x
-* Both branches run at twice the diode current: the wiring of p and p_bar in the
-* drawn core is about as large as their devices, and 1x left p the slowest node.
+* Both branches run at twice the diode current, because in the drawn core p and
+* p_bar carry about as much wiring as device load, and at 1x they were the slowest nodes.
 * 2x diode: about 500 uA into the nfet diode
 XMfeed_x mirror_x x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.7 nf=3 ad=2.262 as=2.262 pd=16.76 ps=16.76
 XMndiode_x mirror_x mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -324,3 +324,64 @@ run and not fixed in this change. Candidates are tails of much larger area at th
 W/L, or a lower degeneration with a larger control capacitor for the same crossover;
 either must keep the slew at ss_cold above 5 V/us and the tail above 0.2 V.
 
+
+Drawn core: converter wired across the whole core
+-------------------------------------------------
+On the five-row core the converter's devices sat at one end of rows 3 and 4, but its
+nets still ran through the shared channels: ``x`` carried 45 um of metal2 and a 29 um
+metal3 riser over the ring channel (25 fF of wiring), and ``p`` 20 um and 27 um (15 fF).
+The core is now two blocks side by side, each with its own rows, channels and rings. The
+buffer keeps its five rows, right-aligned so that the stage-2 pair and its loads end at
+the edge that faces the converter, with the phase loads over the two pairs. The
+converter has three short rows of its own (tail, NMOS, PMOS). ``bp``, ``bn``, ``nb``,
+``vdd`` and ``vss`` cross the gap between the rings on metal3 lanes and metal4. This cut
+the wiring of ``x`` and ``y`` to 19 and 16 fF but left ``p`` and ``p_bar`` near 14 fF, and
+``core_delay`` went from 470 to 488 ps to 457 to 479 ps at tt, and from 566 to 576 ps to
+546 to 571 ps at ss_cold (``signoff sim signoff/dcc_core.toml core_delay``). The core grew
+from 54.1 x 79.6 um to 92.3 x 75.8 um.
+
+Converter: p held by the slow edge of x and y
+---------------------------------------------
+Nodes probed in a copy of the ``core_delay`` deck on the extracted core split the 457 to
+479 ps at tt into 83 to 86 ps to the stage-1 crossing, 56 ps to ``bp``/``bn``, 58 to 61 ps
+to ``x``/``y``, 177 to 178 ps to ``p``/``p_bar`` and 83 to 97 ps to the output inverter. At
+ss_cold the ``p`` stage took 226 to 229 ps. The side of ``x`` or ``y`` that is released rises
+through the cross-coupled device alone, and at 1.62 V and -40 C it only reaches 0.6 to
+0.75 V from 0.39 V, so the pull-up of one branch and the pull-down of the other are still
+on while the opposite pair turns on, and ``p`` waits for them. Sizes were tried in that
+copy by editing the extracted netlist. Cross-coupled devices 1.5 and 2 times as wide made
+it 20 to 50 ps slower at tt, pfet_01v8_lvt loads (L = 0.35 um) 80 to 125 ps slower at
+ss_cold, and a larger stage-2 swing or a standard-threshold converter pair 15 to 55 ps
+slower. Twice the width in both output branches (feed, NMOS diode, pull-up, pull-down,
+weak latch, output inverter) with cross-coupled loads at 0.18 of the diode took about
+90 ps off at tt and 110 ps at ss_cold in that copy for 0.4 mA, about as much as the whole
+converter at twice its size for two thirds of the added current, and that is the change
+made. The larger devices bring more wiring with them, and the core grew to 98.5 x
+75.8 um. ``core_delay`` came out 405 to 429 ps at tt, 490 to 507 ps at ss_cold and 341 to
+373 ps at ff_hot (commit 278a218 with the layout above), and ``clock`` 630.5 to 740.7 ps
+at ss_cold and 507.8 to 611.9 ps at tt, input duty 55 %. The converter
+draws 1.01 mA at tt in the ``core_delay`` deck (0.61 mA before) against its 0.60 mA in
+the Architecture, Budgets section. A converter at 1.5 times this size would take about
+45 ps more off at ss_cold for 0.6 mA more at tt.
+
+Drawn core: complementary nets on neighbouring tracks
+-----------------------------------------------------
+In the extracted core ``x`` and ``y`` were coupled by 6.5 fF and ``p`` and ``p_bar`` by
+5.7 fF, and the two nets of each pair took neighbouring tracks in every channel, because
+their spans are alike. A coupling between nets that move in opposite directions counts
+twice. With the two couplings left out of the netlist ``core_delay`` at ss_cold fell from
+490 to 507 ps to 439 to 447 ps. The layout script now keeps one free track between the
+two nets of each complementary pair (``x``/``y``, ``p``/``p_bar``, the mirror nets,
+``op``/``on``, ``s1p``/``s1n``, ``bp``/``bn``) where their spans overlap, and two riser
+slots between their risers, and the gap lanes put ``nb`` between ``bp`` and ``bn``. The
+couplings of ``x``/``y`` and ``p``/``p_bar`` fell to 3.1 and 3.9 fF, and that of ``bp``/``bn``
+to 2.4 fF. ``core_delay`` came out 377 to 397 ps at tt and 452
+to 472 ps at ss_cold, and ``clock`` at ss_cold 590.6 to 695.4 ps at input duty 45 % and
+600.6 to 703.1 ps at input duty 55 %, at tt 461.7 to 569.8 ps and 475.9 to 579.9 ps
+(commit cfb6b47). The supply current at tt is 1.85 mA, against 1.44 mA before the
+converter change.
+
+With these three attempts the ``delay`` row is still missed at ss_cold, by about 100 ps,
+and ``core_delay`` by about 170 ps. What is left is mostly the converter at low supply,
+where its pfet_01v8 loads need about 1.2 V, and the channel-routed layout. No further
+attempt is made on this limit, and the figures above are its best.

@@ -382,8 +382,8 @@ proc via3_at {x y} {
 }
 
 # Complementary nets never take neighbouring tracks where their spans overlap:
-# their coupling counts twice, and next to each other it made up a quarter of x
-# and of p.
+# their coupling counts twice, and side by side it made up about a third of the
+# wiring of x and of p.
 set partners {x y y x p p_bar p_bar p mirror_x mirror_y mirror_y mirror_x op on on op
     s1p s1n s1n s1p bp bn bn bp}
 
