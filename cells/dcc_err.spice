@@ -13,16 +13,30 @@ XCA2 vn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 * ripple of its own gate through the degeneration.
 XM1 od vp ta vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XM2 vctl vn tb vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-* Degeneration holds Gm at 17 to 21 uS over corners. With K_d near 0.6 /V and
-* 2.5 pF on vctl, the crossover estimates to 2.6 MHz at tt and 2.2 MHz at ss_cold.
-XRS ta tb vss sky130_fd_pr__res_high_po_0p35 l=90
-* long, wide mirror: output resistance sets the DC gain. W/L = 8 keeps the output device
-* near saturation at the top of vctl at ff_hot (1.55 V at input duty 55 %).
-XM3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM4 vctl od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* tails, 1 unit each
-XM7 ta bias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8 tb bias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Degeneration holds Gm at 11 to 13 uS over corners. The step records on the extracted
+* core give K_d of 0.8 to 1.7 /V, so the crossover sits at 2 to 3.5 MHz with 2.5 pF on vctl.
+* At l = 90 the largest K_d put it near 5 MHz, with 16 % duty overshoot at ss_cold.
+XRS ta tb vss sky130_fd_pr__res_high_po_0p35 l=140
+* long, wide mirror: output resistance sets the DC gain. W/L = 16 lowers its Vsg, which
+* lifts the gain at the top of vctl at ff_hot (1.64 V, input duty 55 %) from 4 to 6, and
+* the larger area lowers the mirror's share of the offset.
+XM3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XM4 vctl od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* tails: six units in series by six in parallel, so each acts as one W/L = 4 unit of 36
+* times the area. Their current mismatch flows through XRS and gave most of the offset:
+* 20 mV sigma with single units, 7 mV with these (err_offset, 10 samples, tt).
+XM70 ta bias ta1 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM71 ta1 bias ta2 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM72 ta2 bias ta3 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM73 ta3 bias ta4 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM74 ta4 bias ta5 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM75 ta5 bias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM80 tb bias tb1 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM81 tb1 bias tb2 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM82 tb2 bias tb3 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM83 tb3 bias tb4 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM84 tb4 bias tb5 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM85 tb5 bias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * control cap, lvt MOS: vctl stays above its threshold in the window
 XM9 vss vctl vss vss sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9

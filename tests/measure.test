@@ -9,6 +9,7 @@ source [file join $root measure step.tcl]
 source [file join $root measure shift.tcl]
 source [file join $root measure core_delay.tcl]
 source [file join $root measure enable.tcl]
+source [file join $root measure err_offset.tcl]
 set cases [file join $root tests cases]
 
 # trapezoid clock: period, share of the period above mid-level, 0-100 % edge, delay, levels
@@ -477,5 +478,22 @@ test step-late-output {a pre-step output cycle that starts after the step is not
 } -cleanup {
     file delete step_late.dat
 } -result {{overshoot_pct = 10} {overshoot_pct = 10}}
+
+# duty-error OTA offset from a swept record
+test err-offset-known {the balance zero gives the offset, split into degeneration and pair} -body {
+    figures_capture err_offset_figures [file join $cases err_offset_known.dat]
+} -result {{vos_mv = 5} {degeneration_mv = 4} {pair_mv = 1}}
+
+test err-offset-stuck {an output that never balances fails} -body {
+    figures_capture err_offset_figures [file join $cases err_offset_stuck.dat]
+} -returnCodes error -match glob -result {*0 zero crossings*}
+
+test err-offset-missing {a missing record fails} -body {
+    figures_capture err_offset_figures [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test err-offset-garbled {a garbled record fails} -body {
+    figures_capture err_offset_figures [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {wave:*}
 
 cleanupTests
