@@ -1,5 +1,4 @@
 Duty-error OTA offset: averager inputs at half the supply, differential swept
-.param vid=0
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

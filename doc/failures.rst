@@ -324,3 +324,52 @@ run and not fixed in this change. Candidates are tails of much larger area at th
 W/L, or a lower degeneration with a larger control capacitor for the same crossover;
 either must keep the slew at ss_cold above 5 V/us and the tail above 0.2 V.
 
+
+Duty-OTA offset from its tail mismatch
+--------------------------------------
+The cause of the mismatch spread above was confirmed with a bench of the duty-error OTA
+alone, ``err_offset``: the averager inputs sit at vdd/2 and are swept apart, and the
+offset is the input at which ``vctl`` equals the mirror's diode side. Over 10 mismatch
+samples at tt it read 19.5 mV sigma (-32.9 to 36.9 mV), of which 16.8 mV stood across
+the degeneration resistor, from the current mismatch of the two tails and of the mirror,
+and 2.8 mV on the pair itself. The input-referred share of a tail mismatch is
+dI/I times I/Gm, about 0.5 V here, and I/Gm is tied to the ratio of slew to crossover,
+so it cannot be cut without slowing one of them. A single tail feeding the middle of a
+split degeneration was not used: each half would carry 10 uA across some 60 kOhm, far
+more than the 0.26 V that the pair's sources leave at ss_cold.
+
+Each tail is now six W = 2 um, L = 0.5 um units in series by six in parallel, which keeps
+the unit of the ``nb`` mirror and gives 36 times the area. With the old resistor this
+gave 4.7 mV sigma at tt, and 5.2 mV with 16 units, so the rest comes mostly from the
+mirror, which went from W = 32 to 64 um. With the longer degeneration of the next entry
+the offset is 6.7 mV sigma at tt (-6.8 to 14.5 mV) and 7.4 mV at ss_cold (-7.3 to
+16.4 mV), against the 3 mV of the Architecture, Loop, in equations. A transient of the
+OTA alone with rail-to-rail 500 MHz outputs on its averagers gave the same offsets as the
+DC sweep, sample by sample, so the averager ripple adds nothing. The stacked tails carry
+8.5 uA each at tt, 1.2 uA less than the single units.
+
+In the whole circuit (``clock``, extracted core, 10 samples each at tt and ss_cold, input
+duty 45 and 55 %) every output came out between 49.08 and 50.75 %, where the design
+before the change gave 47.40 to 52.67 %. Sample 9 at tt and input duty 45 %, the worst
+before, reads 49.89 and 50.61 %. The largest split between the two outputs is 1.30
+points (ss_cold, input duty 55 %, sample 1), about 21 mV between the averages. The
+samples at ss_cold and input duty 55 % were run as the ``clock`` decks of those seeds
+with ngspice directly, not through ``signoff sim``.
+
+Duty-step overshoot from the crossover at ss_cold
+-------------------------------------------------
+The step records on the extracted core (``signoff sim signoff/dcc.toml step``, tt,
+ss_cold and ff_hot, before the change: 13.4, 16.0 and 8.9 %) give the local K_d from the
+slow tail of each response: 1.66 /V at ss_cold with ``vctl`` near 0.82 V (input duty
+45 %), 0.91 /V near 0.91 V (55 %), 1.44 and 0.81 /V at tt, 1.13 and 0.80 /V at ff_hot.
+The larger K_d is at the lower ``vctl``, where the step back to input duty 45 % settles.
+An AC run of ``dcc_err`` with a 2 ns loop delay put the crossover there near 5 MHz at
+ss_cold with about 50 deg of phase margin, and the output reached 51.64 % about 100 ns
+after the step before settling at 50 %. The degeneration went from l = 90 to 140 um
+(Gm from about 19 to 12 uS), which by the same estimate gives 2 to 3.5 MHz and at least
+62 deg over the K_d range at the three corners. ``step`` then read 4.10 % at ss_cold,
+4.10 % at tt and 3.12 % at ff_hot. The lower Gm slows ``startup`` at ss_cold from 394 to
+478 ns (input duty 55 %; 424 ns at 45 %), over the 450 ns of the Architecture, Loop start-up budget but
+under the 600 ns row. The longer resistor alone would have lowered the OTA's gain at the
+top of ``vctl`` at ff_hot to 3.8, so the mirror went to W = 64 um (see above), which gives 6.4
+there, against 5.3 before the change.
