@@ -11,7 +11,8 @@ Reference start-up from a linear supply ramp
 Vdd vdd 0 dc {vdd} pwl(0 0 {tdelay} 0 {tdelay+tramp} {vdd})
 xdut vdd 0 nb dcc_ref
 
-* tail mirrors on nb, 50 units, resistively loaded from their own supply
+* tail mirrors on nb, 50 units and the duty OTA's two stacked tails of 36, resistively
+* loaded from their own supply
 Vload load 0 dc {vdd} pwl(0 0 {tdelay} 0 {tdelay+tramp} {vdd})
 Rmeas load meas 120k
 Vmeas meas drain 0
@@ -30,6 +31,20 @@ R6 load d6 17.1k
 XM6 d6 nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 R7 load d7 17.1k
 XM7 d7 nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+R8 load s10 120k
+XS10 s10 nb s11 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS11 s11 nb s12 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS12 s12 nb s13 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS13 s13 nb s14 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS14 s14 nb s15 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS15 s15 nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+R9 load s20 120k
+XS20 s20 nb s21 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS21 s21 nb s22 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS22 s22 nb s23 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS23 s23 nb s24 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS24 s24 nb s25 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XS25 s25 nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * Seeds the started state for the known-good operating point. The ramp run starts at zero
 * supply, where all nodes sit at 0 V, so the seeds do not carry over into it.
