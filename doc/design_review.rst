@@ -32,31 +32,30 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - Stage 1 is a degenerated pair of gain near 1, so its DC shift is close to its
        input-referred reach.
      - ``shift`` prints ``reach_mv`` each way; ``clock`` at 45 and 55 %
-     - covered: reach 164 mV at ss_cold, at least 253 mV at tt (signoff run at ca51882)
+     - covered: reach at least 181.6 mV at ss_cold, 205.6 mV at tt (clean-clone CI run of 9c746f6)
    * - R3
      - A constant-g_m bias shrinks the stage-1 swing at ss_cold and overdrives it at ff_hot.
      - blocks ``shift_range``
      - A replica loop in ``dcc_buf`` holds the stage-1 drop at 0.3 vdd at every corner.
      - ``shift`` at every corner in CI; ``clock`` prints the stage-1 tail
      - covered: ``shift_range`` at least 223.5 mV at the three corners on the extracted
-       core, and the swing replica loop 78.3 deg or more in ``buf_loop`` (clean-clone CI run of ccb48eb)
+       core, and the swing replica loop 77.7 deg or more in ``buf_loop`` (clean-clone CI run of 9c746f6)
    * - R4
      - OTA input pairs at vdd/2 do not fit at ss_cold.
      - blocks ``duty``, ``ref_pm``
      - Duty OTA: nfet_01v8_lvt pair, degenerated. Reference OTA: pfet_01v8_lvt pair.
      - ``clock`` prints ``tail_err_ota_min_v``; ``ref_loop``
-     - covered: duty OTA tail 0.223 V at ss_cold (clean-clone CI run of ccb48eb); 0.199 V at the
-       ss_cold_rlow crossing (``make crossings`` at 1ca3d35, outside CI),
-       under 0.2 V; pending
+     - covered: duty OTA tail 0.229 V at ss_cold (clean-clone CI run of 9c746f6); at least 0.205 V at the
+       crossings, ss_cold_rlow the lowest (``make crossings`` at 9c746f6, outside CI)
    * - R5
      - The PMOS-load window is narrow; a fixed ``vfix`` can sit outside it.
      - blocks ``duty`` at ss_cold
      - pfet_01v8_lvt loads of W = 34 um, L = 0.5 um; ``vfix`` from the centring loop
        (D1).
      - ``clock`` prints ``vctl_v`` and ``vfix_v``
-     - open: settled ``vctl`` 0.908 V at ss_cold, din 55, 43 mV inside the 0.951 V edge
-       against the 50 mV target (clean-clone CI run of ccb48eb; 38.6 mV on the schematic); duty met;
-       pending ``vctl_window``
+     - open: settled ``vctl`` 0.912 V at ss_cold, din 55, 39 mV inside the 0.951 V edge
+       against the 50 mV target, 22 mV in the worst mismatch sample (clean-clone CI run of 9c746f6); duty met
+       in every sample; pending ``vctl_window``
    * - R6
      - K_d varies about 3 times across the window.
      - removes margin
@@ -74,28 +73,29 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - blocks ``startup``
      - Degenerated OTA tail of 20 uA on about 3 pF; ``startup`` writes ``vctl``.
      - ``startup`` at every corner in CI
-     - covered: 394 ns at ss_cold on the extracted core (clean-clone CI run of ccb48eb)
+     - covered: 482.9 ns at ss_cold on the extracted core (clean-clone CI run of 9c746f6), over the 450 ns of
+       the Architecture's start-up budget, pending ``budget_startup``
    * - R9
      - Rising edges slow about 1.95 times at ss_cold.
      - blocks ``edges``
      - Output stage of 8.6 um PMOS, 3.5 um NMOS, with the latch ahead of it.
      - ``clock`` ``trf_ps`` at every corner
-     - covered: 85.9 ps at ss_cold on the extracted core (clean-clone CI run of ccb48eb)
+     - covered: 86.5 ps at ss_cold on the extracted core (clean-clone CI run of 9c746f6)
    * - R10
      - Delay at 45 and 55 % input duty was not run.
      - blocks ``delay``
      - ``delay``, ``edges`` and ``function`` run at 45, 50 and 55 %.
      - ``clock`` in CI
-     - open: the row runs at 45, 50 and 55 % and is missed on the extracted core, 845 ps
-       at ss_cold, din 55, and 787 ps at din 50 against the 480 ps budget (clean-clone CI run of ccb48eb);
-       540 ps on the schematic; pending ``delay``
+     - open: the row runs at 45, 50 and 55 % and is missed on the extracted core, 704 ps
+       at ss_cold, din 55 (clean-clone CI run of 9c746f6); 540 ps on the schematic; three layout attempts in
+       Design failures; pending ``delay``
    * - R11
      - CI time.
      - margin
-     - ``clock`` starts with ``en`` low for 100 ns and stops at 600 ns; 5 ps steps.
+     - ``clock`` starts with ``en`` low for 100 ns and stops at 600 ns; steps of up to
+       20 ps with a tight truncation limit, checked against 5 ps (Design failures).
      - README run times
-     - open: the clean-clone CI run takes 3069 s on the extracted core (clean-clone CI run of ccb48eb);
-       pending ``ci_time``
+     - covered: the clean-clone CI run took 1202 s on the extracted core (clean-clone CI run of 9c746f6)
    * - S1
      - Stage 1 cannot give 190 mV each way at ss_cold and keep headroom at ff_hot when
        its pair fully switches.
@@ -103,24 +103,23 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - Replica loop made part of the first cut; the degenerated pair never switches
        fully, so its drains stay near the balanced drop of 0.3 vdd.
      - ``shift`` at ss_cold and ff_hot in CI; ``tail_stage1_min_v``
-     - covered: ``shift_range`` at least 223.5 mV in CI (clean-clone CI run of ccb48eb) and at least
-       200.9 mV on the crossings (``make crossings`` at 1ca3d35); stage-1 tail 0.280 V at
-       ss_cold
+     - covered: ``shift_range`` at least 223.5 mV in CI (clean-clone CI run of 9c746f6) and at least
+       205.6 mV on the crossings of the extracted core (``make crossings`` at 9c746f6)
    * - S2
      - The loop cannot see a duty error common to both outputs; sf and fs were never run.
      - blocks ``duty`` over process
      - ``clock`` prints ``common_pct``; project row ``common_duty`` (within 0.7 point)
        at every corner; ``make crossings`` runs ``clock`` at sf and fs.
      - CI row ``common_duty``; ``make crossings``
-     - covered: common error at most 0.49 point in CI (clean-clone CI run of ccb48eb) and 0.45 point
-       on the crossings, 0.06 at sf, 0.27 at fs (``make crossings`` at 1ca3d35)
+     - covered: common error at most 0.58 point in CI (clean-clone CI run of 9c746f6) and 0.62 point
+       on the crossings (ff_hot_low), 0.32 at sf, 0.39 at fs (``make crossings`` at 9c746f6)
    * - S3
      - A reference that never starts on the slow ramp passes ``ref_startup``.
      - blocks ``ref_startup``
      - ``ref_start`` takes its final value from a separate operating point solved in the
        started state and fails when the ramp run ends more than 5 % from it.
      - fault ``ref_no_startup`` in CI
-     - covered: the fault fails ``ref_startup`` (signoff run at ca51882)
+     - covered: the fault fails ``ref_startup`` (clean-clone CI run of 9c746f6)
    * - D1
      - The loop's reach is lopsided over corners: ``vfix`` from a saturated lvt diode does
        not centre phase B's load in phase A's span (shift +184/-320 mV at ff_hot, 147 mV
@@ -130,17 +129,17 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        held at the drop of a second replica whose loads are fully on, which sits exactly
        at the middle of phase A's span. Every replica carries a copy of the input device.
      - ``shift`` at every corner in CI (prints ``centre_mv``); ``make crossings``
-     - covered: shift 223.5 to 292.6 mV each way, centring error at most 13.9 mV (clean-clone
-       CI run of ccb48eb); crossings at least 200.9 mV (``make crossings`` at
-       1ca3d35)
+     - covered: shift 223.5 to 292.2 mV each way, centring error at most 12.1 mV (clean-clone CI run of 9c746f6);
+       crossings at least 205.6 mV, centring error at most 14.3 mV (``make crossings``
+       at 9c746f6)
    * - D2
      - The swing replica loop's stability was not shown.
      - check not made
      - Each bias loop of ``dcc_buf`` (swing replica, centring) has a kit-resistor link at
        its OTA output; ``buf_loop`` puts a Tian probe across each link in turn.
      - ``buf_loop`` at every corner in CI, row ``buf_pm``
-     - covered: swing replica 78.3 to 83.3 deg, centring 89.5 to 107.2 deg at the three
-       corners, extracted core (clean-clone CI run of ccb48eb)
+     - covered: swing replica 77.7 to 82.4 deg, centring 89.5 to 107.3 deg at the three
+       corners, extracted core (clean-clone CI run of 9c746f6)
    * - C1
      - The duty-OTA tail (0.072 V at ss_cold) is the pair's common source: the W/L = 1
        pair needs about 0.74 V of V_GS.
@@ -149,23 +148,23 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        averager ripple rides on each source), averager resistor cut to 36 kOhm to keep
        tau_a, ``en`` switches the tail bias between ``nb`` and ``vss``.
      - ``clock`` prints ``tail_err_ota_min_v`` at every corner
-     - covered: tail 0.223 V at ss_cold (clean-clone CI run of ccb48eb); the mismatch row
-       is missed since, pending ``mismatch`` (Design failures)
+     - covered: tail 0.229 V at ss_cold (clean-clone CI run of 9c746f6), 0.205 V at ss_cold_rlow (``make
+       crossings`` at 9c746f6); the offset that the pair's single tails added was cut by
+       stacked tails (Design failures), and ``mismatch`` is met, 49.56 to 50.82 % (clean-clone CI run of 9c746f6)
    * - C2
      - At 1.62 V the span leaves no room for centring error (411 mV at ss_cold).
      - blocks ``shift_range``
      - Phase loads widened to W = 34 um and lengthened to L = 0.5 um; the longer device
        cut the leakage that shortened the span at ff_hot_low with ``vctl`` near vdd.
      - ``shift`` at ss_cold in CI; ``make crossings`` at ss_hot, ff_hot_low, ss_cold_rlow
-     - covered: 223.5 mV at ss_cold in CI (clean-clone CI run of ccb48eb); 223.3 mV at
-       ss_hot, 200.9 mV at ff_hot_low (``make crossings`` at 1ca3d35)
+     - covered: 223.5 mV at ss_cold in CI (clean-clone CI run of 9c746f6); 224.9 mV at ss_hot, 221.1 mV
+       at ss_cold_rlow, 205.6 mV at ff_hot_low (``make crossings`` at 9c746f6)
    * - C3
      - A centring OTA on an lvt pair has no headroom at ss_cold.
      - removes margin of C2
      - Centring OTA on an nfet_01v8 pair, W = 5 um, L = 1 um.
      - ``buf_loop`` and ``shift`` at ss_cold in CI
-     - covered: centring loop 107.2 deg at ss_cold, centring error 3.9 mV there (clean-clone
-       CI run of ccb48eb)
+     - covered: centring loop 107.3 deg at ss_cold, centring error 3.8 mV there (clean-clone CI run of 9c746f6)
    * - C4
      - With ``en`` low, ``vctl`` floats at ss_cold: the standard-threshold transmission
        gate has a dead band near 0.9 V.
@@ -174,5 +173,4 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        its worst point near 0.8 V at ss_cold.
      - ``enable`` at every corner in CI, project rows ``enable_tie`` (at most 10 mV) and
        ``enable_duty``
-     - covered: 1.05 to 4.24 mV, duty after the loop closes again 49.83 to 51.13 % (clean-clone
-       CI run of ccb48eb)
+     - covered: 1.19 to 4.95 mV, duty after the loop closes again 50.11 to 50.88 % (clean-clone CI run of 9c746f6)

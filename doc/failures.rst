@@ -434,3 +434,16 @@ after the step before settling at 50 %. The degeneration went from l = 90 to 140
 under the 600 ns row. The longer resistor alone would have lowered the OTA's gain at the
 top of ``vctl`` at ff_hot to 3.8, so the mirror went to W = 64 um (see above), which gives 6.4
 there, against 5.3 before the change.
+
+CI over 30 minutes on the extracted core
+----------------------------------------
+The clean-clone CI run of ccb48eb took 3069 s, since every whole-circuit transient ran
+on the extracted core with a 5 ps step cap. ``clock``, ``step``, ``startup`` and
+``enable`` now run ``tran 5p ... 20p`` with ``.option trtol=1``, and ``shift`` sweeps in
+5 mV steps. Checked against the 5 ps cap on the same tree (runs at b5ee85e): ``clock`` at
+ss_cold, input duty 55 %, moved duty by under 0.05 point, delay by 1.5 ps and edges by
+0.6 ps; ten mismatch samples at tt stayed within 0.02 point; ``step`` at ss_cold and
+``startup`` moved by at most 0.3 point of overshoot and 0.01 ns; ``shift`` at tt gave the same figures.
+A 10 ps cap stopped with "timestep too small" at 65 ns, and 20 or 50 ps caps without the
+tighter truncation limit moved duty by up to 0.1 point and edges by 11 ps. The clean-clone
+CI run of 9c746f6 took 1202 s.

@@ -31,63 +31,71 @@ whole-circuit bench runs on its extracted netlist.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit ccb48eb (`bash .ci/run`,
-empty HOME, 2026-12-22 22:05 to 22:57 UTC). In `signoff/dcc.toml` the core (`dcc_buf`
+The figures below come from the clean-clone CI run of commit 9c746f6 (`bash .ci/run`,
+empty HOME, 2026-12-23 03:05 to 03:25 UTC). In `signoff/dcc.toml` the core (`dcc_buf`
 and `dcc_conv`) is the **extracted** layout (C only); `dcc_ref`, `dcc_outbuf` and `dcc_err`
-are transistor netlists with estimated wire loads. Each figure is the worst over the
-corners and input duties that the row runs at; tt is 1.8 V, 27 C; ss_cold is 1.62 V,
--40 C, high passives; ff_hot is 1.98 V, 105 C, low passives.
+are transistor netlists with estimated wire loads. Because three of the four listed cells
+have no layout yet, signoff words every row "on the schematic"; its notes list those three
+as simulated from their SPICE netlists, and the run's `dcc_core` netlist is Magic's
+extraction. Each figure is the worst over the corners and input duties that the row runs
+at; tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C, high passives; ff_hot is 1.98 V, 105 C,
+low passives.
 
-That run ended SIGNOFF FAIL for `dcc`, because `mismatch` was not yet on the pending list
-(it is now; nothing else changed in what the checks read), and SIGNOFF OPEN for
-`dcc_core`. Faults: the sign-slip patch fails `function_tt`, the start-up patch fails
-`ref_startup`, and the layout patch (one stage-1 finger crossed) fails LVS.
+That run ended SIGNOFF FAIL for `dcc` for two reasons, both mended since in this commit:
+the pending rows of `mismatch` and `overshoot` had nothing left under them, and the
+sign-slip patch no longer applied to `dcc_err` after its tails were rebuilt (the patch
+was made again; `signoff run signoff/dcc.toml --only faults` after the change is named
+below). `dcc_core` ended SIGNOFF OPEN. Faults: the start-up patch fails `ref_startup`,
+and the layout patch (one stage-1 finger crossed) fails LVS.
 
-| Row | What | Limit | Figure (extracted core) | Status |
+| Row | What | Limit | Figure | Status |
 |---|---|---|---|---|
-| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.11 to 50.37 % | met |
+| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.24 to 50.44 % | met |
 | `function` | Output swing, share of the supply | at least 90 % | 101.4 % (ff_hot) | met |
-| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 49.83 to 51.13 % (ff_hot, din 55) | met |
-| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 47.40 to 52.67 %, 5 of 80 outside | **missed**, pending |
-| `delay` | Input-to-output delay, both edges | at most 600 ps | 845 ps (ss_cold, din 55); 574 to 693 ps at tt | **missed**, pending |
-| `edges` | 20-80 % rise and fall, four inv_4 loads | at most 150 ps | 85.9 ps (ss_cold) | met |
-| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 394 ns (ss_cold, din 55) | met |
-| `overshoot` | Duty overshoot after a 45 to 55 % step and back | at most 15 % | 16.0 % (ss_cold, step back) | **missed**, pending |
-| `current` | Supply current at tt, 500 MHz, loads excluded | at most 3.6 mA | 1.44 mA | met |
-| `shift_range` | DC shift of phase A each way | at least 190 mV | 223.5 mV (ss_cold); 248.5 mV at tt | met |
-| `ref_startup` | Reference start, 50 ns and 10 us ramps | at most 200 ns | 38.5 ns (ss_cold) | met |
+| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.12 to 50.88 % (ff_hot, din 55) | met |
+| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 49.56 to 50.82 %, all 80 inside | met |
+| `delay` | Input-to-output delay, both edges | at most 600 ps | 704 ps (ss_cold, din 55); 464 to 581 ps at tt | **missed**, pending |
+| `edges` | 20-80 % rise and fall, four inv_4 loads | at most 150 ps | 86.5 ps (ss_cold) | met |
+| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 482.9 ns (ss_cold, din 55) | met |
+| `overshoot` | Duty overshoot after a 45 to 55 % step and back | at most 15 % | 2.77 % (ss_cold) | met |
+| `current` | Supply current at tt, 500 MHz, loads excluded | at most 3.6 mA | 1.83 mA | met |
+| `shift_range` | DC shift of phase A each way | at least 190 mV | 223.5 mV (ss_cold); up to 292.2 mV | met |
+| `ref_startup` | Reference start, 50 ns and 10 us ramps | at most 200 ns | 52.5 ns (ss_cold) | met |
 | `ref_pm` | Reference OTA loop phase margin | at least 45 deg | 62.4 deg (tt) | met |
-| `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | swing replica 78.3 deg (tt), centring 89.5 deg (ff_hot) | met |
+| `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 77.7 deg (tt); up to 107.3 deg | met |
 | `model_pm` | Duty-loop phase margin on the model | at least 50 deg | no figure: model not built | pending |
 | `model_agree` | Model against transistors, settled duty | at most 1 point | no figure: model not built | pending |
-| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 49.92 to 51.30 % | met |
-| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.98 to 50.50 % | printed |
-| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.49 point (ff_hot, din 45) | met |
-| `enable_tie` | With `en` low, the magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 4.24 mV (ss_cold) | met |
-| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 49.83 to 51.13 % (ff_hot) | met |
-| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 576 ps (ss_cold); 386 ps at ff_hot | **missed**, pending |
+| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 50.25 to 51.11 % | met |
+| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.78 to 50.73 % | printed |
+| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.58 point (ff_hot, din 45) | met |
+| `enable_tie` | With `en` low, the magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 4.95 mV (ss_cold) | met |
+| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 50.11 to 50.88 % (ff_hot) | met |
+| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 472 ps (ss_cold); 318 to 345 ps at ff_hot | **missed**, pending |
 
 `dcc_core.toml` in the same run: zero DRC errors in KLayout and in Magic, LVS match,
-extraction with 604 fF of wiring, core 54.1 x 79.6 um. The delay rows are missed because
-of that wiring: on the schematic the whole circuit gave 540 ps at ss_cold and the core
-alone 279 to 293 ps (`signoff sim` runs at 1ca3d35 and 23faa72); leaving out the wiring
-capacitance of `p`/`p_bar` alone takes about 110 ps off the core at tt.
+C-only extraction, core 98.5 x 75.8 um (7472.6 um2). The core is drawn as two blocks side
+by side (buffer, converter), each in its own rows. The delay rows stay missed after three
+recorded layout attempts (Design failures): they took `delay` at ss_cold from 845 ps
+(CI run of ccb48eb) to 704 ps, and the core alone still takes 472 ps there against its
+300 ps, so the converter and stage 1 need a faster circuit rather than shorter wires.
 
-Informative figures of the same run: settled `vctl` at ss_cold 0.820 V (din 45) and 0.908 V
-(din 55) about `vfix` = 0.858 V, against a window edge of 0.951 V; at tt 1.179 to 1.282 V
-about 1.225 V; at ff_hot 1.540 to 1.644 V about 1.592 V. Centring error of phase B
-(`centre_mv`) 3.9 mV at ss_cold, 13.9 mV at ff_hot. Duty-error OTA tail 0.223 V at
-ss_cold; stage-1 tail 0.280 V at ss_cold. Input-referred reach at least 181.6 mV.
+Informative figures of the same run: settled `vctl` at ss_cold 0.822 V (din 45) and
+0.912 V (din 55) about `vfix` = 0.858 V, against a window edge of 0.951 V (0.929 V in the
+worst mismatch sample); at tt 1.180 to 1.287 V about 1.225 V; at ff_hot 1.540 to 1.653 V
+about 1.592 V. Duty-error OTA tail 0.229 V at ss_cold; supply current 1.37 mA at ss_cold
+and 2.78 mA at ff_hot.
 
-`make crossings` at 1ca3d35 (schematic, 2026-12-22 21:12 to 21:25 UTC, outside CI): every
-crossing row met at ss_hot, ff_hot_low, ss_cold_rlow, ff_hot_rhigh, sf and fs; shift at
-least 200.9 mV (ff_hot_low); duty 49.45 to 51.40 % (ff_hot_low, din 55); common error at
-most 0.45 point; reference start at most 48.5 ns. `make crossings` now runs on the extracted
-core, like CI; of that, only `shift` at ff_hot_low has been run (202.9 mV, `signoff sim
-scripts/crossings.toml` at 4926e7b). The duty-error OTA's tail reads 0.199 V at ss_cold_rlow.
+`make crossings` at 9c746f6 (extracted core, 2026-12-23 02:58 to 03:04 UTC, outside CI,
+`build/crossings.txt`): every crossing row met at ss_hot, ff_hot_low, ss_cold_rlow,
+ff_hot_rhigh, sf and fs. Shift at least 205.6 mV (ff_hot_low, under the 210 mV design aim
+of the Architecture's budgets, over the 190 mV row); duty 50.04 to 51.15 % (ff_hot_low,
+din 55); common error at most 0.62 point (ff_hot_low); reference start at most 53.5 ns
+(ss_hot); duty-error OTA tail at least 0.205 V (ss_cold_rlow); centring error at most
+14.3 mV (ff_hot_rhigh). Delay is not a crossing row; the clock runs there read up to
+705.6 ps (ss_hot, din 55).
 
-Rows not met, and parts not built, are in `signoff/pending`, which CI prints. The
-SystemVerilog model and the datasheet are not built yet.
+Rows not met, Architecture budgets not met, and parts not built are in `signoff/pending`,
+which CI prints. The SystemVerilog model and the datasheet are not built yet.
 
 ## Commands
 
@@ -124,16 +132,17 @@ Wall time on this machine (8 cores):
 
 | What | Wall time | Run |
 |---|---|---|
-| one `clock` run on the extracted core (one ngspice thread, 0.6 us of the whole circuit) | about 270 s | `signoff sim` at tt, 2026-12-22 21:35 UTC, runs side by side |
-| one `clock` run on the schematic | 120 to 135 s | signoff run at ca51882 |
-| `signoff run signoff/dcc.toml` (rows 2782 s, faults 225 s) | about 3010 s | the CI run above |
-| `signoff run signoff/dcc_core.toml` | about 50 s | the CI run above |
-| whole CI run (`.ci/run`, empty HOME, clean clone) | 3069 s | the CI run above, commit ccb48eb |
-| whole CI run, earlier design on the schematic | 1344 s | 2026-12-22 16:08 UTC, commit 89be5c3 |
+| one `clock` run on the extracted core (one ngspice thread, 0.6 us of the whole circuit, steps up to 20 ps) | about 107 s, eight side by side | the CI run of 9c746f6 |
+| `signoff run signoff/dcc.toml`, rows | 1141 s | the CI run of 9c746f6 |
+| `signoff run signoff/dcc_core.toml` | about 50 s | the CI run of 9c746f6 |
+| whole CI run (`.ci/run`, empty HOME, clean clone) | 1202 s | the CI run of 9c746f6, 2026-12-23 03:05 to 03:25 UTC |
+| whole CI run, 5 ps steps | 3069 s | commit ccb48eb, 2026-12-22 |
+| `make crossings` (18 runs, six corners side by side) | 381 s | 9c746f6, 2026-12-23 02:58 UTC |
 
-The whole CI run is over its 30-minute aim since the whole-circuit benches moved to the
-extracted core, which doubles the time of each transient; the 40 mismatch runs take the
-largest share. It stays in `signoff/pending` as `ci_time`.
+The whole-circuit transients take steps of up to 20 ps between edges with
+`.option trtol=1`; against a 5 ps cap this moved duty by under 0.05 point, delay by
+1.5 ps and edges by 0.6 ps at ss_cold (clock, din 55), and start-up by 0.01 ns, for a
+third of the time (runs at b5ee85e, see Design failures).
 
 ## Layout of the repository
 
@@ -142,7 +151,7 @@ largest share. It stays in `signoff/pending` as `ci_time`.
   reasons for the sizes stand beside the devices.
 - `layout/`: `dcc_core.tcl`, the Magic script that places the kit's device generators and
   draws the core, and `plot.py` for its picture.
-- `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`,
+- `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`, `err_offset`,
   `ref_start`, `ref_loop` and `core_delay`.
 - `measure/`: Tcl procedures (`wave.tcl`) and the post script of each bench.
 - `tests/`: tcltest cases of the measurements (`tests/cases/` holds their inputs) and the
