@@ -34,6 +34,11 @@ clean:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dcc_core.tcl
 
-# picture of the drawn core, doc/dcc_core.png
+# datasheet plots in doc/ from a signoff run folder (RUN) and the drawn core;
+# MODEL names another run that holds the model bench, LABEL and MODEL_LABEL the titles
+RUN ?= build/signoff/dcc
+MODEL ?= $(RUN)
 plot: layout
-	$(PYTHON_EXE) layout/plot.py
+	tclsh scripts/plot_data.tcl run $(RUN) model $(MODEL) label "$(LABEL)" model_label "$(MODEL_LABEL)"
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/boxes.tcl
+	gnuplot doc/plots.gp
