@@ -104,7 +104,9 @@ which CI prints. The SystemVerilog model and the datasheet are not built yet.
     make test     # tcltest cases of the measurements, the layout, then signoff run on
                   # signoff/dcc.toml and signoff/dcc_core.toml, then signoff/pending;
                   # this is the test command that CI runs
-    make plot     # doc/dcc_core.png from the built layout
+    make plot RUN=build/signoff/dcc LABEL="..."
+                  # the datasheet's plots in doc/ from a sign-off run folder and the
+                  # built layout; MODEL= names the run that holds the model bench
 
 `make crossings` runs the shortest benches at the crossings of the ranges (slow at hot,
 fast at low supply, passives against transistors, sf and fs) outside CI, each corner in
@@ -120,13 +122,16 @@ its own folder side by side, from `scripts/crossings.toml`, and writes
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
   `signoff/pending`.
 - ngspice (45 here), Magic, netgen and KLayout, `tclsh` 8.6 with tcltest, GNU make, `patch`.
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the SystemVerilog model, first on PATH
+  here (`/usr/local/bin`). The Icarus 12 in `/usr/bin` stops in the model's file reading.
+- gnuplot (Debian's `gnuplot-nox`, 6.0 here) for `make plot`, outside CI.
 - The sky130A kit under `PDK_ROOT`.
 
 `.ci/run` installs `tcl`, `make` and `patch` from Debian where they are missing and fails
-with a message when ngspice, Magic, netgen, KLayout, `signoff` or the kit is missing.
-`make plot` draws `doc/dcc_core.png` with KLayout's Python module (`$PYTHON_EXE`), because
-Magic's own plot has no layer styles without a display; it is the one script here that
-is not Tcl, and CI does not run it.
+with a message when ngspice, Magic, netgen, KLayout, Icarus (`iverilog`, `vvp`),
+`signoff` or the kit is missing. `make plot` has Magic write the core's layer boxes
+(`layout/boxes.tcl`) and `scripts/plot_data.tcl` turn a run's records into small tables,
+which `doc/plots.gp` draws; CI does not run it, so it does not install gnuplot.
 
 Wall time on this machine (8 cores):
 
@@ -150,14 +155,19 @@ third of the time (runs at b5ee85e, see Design failures).
   `dcc_err`), the drawn core `dcc_core` (buffer and converter) and the top `dcc`; the
   reasons for the sizes stand beside the devices.
 - `layout/`: `dcc_core.tcl`, the Magic script that places the kit's device generators and
-  draws the core, and `plot.py` for its picture.
+  draws the core, and `boxes.tcl`, which writes its layer boxes for the plot.
 - `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`, `err_offset`,
   `ref_start`, `ref_loop` and `core_delay`.
 - `measure/`: Tcl procedures (`wave.tcl`) and the post script of each bench.
+- `model/`: `dcc_model.sv`, the timed real-number SystemVerilog model of the loop, and
+  `characterise.tcl`, the command bench `model` that measures its parameters at each
+  corner from the block decks beside it (`core_sweep.sp`, `ota_dc.sp`, `ota_dynamic.sp`),
+  runs it and compares it with the transistor clock bench.
 - `tests/`: tcltest cases of the measurements (`tests/cases/` holds their inputs) and the
   planted faults (`tests/faults/`), each a patch that the sign-off applies to a copy.
 - `signoff/`: `dcc.toml` (the benches, faults and the project's own rows), the locked
   limits `dcc.limits.toml`, `dcc_core.toml` (the drawn core) and `pending`.
-- `scripts/`: `crossings.tcl` and its configuration `crossings.toml`.
-- `doc/`: `design_review.rst` (findings of the reviews and what covers them),
-  `failures.rst` (each design failure met, its cause and fix), `dcc_core.png`.
+- `scripts/`: `crossings.tcl` and its configuration `crossings.toml`; `plot_data.tcl`.
+- `doc/`: `datasheet.md`, `design_review.rst` (findings of the reviews and what covers
+  them), `failures.rst` (each design failure met, its cause and fix), `plots.gp` and the
+  datasheet's PNG plots.
