@@ -59,9 +59,15 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
    * - R6
      - K_d varies about 3 times across the window.
      - removes margin
-     - The model is to tabulate the duty against ``vctl``.
-     - ``model`` bench
-     - open (model not built)
+     - The model interpolates the loop-open duty of both outputs from a ``vctl`` sweep
+       of the extracted core at each corner, and takes K_d and the OTA gain at each
+       operating point (input duty 45, 50 and 55 %); ``model_pm`` takes the worst.
+     - ``model`` bench in CI, rows ``model_pm`` and ``model_agree``; fault
+       ``ctl_cap_short`` (control capacitor a tenth of its size) fails ``model_pm``
+     - covered: phase margin 77.3 to 80.9 deg, L0 15.9 to 113 and crossover 1.86 to
+       3.12 MHz over the operating points, model within 0.03 point of the transistors
+       (``signoff sim signoff/dcc.toml model`` at d2bb9f3); L0 moves up to 3.6 times
+       between the operating points (ff_hot), with K_d and the OTA gain together
    * - R7
      - The shift bench could pass unexercised, with both shifts of one sign.
      - row passes untested

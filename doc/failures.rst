@@ -447,3 +447,13 @@ ss_cold, input duty 55 %, moved duty by under 0.05 point, delay by 1.5 ps and ed
 A 10 ps cap stopped with "timestep too small" at 65 ns, and 20 or 50 ps caps without the
 tighter truncation limit moved duty by up to 0.1 point and edges by 11 ps. The clean-clone
 CI run of 9c746f6 took 1202 s.
+
+Model OTA too slow from a rail
+------------------------------
+The first model moved ``vctl`` toward its static target at the small-signal pole (the
+gain-bandwidth over the local gain). With the target on a rail and a gain near 110, that
+moved ``vctl`` by about 0.4 mV in 10 ns, and the hand-made tt case still read 48.30 % at
+600 ns with input duty 45 %, far slower than the transistors. The model now drives
+``vctl`` at the gain-bandwidth times the input error, the input that holds ``vctl`` where
+it is subtracted, up to the slew rate. For a small error this is the same pole; for a
+large one it is the OTA's current into the control capacitor, as in the circuit.

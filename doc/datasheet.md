@@ -61,7 +61,7 @@ in this datasheet.
 
 ## Results
 
-Every figure except the model rows comes from the clean-clone CI run of commit 9c746f6
+Every figure except the model rows and the loop table comes from the clean-clone CI run of commit 9c746f6
 (2026-12-23, 03:05 to 03:25 UTC), read from its sign-off table and values. The basis
 column says what was simulated:
 
@@ -99,8 +99,8 @@ the worst case. Duty figures cover both outputs.
 | `enable_duty` | Settled duty after `en` rises again, input duty 55 % | 48.5 to 51.5 % | 50.11 to 50.88 % (ff_hot) | extracted, CI 9c746f6 | met |
 | `stretch_800` | Settled duty at 800 MHz, input duty 45 and 55 % (stretch) | 48 to 52 % | 50.25 to 51.11 % (ff_hot, input duty 55 %) | extracted, CI 9c746f6 | met, gates nothing |
 | `open_duty` | Loop-open duty (`en` low), input duty 50 % | none | 49.78 to 50.73 % | extracted, CI 9c746f6 | printed |
-| `model_pm` | Duty-loop phase margin, on the model | at least 50 deg | not yet characterised | model | pending |
-| `model_agree` | Model against transistors, settled duty, input duty 45 and 55 % | at most 1 point | not yet characterised | model | pending |
+| `model_pm` | Duty-loop phase margin, on the model, worst of input duty 45, 50 and 55 % | at least 50 deg | 77.3 to 80.9 deg (ss_cold) | model, signoff sim model at d2bb9f3 | met |
+| `model_agree` | Model against transistors, settled duty, input duty 45 and 55 % | at most 1 point | 0.014 to 0.026 point (ss_cold) | model against extracted, signoff sim model at d2bb9f3 | met |
 | `core_delay` | Drawn core alone, CML input zero crossing to converter output, both edges, input duty 50 % | at most 300 ps | 317.8 to 472.0 ps (ss_cold) | extracted core alone, CI 9c746f6 | **not met** |
 
 The limits of `common_duty`, `enable_tie` and `enable_duty` are the project's own, and the
@@ -121,6 +121,24 @@ means 100 ps between the two edges.
 Output swing reads above 100 % because the outputs briefly go past the rails at each edge,
 as the waveform below shows.
 
+## Loop
+
+The loop's parameters come from the model bench, which measures them at each corner from
+block simulations (extracted core, transistor netlists of the other blocks) and runs the
+SystemVerilog model on them (`signoff sim signoff/dcc.toml model` at d2bb9f3,
+2026-12-23 04:32 UTC). The crossover, loop gain and settle time are given at input duty
+45, 50 and 55 %, in that order. Settle time counts from `en` rising with `vctl` at `vfix`
+and the averagers charged.
+
+| Corner | tau_a | OTA gain at vfix | OTA pole | OTA slew | L0 | Crossover | Phase margin | Model settle time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.6 ns | 24.6 | 29.0 kHz | 5.6 V/us | 113, 81, 59 | 3.12, 2.33, 1.86 MHz | 78.7 deg | 68.7, 1.7, 97.8 ns |
+| ss_cold | 11.3 ns | 24.8 | 27.6 kHz | 4.5 V/us | 113, 87, 69 | 3.04, 2.36, 1.90 MHz | 77.3 deg | 56.8, 1.8, 83.9 ns |
+| ff_hot | 8.1 ns | 10.1 | 75.5 kHz | 6.9 V/us | 57, 32, 16 | 3.11, 2.61, 2.30 MHz | 80.9 deg | 74.6, 1.6, 107.7 ns |
+
+The phase margin is the worst of the three operating points. The model's settled duty
+agrees with the transistor clock bench within 0.03 point at input duty 45 and 55 %.
+
 ## Plots
 
 ![Settled output duty against input duty](duty.png)
@@ -128,8 +146,13 @@ as the waveform below shows.
 Settled duty of `outp` and `outn` at input duty 45, 50 and 55 %, three corners, clock
 bench on the extracted core, clean-clone CI run of 9c746f6.
 
-Loop-open duty against `vctl` at input duty 50 % is drawn from the shift table of the
-model bench once a run holds it, and is not yet characterised.
+![Loop-open duty against vctl](duty_vctl.png)
+
+Loop-open duty of `outp` and `outn` against a forced `vctl` at input duty 50 %, three
+corners, with `vfix` marked. This is the table that the model interpolates, from the core
+sweep of the model bench (extracted core), `signoff sim signoff/dcc.toml model` at d2bb9f3.
+Below the window the shift is so large that the comparator stops switching; above the
+load's cut-off the duty no longer moves.
 
 ![Duty of each cycle after the supply ramp](startup.png)
 
