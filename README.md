@@ -63,8 +63,8 @@ and the layout patch (one stage-1 finger crossed) fails LVS.
 | `ref_startup` | Reference start, 50 ns and 10 us ramps | at most 200 ns | 52.5 ns (ss_cold) | met |
 | `ref_pm` | Reference OTA loop phase margin | at least 45 deg | 62.4 deg (tt) | met |
 | `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 77.7 deg (tt); up to 107.3 deg | met |
-| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | no figure: model not built | pending |
-| `model_agree` | Model against transistors, settled duty | at most 1 point | no figure: model not built | pending |
+| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 77.3 deg (ss_cold); 78.7 at tt, 80.9 at ff_hot | met (model run) |
+| `model_agree` | Model against transistors, settled duty | at most 1 point | 0.026 point (ss_cold) | met (model run) |
 | `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 50.25 to 51.11 % | met |
 | `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.78 to 50.73 % | printed |
 | `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.58 point (ff_hot, din 45) | met |
@@ -95,7 +95,16 @@ din 55); common error at most 0.62 point (ff_hot_low); reference start at most 5
 705.6 ps (ss_hot, din 55).
 
 Rows not met, Architecture budgets not met, and parts not built are in `signoff/pending`,
-which CI prints. The SystemVerilog model and the datasheet are not built yet.
+which CI prints.
+
+The model rows come from `signoff sim signoff/dcc.toml model` at d2bb9f3 (2026-12-23
+04:32 UTC, 165 s wall for the three corners side by side), after that CI run: the
+characteriser measures the loop-open duty table, delays, averager and OTA at each corner
+on the extracted core, runs the SystemVerilog model at input duty 45, 50 and 55 % and the
+transistor clock bench at 45 and 55 %. The control-capacitor fault (`ctl_cap_short`)
+took `model_pm` to 43.4 deg at tt in a `signoff sim` run on a patched copy. The
+datasheet, `doc/datasheet.md`, lists every figure with its basis (model, schematic or
+extracted) and run.
 
 ## Commands
 
