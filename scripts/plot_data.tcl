@@ -24,14 +24,19 @@ proc write_table {path rows} {
     close $channel
 }
 
-# name = value lines of a post log: list of values under one name
-proc post_values {path name} {
+proc read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# name = value lines of a post log: list of values under one name
+proc post_values {path name} {
+    set text [read_text $path]
     set values {}
     foreach line [split $text \n] {
         if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name} {
@@ -56,12 +61,7 @@ proc clock_duties {folder} {
 
 # shift rows and vfix of a model.params file
 proc model_shift {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set rows {}
     set vfix {}
     set number 0
