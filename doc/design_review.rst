@@ -32,20 +32,20 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - Stage 1 is a degenerated pair of gain near 1, so its DC shift is close to its
        input-referred reach.
      - ``shift`` prints ``reach_mv`` each way; ``clock`` at 45 and 55 %
-     - covered: reach at least 181.6 mV at ss_cold, 205.6 mV at tt (clean-clone CI run of 9c746f6)
+     - covered: reach at least 181.6 mV at ss_cold, 205.6 mV at tt (clean-clone CI run of d3882a8)
    * - R3
      - A constant-g_m bias shrinks the stage-1 swing at ss_cold and overdrives it at ff_hot.
      - blocks ``shift_range``
      - A replica loop in ``dcc_buf`` holds the stage-1 drop at 0.3 vdd at every corner.
      - ``shift`` at every corner in CI; ``clock`` prints the stage-1 tail
      - covered: ``shift_range`` at least 223.5 mV at the three corners on the extracted
-       core, and the swing replica loop 77.7 deg or more in ``buf_loop`` (clean-clone CI run of 9c746f6)
+       core, and the swing replica loop 77.7 deg or more in ``buf_loop`` (clean-clone CI run of d3882a8)
    * - R4
      - OTA input pairs at vdd/2 do not fit at ss_cold.
      - blocks ``duty``, ``ref_pm``
      - Duty OTA: nfet_01v8_lvt pair, degenerated. Reference OTA: pfet_01v8_lvt pair.
      - ``clock`` prints ``tail_err_ota_min_v``; ``ref_loop``
-     - covered: duty OTA tail 0.229 V at ss_cold (clean-clone CI run of 9c746f6); at least 0.205 V at the
+     - covered: duty OTA tail 0.229 V at ss_cold (clean-clone CI run of d3882a8); at least 0.205 V at the
        crossings, ss_cold_rlow the lowest (``make crossings`` at 9c746f6, outside CI)
    * - R5
      - The PMOS-load window is narrow; a fixed ``vfix`` can sit outside it.
@@ -54,7 +54,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        (D1).
      - ``clock`` prints ``vctl_v`` and ``vfix_v``
      - open: settled ``vctl`` 0.912 V at ss_cold, din 55, 39 mV inside the 0.951 V edge
-       against the 50 mV target, 22 mV in the worst mismatch sample (clean-clone CI run of 9c746f6); duty met
+       against the 50 mV target, 22 mV in the worst mismatch sample (clean-clone CI run of d3882a8); duty met
        in every sample; pending ``vctl_window``
    * - R6
      - K_d varies about 3 times across the window.
@@ -66,7 +66,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        ``ctl_cap_short`` (control capacitor a tenth of its size) fails ``model_pm``
      - covered: phase margin 77.3 to 80.9 deg, L0 15.9 to 113 and crossover 1.86 to
        3.12 MHz over the operating points, model within 0.03 point of the transistors
-       (``signoff sim signoff/dcc.toml model`` at d2bb9f3); L0 moves up to 3.6 times
+       (clean-clone CI run of d3882a8; the fault gave 40.6 to 47.9 deg); L0 moves up to 3.6 times
        between the operating points (ff_hot), with K_d and the OTA gain together
    * - R7
      - The shift bench could pass unexercised, with both shifts of one sign.
@@ -79,21 +79,21 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - blocks ``startup``
      - Degenerated OTA tail of 20 uA on about 3 pF; ``startup`` writes ``vctl``.
      - ``startup`` at every corner in CI
-     - covered: 482.9 ns at ss_cold on the extracted core (clean-clone CI run of 9c746f6), over the 450 ns of
+     - covered: 482.9 ns at ss_cold on the extracted core (clean-clone CI run of d3882a8), over the 450 ns of
        the Architecture's start-up budget, pending ``budget_startup``
    * - R9
      - Rising edges slow about 1.95 times at ss_cold.
      - blocks ``edges``
      - Output stage of 8.6 um PMOS, 3.5 um NMOS, with the latch ahead of it.
      - ``clock`` ``trf_ps`` at every corner
-     - covered: 86.5 ps at ss_cold on the extracted core (clean-clone CI run of 9c746f6)
+     - covered: 86.5 ps at ss_cold on the extracted core (clean-clone CI run of d3882a8)
    * - R10
      - Delay at 45 and 55 % input duty was not run.
      - blocks ``delay``
      - ``delay``, ``edges`` and ``function`` run at 45, 50 and 55 %.
      - ``clock`` in CI
      - open: the row runs at 45, 50 and 55 % and is missed on the extracted core, 704 ps
-       at ss_cold, din 55 (clean-clone CI run of 9c746f6); 540 ps on the schematic; three layout attempts in
+       at ss_cold, din 55 (clean-clone CI run of d3882a8); 540 ps on the schematic; three layout attempts in
        Design failures; pending ``delay``
    * - R11
      - CI time.
@@ -101,7 +101,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - ``clock`` starts with ``en`` low for 100 ns and stops at 600 ns; steps of up to
        20 ps with a tight truncation limit, checked against 5 ps (Design failures).
      - README run times
-     - covered: the clean-clone CI run took 1202 s on the extracted core (clean-clone CI run of 9c746f6)
+     - covered: the clean-clone CI run took 1346 s on the extracted core, model bench included (clean-clone CI run of d3882a8); 1202 s without it (clean-clone CI run of 9c746f6)
    * - S1
      - Stage 1 cannot give 190 mV each way at ss_cold and keep headroom at ff_hot when
        its pair fully switches.
@@ -109,7 +109,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - Replica loop made part of the first cut; the degenerated pair never switches
        fully, so its drains stay near the balanced drop of 0.3 vdd.
      - ``shift`` at ss_cold and ff_hot in CI; ``tail_stage1_min_v``
-     - covered: ``shift_range`` at least 223.5 mV in CI (clean-clone CI run of 9c746f6) and at least
+     - covered: ``shift_range`` at least 223.5 mV in CI (clean-clone CI run of d3882a8) and at least
        205.6 mV on the crossings of the extracted core (``make crossings`` at 9c746f6)
    * - S2
      - The loop cannot see a duty error common to both outputs; sf and fs were never run.
@@ -117,7 +117,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - ``clock`` prints ``common_pct``; project row ``common_duty`` (within 0.7 point)
        at every corner; ``make crossings`` runs ``clock`` at sf and fs.
      - CI row ``common_duty``; ``make crossings``
-     - covered: common error at most 0.58 point in CI (clean-clone CI run of 9c746f6) and 0.62 point
+     - covered: common error at most 0.58 point in CI (clean-clone CI run of d3882a8) and 0.62 point
        on the crossings (ff_hot_low), 0.32 at sf, 0.39 at fs (``make crossings`` at 9c746f6)
    * - S3
      - A reference that never starts on the slow ramp passes ``ref_startup``.
@@ -125,7 +125,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - ``ref_start`` takes its final value from a separate operating point solved in the
        started state and fails when the ramp run ends more than 5 % from it.
      - fault ``ref_no_startup`` in CI
-     - covered: the fault fails ``ref_startup`` (clean-clone CI run of 9c746f6)
+     - covered: the fault fails ``ref_startup`` (clean-clone CI run of d3882a8)
    * - D1
      - The loop's reach is lopsided over corners: ``vfix`` from a saturated lvt diode does
        not centre phase B's load in phase A's span (shift +184/-320 mV at ff_hot, 147 mV
@@ -135,7 +135,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        held at the drop of a second replica whose loads are fully on, which sits exactly
        at the middle of phase A's span. Every replica carries a copy of the input device.
      - ``shift`` at every corner in CI (prints ``centre_mv``); ``make crossings``
-     - covered: shift 223.5 to 292.2 mV each way, centring error at most 12.1 mV (clean-clone CI run of 9c746f6);
+     - covered: shift 223.5 to 292.2 mV each way, centring error at most 12.1 mV (clean-clone CI run of d3882a8);
        crossings at least 205.6 mV, centring error at most 14.3 mV (``make crossings``
        at 9c746f6)
    * - D2
@@ -145,7 +145,7 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        its OTA output; ``buf_loop`` puts a Tian probe across each link in turn.
      - ``buf_loop`` at every corner in CI, row ``buf_pm``
      - covered: swing replica 77.7 to 82.4 deg, centring 89.5 to 107.3 deg at the three
-       corners, extracted core (clean-clone CI run of 9c746f6)
+       corners, extracted core (clean-clone CI run of d3882a8)
    * - C1
      - The duty-OTA tail (0.072 V at ss_cold) is the pair's common source: the W/L = 1
        pair needs about 0.74 V of V_GS.
@@ -154,23 +154,23 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        averager ripple rides on each source), averager resistor cut to 36 kOhm to keep
        tau_a, ``en`` switches the tail bias between ``nb`` and ``vss``.
      - ``clock`` prints ``tail_err_ota_min_v`` at every corner
-     - covered: tail 0.229 V at ss_cold (clean-clone CI run of 9c746f6), 0.205 V at ss_cold_rlow (``make
+     - covered: tail 0.229 V at ss_cold (clean-clone CI run of d3882a8), 0.205 V at ss_cold_rlow (``make
        crossings`` at 9c746f6); the offset that the pair's single tails added was cut by
-       stacked tails (Design failures), and ``mismatch`` is met, 49.56 to 50.82 % (clean-clone CI run of 9c746f6)
+       stacked tails (Design failures), and ``mismatch`` is met, 49.56 to 50.82 % (clean-clone CI run of d3882a8)
    * - C2
      - At 1.62 V the span leaves no room for centring error (411 mV at ss_cold).
      - blocks ``shift_range``
      - Phase loads widened to W = 34 um and lengthened to L = 0.5 um; the longer device
        cut the leakage that shortened the span at ff_hot_low with ``vctl`` near vdd.
      - ``shift`` at ss_cold in CI; ``make crossings`` at ss_hot, ff_hot_low, ss_cold_rlow
-     - covered: 223.5 mV at ss_cold in CI (clean-clone CI run of 9c746f6); 224.9 mV at ss_hot, 221.1 mV
+     - covered: 223.5 mV at ss_cold in CI (clean-clone CI run of d3882a8); 224.9 mV at ss_hot, 221.1 mV
        at ss_cold_rlow, 205.6 mV at ff_hot_low (``make crossings`` at 9c746f6)
    * - C3
      - A centring OTA on an lvt pair has no headroom at ss_cold.
      - removes margin of C2
      - Centring OTA on an nfet_01v8 pair, W = 5 um, L = 1 um.
      - ``buf_loop`` and ``shift`` at ss_cold in CI
-     - covered: centring loop 107.3 deg at ss_cold, centring error 3.8 mV there (clean-clone CI run of 9c746f6)
+     - covered: centring loop 107.3 deg at ss_cold, centring error 3.8 mV there (clean-clone CI run of d3882a8)
    * - C4
      - With ``en`` low, ``vctl`` floats at ss_cold: the standard-threshold transmission
        gate has a dead band near 0.9 V.
@@ -179,4 +179,4 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
        its worst point near 0.8 V at ss_cold.
      - ``enable`` at every corner in CI, project rows ``enable_tie`` (at most 10 mV) and
        ``enable_duty``
-     - covered: 1.19 to 4.95 mV, duty after the loop closes again 50.11 to 50.88 % (clean-clone CI run of 9c746f6)
+     - covered: 1.19 to 4.95 mV, duty after the loop closes again 50.11 to 50.88 % (clean-clone CI run of d3882a8)

@@ -446,7 +446,7 @@ ss_cold, input duty 55 %, moved duty by under 0.05 point, delay by 1.5 ps and ed
 ``startup`` moved by at most 0.3 point of overshoot and 0.01 ns; ``shift`` at tt gave the same figures.
 A 10 ps cap stopped with "timestep too small" at 65 ns, and 20 or 50 ps caps without the
 tighter truncation limit moved duty by up to 0.1 point and edges by 11 ps. The clean-clone
-CI run of 9c746f6 took 1202 s.
+CI run of 9c746f6 took 1202 s, and that of d3882a8, with the model bench, 1346 s.
 
 Model OTA too slow from a rail
 ------------------------------

@@ -31,8 +31,8 @@ whole-circuit bench runs on its extracted netlist.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 9c746f6 (`bash .ci/run`,
-empty HOME, 2026-12-23 03:05 to 03:25 UTC). In `signoff/dcc.toml` the core (`dcc_buf`
+The figures below come from the clean-clone CI run of commit d3882a8 (`bash .ci/run`,
+empty HOME, 2026-12-23 04:37 to 05:00 UTC). In `signoff/dcc.toml` the core (`dcc_buf`
 and `dcc_conv`) is the **extracted** layout (C only); `dcc_ref`, `dcc_outbuf` and `dcc_err`
 are transistor netlists with estimated wire loads. Because three of the four listed cells
 have no layout yet, signoff words every row "on the schematic"; its notes list those three
@@ -41,12 +41,12 @@ extraction. Each figure is the worst over the corners and input duties that the 
 at; tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C, high passives; ff_hot is 1.98 V, 105 C,
 low passives.
 
-That run ended SIGNOFF FAIL for `dcc` for two reasons, both mended since in this commit:
-the pending rows of `mismatch` and `overshoot` had nothing left under them, and the
-sign-slip patch no longer applied to `dcc_err` after its tails were rebuilt (the patch
-was made again; `signoff run signoff/dcc.toml --only faults` after the change is named
-below). `dcc_core` ended SIGNOFF OPEN. Faults: the start-up patch fails `ref_startup`,
-and the layout patch (one stage-1 finger crossed) fails LVS.
+That run ended SIGNOFF OPEN for `dcc` and for `dcc_core`, every failure standing in
+`signoff/pending`. Faults: the sign-slip patch fails `function_tt`, the start-up patch
+fails `ref_startup`, the control-capacitor patch (`ctl_cap_short`, the capacitor on
+`vctl` drawn at a tenth of its length) fails `model_pm` at all three corners (40.6 to
+47.9 deg), and the layout patch (one stage-1 finger crossed) fails LVS. Every figure of
+the rows that the earlier CI run of 9c746f6 also ran came out the same.
 
 | Row | What | Limit | Figure | Status |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ and the layout patch (one stage-1 finger crossed) fails LVS.
 | `ref_startup` | Reference start, 50 ns and 10 us ramps | at most 200 ns | 52.5 ns (ss_cold) | met |
 | `ref_pm` | Reference OTA loop phase margin | at least 45 deg | 62.4 deg (tt) | met |
 | `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 77.7 deg (tt); up to 107.3 deg | met |
-| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 77.3 deg (ss_cold); 78.7 at tt, 80.9 at ff_hot | met (model run) |
-| `model_agree` | Model against transistors, settled duty | at most 1 point | 0.026 point (ss_cold) | met (model run) |
+| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 77.3 deg (ss_cold); 78.7 at tt, 80.9 at ff_hot | met |
+| `model_agree` | Model against transistors, settled duty | at most 1 point | 0.026 point (ss_cold) | met |
 | `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 50.25 to 51.11 % | met |
 | `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.78 to 50.73 % | printed |
 | `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.58 point (ff_hot, din 45) | met |
@@ -97,14 +97,14 @@ din 55); common error at most 0.62 point (ff_hot_low); reference start at most 5
 Rows not met, Architecture budgets not met, and parts not built are in `signoff/pending`,
 which CI prints.
 
-The model rows come from `signoff sim signoff/dcc.toml model` at d2bb9f3 (2026-12-23
-04:32 UTC, 165 s wall for the three corners side by side), after that CI run: the
-characteriser measures the loop-open duty table, delays, averager and OTA at each corner
-on the extracted core, runs the SystemVerilog model at input duty 45, 50 and 55 % and the
-transistor clock bench at 45 and 55 %. The control-capacitor fault (`ctl_cap_short`)
-took `model_pm` to 43.4 deg at tt in a `signoff sim` run on a patched copy. The
-datasheet, `doc/datasheet.md`, lists every figure with its basis (model, schematic or
-extracted) and run.
+The model bench measures, at each corner on the extracted core, the loop-open duty
+table, the delays, the averager and the duty OTA, runs the SystemVerilog model at input
+duty 45, 50 and 55 % and the transistor clock bench at 45 and 55 %. Its loop figures, its
+L0 of 15.9 at ff_hot (input duty 55 %), its OTA slew of 4.5 V/us at ss_cold and its
+crossover of 1.86 to 3.12 MHz at tt miss the Architecture's loop targets, though every
+row is met; they stand in `signoff/pending` as budget rows. The datasheet,
+`doc/datasheet.md`, lists every figure with its basis (model, schematic or extracted) and
+run, and its plots come from this run (`make plot`).
 
 ## Commands
 
@@ -147,9 +147,12 @@ Wall time on this machine (8 cores):
 | What | Wall time | Run |
 |---|---|---|
 | one `clock` run on the extracted core (one ngspice thread, 0.6 us of the whole circuit, steps up to 20 ps) | about 107 s, eight side by side | the CI run of 9c746f6 |
-| `signoff run signoff/dcc.toml`, rows | 1141 s | the CI run of 9c746f6 |
-| `signoff run signoff/dcc_core.toml` | about 50 s | the CI run of 9c746f6 |
-| whole CI run (`.ci/run`, empty HOME, clean clone) | 1202 s | the CI run of 9c746f6, 2026-12-23 03:05 to 03:25 UTC |
+| one corner of the `model` bench (core sweep, OTA runs, three model runs, two clock runs) | about 170 s | the CI run of d3882a8 |
+| `signoff run signoff/dcc.toml`, rows | 978 s | the CI run of d3882a8 |
+| `signoff run signoff/dcc.toml`, faults | 310 s | the CI run of d3882a8 |
+| `signoff run signoff/dcc_core.toml` | about 40 s | the CI run of d3882a8 |
+| whole CI run (`.ci/run`, empty HOME, clean clone) | 1346 s | the CI run of d3882a8, 2026-12-23 04:37 to 05:00 UTC |
+| whole CI run before the model bench | 1202 s | the CI run of 9c746f6, 2026-12-23 03:05 to 03:25 UTC |
 | whole CI run, 5 ps steps | 3069 s | commit ccb48eb, 2026-12-22 |
 | `make crossings` (18 runs, six corners side by side) | 381 s | 9c746f6, 2026-12-23 02:58 UTC |
 

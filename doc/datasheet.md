@@ -61,8 +61,8 @@ in this datasheet.
 
 ## Results
 
-Every figure except the model rows and the loop table comes from the clean-clone CI run of commit 9c746f6
-(2026-12-23, 03:05 to 03:25 UTC), read from its sign-off table and values. The basis
+Every figure comes from the clean-clone CI run of commit d3882a8
+(2026-12-23, 04:37 to 05:00 UTC), read from its sign-off table and values. The basis
 column says what was simulated:
 
 - **extracted**: the drawn core (`dcc_buf` and `dcc_conv`) from its extracted netlist with
@@ -81,27 +81,27 @@ the worst case. Duty figures cover both outputs.
 
 | Row | Parameter | Limit | Result | Basis, run | Status |
 |---|---|---|---|---|---|
-| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.23 to 50.43 % | extracted, CI 9c746f6 | met |
-| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.12 to 50.88 % (ff_hot, input duty 55 %) | extracted, CI 9c746f6 | met |
-| `mismatch` | Settled duty in 10 fixed-seed mismatch samples, tt and ss_cold, input duty 45 and 55 %, untrimmed | 47.5 to 52.5 % | 49.56 to 50.82 %, all 80 values inside (tt, input duty 45 %, sample 2) | extracted, CI 9c746f6 | met |
-| `common_duty` | Duty error common to both outputs, (duty outp + duty outn)/2 - 50 | -0.7 to 0.7 point | 0.18 to 0.58 point (ff_hot, input duty 45 %) | extracted, CI 9c746f6 | met |
-| `function` | Output swing as a share of the supply | at least 90 % | 101.4 to 103.4 % (ff_hot, input duty 45 %) | extracted, CI 9c746f6 | met |
-| `delay` | Input zero crossing to output at `vdd`/2, both edges, input duty 45 to 55 % | at most 600 ps | 385.0 to 704.3 ps (ss_cold, input duty 55 %) | extracted, CI 9c746f6 | **not met** |
-| `edges` | 20 to 80 % rise and fall into four inv_4 | at most 150 ps | 46.8 to 86.5 ps (ss_cold, rising) | extracted, CI 9c746f6 | met |
-| `current` | Supply current at tt and 500 MHz, load cells excluded | at most 3.6 mA | 1.83 mA | extracted, CI 9c746f6 | met |
-| `startup` | End of a 50 ns supply ramp to duty inside 48.5 to 51.5 %, reference start included | at most 600 ns | 308.7 to 482.9 ns (ss_cold, input duty 55 %) | extracted, CI 9c746f6 | met |
-| `overshoot` | Duty overshoot after an input step from 45 to 55 % and back, share of the step | at most 15 % | 0.03 to 2.77 % (ss_cold) | extracted, CI 9c746f6 | met |
-| `shift_range` | DC shift of phase A that the loop can command, each way | at least 190 mV | 223.5 to 292.2 mV (ss_cold) | extracted, CI 9c746f6 | met |
-| `buf_pm` | Phase margin of each bias loop of the buffer (swing replica, centring) | at least 45 deg | 77.7 to 107.3 deg (tt) | extracted, CI 9c746f6 | met |
-| `ref_startup` | Reference current within 5 % of final after a 50 ns and a 10 us supply ramp | at most 200 ns | 0 to 52.5 ns (ss_cold, 50 ns ramp) | schematic, CI 9c746f6 | met |
-| `ref_pm` | Phase margin of the reference's OTA loop | at least 45 deg | 62.4 to 63.1 deg (tt) | schematic, CI 9c746f6 | met |
-| `enable_tie` | Magnitude of `vctl` - `vfix` 100 ns after `en` falls, input duty 55 % | at most 10 mV | 1.19 to 4.95 mV (ss_cold) | extracted, CI 9c746f6 | met |
-| `enable_duty` | Settled duty after `en` rises again, input duty 55 % | 48.5 to 51.5 % | 50.11 to 50.88 % (ff_hot) | extracted, CI 9c746f6 | met |
-| `stretch_800` | Settled duty at 800 MHz, input duty 45 and 55 % (stretch) | 48 to 52 % | 50.25 to 51.11 % (ff_hot, input duty 55 %) | extracted, CI 9c746f6 | met, gates nothing |
-| `open_duty` | Loop-open duty (`en` low), input duty 50 % | none | 49.78 to 50.73 % | extracted, CI 9c746f6 | printed |
-| `model_pm` | Duty-loop phase margin, on the model, worst of input duty 45, 50 and 55 % | at least 50 deg | 77.3 to 80.9 deg (ss_cold) | model, signoff sim model at d2bb9f3 | met |
-| `model_agree` | Model against transistors, settled duty, input duty 45 and 55 % | at most 1 point | 0.014 to 0.026 point (ss_cold) | model against extracted, signoff sim model at d2bb9f3 | met |
-| `core_delay` | Drawn core alone, CML input zero crossing to converter output, both edges, input duty 50 % | at most 300 ps | 317.8 to 472.0 ps (ss_cold) | extracted core alone, CI 9c746f6 | **not met** |
+| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.23 to 50.43 % | extracted, CI d3882a8 | met |
+| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.12 to 50.88 % (ff_hot, input duty 55 %) | extracted, CI d3882a8 | met |
+| `mismatch` | Settled duty in 10 fixed-seed mismatch samples, tt and ss_cold, input duty 45 and 55 %, untrimmed | 47.5 to 52.5 % | 49.56 to 50.82 %, all 80 values inside (tt, input duty 45 %, sample 2) | extracted, CI d3882a8 | met |
+| `common_duty` | Duty error common to both outputs, (duty outp + duty outn)/2 - 50 | -0.7 to 0.7 point | 0.18 to 0.58 point (ff_hot, input duty 45 %) | extracted, CI d3882a8 | met |
+| `function` | Output swing as a share of the supply | at least 90 % | 101.4 to 103.4 % (ff_hot, input duty 45 %) | extracted, CI d3882a8 | met |
+| `delay` | Input zero crossing to output at `vdd`/2, both edges, input duty 45 to 55 % | at most 600 ps | 385.0 to 704.3 ps (ss_cold, input duty 55 %) | extracted, CI d3882a8 | **not met** |
+| `edges` | 20 to 80 % rise and fall into four inv_4 | at most 150 ps | 46.8 to 86.5 ps (ss_cold, rising) | extracted, CI d3882a8 | met |
+| `current` | Supply current at tt and 500 MHz, load cells excluded | at most 3.6 mA | 1.83 mA | extracted, CI d3882a8 | met |
+| `startup` | End of a 50 ns supply ramp to duty inside 48.5 to 51.5 %, reference start included | at most 600 ns | 308.7 to 482.9 ns (ss_cold, input duty 55 %) | extracted, CI d3882a8 | met |
+| `overshoot` | Duty overshoot after an input step from 45 to 55 % and back, share of the step | at most 15 % | 0.03 to 2.77 % (ss_cold) | extracted, CI d3882a8 | met |
+| `shift_range` | DC shift of phase A that the loop can command, each way | at least 190 mV | 223.5 to 292.2 mV (ss_cold) | extracted, CI d3882a8 | met |
+| `buf_pm` | Phase margin of each bias loop of the buffer (swing replica, centring) | at least 45 deg | 77.7 to 107.3 deg (tt) | extracted, CI d3882a8 | met |
+| `ref_startup` | Reference current within 5 % of final after a 50 ns and a 10 us supply ramp | at most 200 ns | 0 to 52.5 ns (ss_cold, 50 ns ramp) | schematic, CI d3882a8 | met |
+| `ref_pm` | Phase margin of the reference's OTA loop | at least 45 deg | 62.4 to 63.1 deg (tt) | schematic, CI d3882a8 | met |
+| `enable_tie` | Magnitude of `vctl` - `vfix` 100 ns after `en` falls, input duty 55 % | at most 10 mV | 1.19 to 4.95 mV (ss_cold) | extracted, CI d3882a8 | met |
+| `enable_duty` | Settled duty after `en` rises again, input duty 55 % | 48.5 to 51.5 % | 50.11 to 50.88 % (ff_hot) | extracted, CI d3882a8 | met |
+| `stretch_800` | Settled duty at 800 MHz, input duty 45 and 55 % (stretch) | 48 to 52 % | 50.25 to 51.11 % (ff_hot, input duty 55 %) | extracted, CI d3882a8 | met, gates nothing |
+| `open_duty` | Loop-open duty (`en` low), input duty 50 % | none | 49.78 to 50.73 % | extracted, CI d3882a8 | printed |
+| `model_pm` | Duty-loop phase margin, on the model, worst of input duty 45, 50 and 55 % | at least 50 deg | 77.3 to 80.9 deg (ss_cold) | model, CI d3882a8 | met |
+| `model_agree` | Model against transistors, settled duty, input duty 45 and 55 % | at most 1 point | 0.014 to 0.026 point (ss_cold) | model against extracted, CI d3882a8 | met |
+| `core_delay` | Drawn core alone, CML input zero crossing to converter output, both edges, input duty 50 % | at most 300 ps | 317.8 to 472.0 ps (ss_cold) | extracted core alone, CI d3882a8 | **not met** |
 
 The limits of `common_duty`, `enable_tie` and `enable_duty` are the project's own, and the
 300 ps of `core_delay` is the core's share of the delay budget (480 ps less the output
@@ -125,8 +125,7 @@ as the waveform below shows.
 
 The loop's parameters come from the model bench, which measures them at each corner from
 block simulations (extracted core, transistor netlists of the other blocks) and runs the
-SystemVerilog model on them (`signoff sim signoff/dcc.toml model` at d2bb9f3,
-2026-12-23 04:32 UTC). The crossover, loop gain and settle time are given at input duty
+SystemVerilog model on them (model bench of the clean-clone CI run of d3882a8). The crossover, loop gain and settle time are given at input duty
 45, 50 and 55 %, in that order. Settle time counts from `en` rising with `vctl` at `vfix`
 and the averagers charged.
 
@@ -144,31 +143,31 @@ agrees with the transistor clock bench within 0.03 point at input duty 45 and 55
 ![Settled output duty against input duty](duty.png)
 
 Settled duty of `outp` and `outn` at input duty 45, 50 and 55 %, three corners, clock
-bench on the extracted core, clean-clone CI run of 9c746f6.
+bench on the extracted core, clean-clone CI run of d3882a8.
 
 ![Loop-open duty against vctl](duty_vctl.png)
 
 Loop-open duty of `outp` and `outn` against a forced `vctl` at input duty 50 %, three
 corners, with `vfix` marked. This is the table that the model interpolates, from the core
-sweep of the model bench (extracted core), `signoff sim signoff/dcc.toml model` at d2bb9f3.
+sweep of the model bench (extracted core), clean-clone CI run of d3882a8.
 Below the window the shift is so large that the comparator stops switching; above the
 load's cut-off the duty no longer moves.
 
 ![Duty of each cycle after the supply ramp](startup.png)
 
 Duty of each cycle of `outp` and `outn` after the 50 ns supply ramp at ss_cold and tt,
-input duty 55 %, startup bench on the extracted core, clean-clone CI run of 9c746f6.
+input duty 55 %, startup bench on the extracted core, clean-clone CI run of d3882a8.
 
 ![Output waveform at ss_cold](waveform.png)
 
 `outp` and `outn` over the last 8 ns of the clock run at ss_cold, input duty 50 %, extracted
-core, clean-clone CI run of 9c746f6.
+core, clean-clone CI run of d3882a8.
 
 ![Drawn core](dcc_core.png)
 
 The drawn core, 98.47 x 75.79 um (7472.6 um2 by LVS), buffer on the left and converter on
 the right, built by `make layout` from the same script as the GDS of the clean-clone CI
-run of 9c746f6, whose shapes it equals.
+run of d3882a8, whose shapes it equals.
 
 ## Use
 
