@@ -322,6 +322,21 @@ proc characterise::rows {path first second} {
     return [lmap x [wave::column $data $first] y [wave::column $data $second] {list $x $y}]
 }
 
+# ---- files ----
+
+proc characterise::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc characterise::write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
 # ---- parameter file ----
 
 proc characterise::write_params {path corner params} {
@@ -349,9 +364,7 @@ proc characterise::write_params {path corner params} {
             lappend lines $line
         }
     }
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    write_text $path [join $lines \n]
 }
 
 # ---- model output ----
@@ -398,18 +411,13 @@ proc characterise::run_model {program params din} {
 
 # a deck of ours in a run folder: its title, the corner's models and cells, then the given lines
 proc characterise::compose {deck folder lines} {
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
-    set body [split $text \n]
+    set body [split [read_text $deck] \n]
     set composed [list [lindex $body 0] \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
         {*}$lines {*}[lrange $body 1 end]]
     set path [file join $folder [file tail $deck]]
-    set channel [open $path w]
-    puts $channel [join $composed \n]
-    close $channel
+    write_text $path [join $composed \n]
     return $path
 }
 
@@ -437,9 +445,7 @@ proc characterise::finish {job} {
     set status [catch {close $channel} message]
     set text {}
     if {[file readable $log]} {
-        set file [open $log r]
-        set text [read $file]
-        close $file
+        set text [read_text $log]
     }
     if {$status} {
         error "ngspice failed on [file tail $deck] ($message), see $log"
@@ -483,10 +489,7 @@ proc characterise::simulate {args} {
 # top level from cells/, and the supply and input duty set again at the end
 proc characterise::clock_deck {folder vdd din} {
     variable root
-    set channel [open [file join $root benches clock.sp] r]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trimright $text] \n]
+    set lines [split [string trimright [read_text [file join $root benches clock.sp]]] \n]
     if {[string trim [lindex $lines end]] ne ".end"} {
         error "benches/clock.sp does not end with .end"
     }
@@ -502,9 +505,7 @@ proc characterise::clock_deck {folder vdd din} {
     }
     lappend composed ".param vdd=$vdd" ".param din=$din" ".end"
     set path [file join $folder clock.sp]
-    set channel [open $path w]
-    puts $channel [join $composed \n]
-    close $channel
+    write_text $path [join $composed \n]
     return $path
 }
 
@@ -519,11 +520,7 @@ proc characterise::measured_duties {folder din} {
         error "clock bench ran at input duty [format %.3f $input] %, not $din %"
     }
 
-    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : {}}]
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root measure clock.tcl] 2>@1} output]
-    set ::env(SIGNOFF_DIR) $saved
-    if {$status} {
+    if {[catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root measure clock.tcl] 2>@1} output]} {
         error "measure/clock.tcl failed at input duty $din %: $output"
     }
     set duties [regexp -all -inline -line {^duty_pct = (\S+)$} $output]
