@@ -2,14 +2,17 @@
 CONFIG := signoff/dcc.toml
 CORE := signoff/dcc_core.toml
 SIM := signoff sim $(CONFIG)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# cores for signoff sim
+J ?= 8
 
 .PHONY: all clock test unit signoff crossings layout plot clean
 
 all: clock
 
-# whole circuit at the typical corner, figures printed
+# whole circuit at the typical corner, one condition, figures printed
 clock: layout
-	$(SIM) clock --corner tt --at din=50
+	$(SIM) clock --corner tt --samples 0 --at din=50 --at fin=5e8 --at en=1 -j $(J)
 
 unit:
 	tclsh tests/all.tcl
@@ -30,9 +33,11 @@ crossings: layout
 clean:
 	rm -rf build
 
-# drawn core: build/layout/dcc_core.gds
+# drawn core: build/layout/dcc_core.gds, Magic's output in build/layout.log
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dcc_core.tcl
+	@mkdir -p build
+	@$(MAGIC) layout/dcc_core.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
+	@echo "layout: build/layout/dcc_core.gds (log in build/layout.log)"
 
 # datasheet plots in doc/ from a signoff run folder (RUN) and the drawn core;
 # MODEL names another run that holds the model bench, LABEL and MODEL_LABEL the titles
@@ -40,5 +45,5 @@ RUN ?= build/signoff/dcc
 MODEL ?= $(RUN)
 plot: layout
 	tclsh scripts/plot_data.tcl run $(RUN) model $(MODEL) label "$(LABEL)" model_label "$(MODEL_LABEL)"
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/boxes.tcl
+	$(MAGIC) layout/boxes.tcl > build/boxes.log 2>&1 || { tail -n 20 build/boxes.log; exit 1; }
 	gnuplot doc/plots.gp

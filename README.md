@@ -7,7 +7,7 @@ an OTA turns the difference into `vctl`, and `vctl` drives the PMOS load beside 
 resistor load of the first CML stage, which shifts that phase up or down and moves the
 comparator's switching instant. The other phase's PMOS load sits on `vfix`, which a
 centring loop inside the buffer holds at the middle of the first phase's span, so the
-loop can pull equally far each way. With `en` low the OTA's tail bias is off and `vctl`
+loop can pull equally far each way. With `en` low the OTA's inputs are shorted and `vctl`
 is tied to `vfix` (open loop).
 
 The duty-adjust buffer and the converter are drawn as one layout, `dcc_core`, and every
@@ -24,10 +24,90 @@ whole-circuit bench runs on its extracted netlist.
           └─────────┼────────┼────────────────────────────────────────────────────┘          │
                     │        │      ┌─────────────── dcc_err ────────────────┐               │
                     └────────┴─────►│ OTA ◄── RC average(outp), (outn)       │◄──────────────┘
-            en ────────────────────►│ en low: tail bias off, vctl tied to vfix│
-                                    └────────────────────────────────────────┘
+            en ────────────────────►│ en low: inputs shorted, vctl tied to vfix│
+                                    └─────────────────────────────────────────┘
  dcc_ref: beta multiplier with OTA and start-up ─► nb, the bias of every tail
 ```
+
+## Using the IP
+
+The top cell is `dcc` in `cells/dcc.spice`. It has one supply and one ground, and it
+needs nothing from outside but its input clock and `en`.
+
+| Pin | Direction | Level | What it needs |
+|---|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V | about 1.8 mA at 1.8 V and 500 MHz, the output loads excluded |
+| `vss` | ground | 0 V | the only ground (it taps the substrate) |
+| `inp`, `inn` | input | CML, 1.0 to 1.4 V a side, 1.2 V common mode | a 500 MHz clock (800 MHz as a stretch) from 50 ohm a side, edges up to 300 ps, duty 45 to 55 %; `outp` is high while `inp` is above `inn` |
+| `en` | input | CMOS, 0 or `vdd` | high closes the duty loop; low holds the loop open |
+| `outp`, `outn` | output | CMOS, rail to rail | complementary clocks at 50 % duty, each rated for four `sky130_fd_sc_hd__inv_4` and about 20 fF of wire |
+
+The loop needs no power-up sequence. With `en` tied high, the reference starts during
+the supply ramp and the loop pulls the duty inside 50 +- 1.5 % within 600 ns of the end
+of a 50 ns ramp (row `startup`). With `en` low, the duty-error OTA stays biased with its
+inputs shorted and `vctl` is tied to `vfix`, so the outputs run at the loop-open duty
+(printed as `open_duty`). When `en` rises the loop closes from that state, and no cycle
+strays further from 50 % than the loop-open cycles did (project row `enable_closing`).
+
+To simulate the IP in a deck of your own, include the kit's models and the cells, and put
+the kit's start-up file beside the deck as `.spiceinit`
+(`cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit`), because the models need
+`ngbehavior=hsa`. ngspice reads the paths as written, so spell out `PDK_ROOT` (here
+`/opt/pdk`) and the path of this repository:
+
+```spice
+* dcc at tt, plain ngspice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include vernier-duty/cells/dcc_ref.spice
+.include vernier-duty/cells/dcc_core.spice
+.include vernier-duty/cells/dcc_outbuf.spice
+.include vernier-duty/cells/dcc_err.spice
+.include vernier-duty/cells/dcc.spice
+.temp 27
+
+vdd vdd 0 1.8
+vload vload 0 1.8
+ven en 0 pwl(0 0 100n 0 100.2n 1.8)
+
+* 500 MHz CML, 400 mV p-p a side, 300 ps edges, through 50 ohm
+vsp sp 0 pulse(1.0 1.4 1n 375p 375p 625p 2n)
+vsn sn 0 pulse(1.4 1.0 1n 375p 375p 625p 2n)
+rsp sp inp 50
+rsn sn inn 50
+
+xdcc vdd 0 inp inn en outp outn dcc
+xlp outp 0 0 vload vload yp sky130_fd_sc_hd__inv_4
+xln outn 0 0 vload vload yn sky130_fd_sc_hd__inv_4
+
+.control
+tran 10p 700n 600n 20p
+meas tran rise1 when v(outp)=0.9 rise=1 td=650n
+meas tran rise2 when v(outp)=0.9 rise=2 td=650n
+meas tran fall1 when v(outp)=0.9 fall=1 td=650n
+meas tran fall2 when v(outp)=0.9 fall=2 td=650n
+if fall1 < rise1
+  let fall1 = fall2
+end
+let duty = 100 * (fall1 - rise1) / (rise2 - rise1)
+print duty
+.endc
+.end
+```
+
+`cells/dcc_core.spice` is the schematic of the core. For the drawn core, run `make
+layout` and `signoff extract signoff/dcc_core.toml dcc_core`, and include
+`build/extracted/dcc_core.spice` in its place. The example loads one inv_4 a side; the
+benches load four, on their own supply.
+
+One bench at one corner runs through `signoff sim`, which writes the kit's corner
+header for you, for example `signoff sim signoff/dcc.toml step --corner ss_cold
+--samples 0 --out build/step_ss`. `--corner` takes tt, ss_cold or ff_hot, `--samples 0`
+leaves out the mismatch samples, and `--out` keeps runs that go side by side apart. A
+row with conditions of its own (`fin` of the stretch row, `en` of the loop-open row)
+adds its runs to the bench, so pin the conditions you want with `--at`, as `make` does:
+`--at din=55 --at fin=5e8 --at en=1`. Each run's deck, log and figures stay in its
+folder under `--out`.
 
 ## Results
 
