@@ -457,3 +457,33 @@ moved ``vctl`` by about 0.4 mV in 10 ns, and the hand-made tt case still read 48
 ``vctl`` at the gain-bandwidth times the input error, the input that holds ``vctl`` where
 it is subtracted, up to the slew rate. For a small error this is the same pole; for a
 large one it is the OTA's current into the control capacitor, as in the circuit.
+
+Wrong-way duty when the loop closes again
+-----------------------------------------
+In ``enable`` at ss_cold (input duty 55 %), the cycles after ``en`` rose read up to 58.2 %
+on ``outp`` against 55.2 % with the loop open. A copy of the deck that also wrote the
+duty OTA's nodes and ``nb`` (``signoff sim`` on a configuration outside the tree, at
+cc98585) showed the cause. ``en`` switched the OTA's tail gates from ``vss`` to ``nb``,
+and their charge pulled ``nb`` from 0.790 to 0.533 V within 1.5 ns. The converter tail
+lost its bias and the outputs stopped for 7 ns (``outp`` low from 505 to 512 ns), which
+drove the averagers 0.55 V apart, and the OTA then pulled ``vctl`` 20 mV past ``vfix``
+the wrong way.
+
+Three changes were run, each at ss_cold, tt and ff_hot on the same core.
+
+1. Tail gates held on ``nb`` and the two stacks opened at their foot by ``en``. The dip
+   on ``nb`` fell to 31 mV, but the largest cycle error after the rise was still 7.66
+   points against 4.90 open at ss_cold. The OTA's mirror node ``od`` had floated up to
+   0.97 V and took about 40 ns to come down, while ``vctl`` went 24 mV the right way and
+   then back to ``vfix``.
+2. The OTA kept biased with ``en`` low, its inputs ``vp`` and ``vn`` shorted by an lvt
+   transmission gate. The excess over the loop-open error fell to 0.03 point at ss_cold,
+   0.36 at tt and 0.67 at ff_hot. What was left came from the tie. At ff_hot its pfet
+   (W = 8 um) leaves about 14 fC on each side when it turns off, and ``vfix`` jumped
+   14 mV at the rise.
+3. Half-size pfet dummies on ``enb`` beside the tie on ``vctl`` and ``vfix`` take that
+   charge back. The largest cycle error after the rise is now below the largest
+   loop-open cycle error at all three corners (by 0.09 point at ss_cold, 0.03 at tt and
+   0.02 at ff_hot) and the duty moves straight towards 50 % from the first cycle.
+
+``enable`` prints this as ``excess_pts``, the project row ``enable_closing``.

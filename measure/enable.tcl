@@ -52,6 +52,29 @@ proc enable_figures {path delay window} {
         }
         wave::emit duty_pct $duty
     }
+
+    # Closing the loop: no cycle after the rise may stray further from 50 % than any
+    # loop-open cycle did over the window before it.
+    if {$rise - $window < $fall} {
+        error "the loop-open window before the rise starts before en falls"
+    }
+    set open 0.0
+    set closing 0.0
+    foreach name {outp outn} {
+        set values [wave::column $data $name]
+        foreach {from_time to_time figure} [list [expr {$rise - $window}] $rise open $rise $to closing] {
+            set cycles [wave::cycle_duties $times $values $half $from_time $to_time]
+            if {![llength $cycles]} {
+                error "$name has no complete cycle between [expr {$from_time * 1e9}] and [expr {$to_time * 1e9}] ns"
+            }
+            foreach cycle $cycles {
+                set $figure [expr {max([set $figure], abs([lindex $cycle 1] - 50.0))}]
+            }
+        }
+    }
+    wave::emit open_pts $open
+    wave::emit closing_pts $closing
+    wave::emit excess_pts [expr {$closing - $open}]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {

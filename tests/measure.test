@@ -377,11 +377,11 @@ proc enable_record {path sign fall_ns rise_ns duty_p duty_n} {
         [list $times $en $outp $outn $supply $vctl $fixed]
 }
 
-test enable-record {tie and duty of a known record} -setup {
+test enable-record {tie and duty of a known record; the closing figures are tested below on a finer record} -setup {
     set folder [makeDirectory enable_case]
     enable_record [file join $folder enable.dat] 1 20 130 0.51 0.495
 } -body {
-    lmap line [figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9] {
+    lmap line [lrange [figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9] 0 3] {
         lassign $line name equals value
         format "%s = %.2f" $name $value
     }
@@ -393,7 +393,7 @@ test enable-swapped {vctl below vfix and the duties swapped read the same magnit
     set folder [makeDirectory enable_swap]
     enable_record [file join $folder enable.dat] -1 20 130 0.495 0.51
 } -body {
-    lmap line [figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9] {
+    lmap line [lrange [figures_capture enable_figures [file join $folder enable.dat] 100e-9 50e-9] 0 3] {
         lassign $line name equals value
         format "%s = %.2f" $name $value
     }
@@ -495,5 +495,70 @@ test err-offset-missing {a missing record fails} -body {
 test err-offset-garbled {a garbled record fails} -body {
     figures_capture err_offset_figures [file join $cases garbled.dat]
 } -returnCodes error -match glob -result {wave:*}
+
+# enable with the loop closing: en low from 10 to 115 ns, outputs at their loop-open
+# duties before the rise, at peak duties for the five cycles from 115 ns, then 50 %
+proc closing_record {path open_p open_n peak_p peak_n} {
+    set times [samples 200e-9 10e-12]
+    set en {}
+    set vctl {}
+    foreach x $times {
+        lappend en [expr {$x >= 10e-9 && $x < 115e-9 ? 0.0 : 1.8}]
+        lappend vctl [expr {0.9 + 0.1 * exp(-max(0.0, $x - 10e-9) / 20e-9)}]
+    }
+    # cycle k of outp starts at 0.5 + 2k ns, of outn at 1.5 + 2k ns
+    set duties_p {}
+    set duties_n {}
+    for {set k 0} {$k < 100} {incr k} {
+        foreach start [list [expr {0.5 + 2 * $k}] [expr {1.5 + 2 * $k}]] name {p n} {
+            if {$start < 115} {
+                lappend duties_$name [set open_$name]
+            } elseif {$start < 125} {
+                lappend duties_$name [set peak_$name]
+            } else {
+                lappend duties_$name 0.5
+            }
+        }
+    }
+    set outp [cycles_wave $times 0.5e-9 $duties_p 100e-12 0 1.8]
+    set outn [cycles_wave $times 1.5e-9 $duties_n 100e-12 0 1.8]
+    write_record $path {time en outp outn vsup vctl vfix} \
+        [list $times $en $outp $outn [lrepeat [llength $times] 1.8] $vctl [lrepeat [llength $times] 0.9]]
+}
+
+proc closing_figures {path} {
+    lmap line [figures_capture enable_figures $path 100e-9 50e-9] {
+        lassign $line name equals value
+        if {$name ni {open_pts closing_pts excess_pts}} continue
+        format "%s = %.2f" $name $value
+    }
+}
+
+test enable-closing-wrong-way {a closing excursion past the loop-open error reads as excess} -setup {
+    set folder [makeDirectory enable_wrong_way]
+    closing_record [file join $folder enable.dat] 0.55 0.455 0.57 0.44
+} -body {
+    closing_figures [file join $folder enable.dat]
+} -cleanup {
+    removeDirectory enable_wrong_way
+} -result {{open_pts = 5.00} {closing_pts = 7.00} {excess_pts = 2.00}}
+
+test enable-closing-other-output {the largest errors on the other output give the same figures} -setup {
+    set folder [makeDirectory enable_other_output]
+    closing_record [file join $folder enable.dat] 0.545 0.45 0.56 0.43
+} -body {
+    closing_figures [file join $folder enable.dat]
+} -cleanup {
+    removeDirectory enable_other_output
+} -result {{open_pts = 5.00} {closing_pts = 7.00} {excess_pts = 2.00}}
+
+test enable-closing-clean {a loop that closes straight towards 50 % reads a negative excess} -setup {
+    set folder [makeDirectory enable_clean]
+    closing_record [file join $folder enable.dat] 0.55 0.45 0.53 0.47
+} -body {
+    closing_figures [file join $folder enable.dat]
+} -cleanup {
+    removeDirectory enable_clean
+} -result {{open_pts = 5.00} {closing_pts = 3.00} {excess_pts = -2.00}}
 
 cleanupTests
