@@ -1,6 +1,6 @@
-# Layout of dcc_core (duty-adjust buffer and converter) from the kit's device generators
+# Drawn core: the duty-adjust buffer and the converter (cells/dcc_core.spice)
 
-# start from an empty folder: load would read an earlier dcc_core.mag
+set cells [file normalize cells]
 set out build/layout
 file delete -force $out
 file mkdir $out
@@ -10,857 +10,751 @@ units microns
 drc off
 snap internal
 
-# sizes in um
-set track_pitch 0.48
-set track_width 0.32
-set channel_margin 0.6
-set riser_pitch 1.0
-set row_gap 0.45
-set resistor_gap 1.0
-set ring_margin 1.2
+# Device sizes from the cell files
+proc read_sizes {files} {
+    set sizes [dict create]
+    foreach file $files {
+        set channel [open $file r]
+        foreach line [split [read $channel] \n] {
+            if {![regexp {^(X\S+)\s} $line -> name]} continue
+            set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+            set entry [dict create]
+            foreach word $words {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set entry [string tolower $key] $value
+                } elseif {[string match sky130_* $word]} {
+                    dict set entry model $word
+                }
+            }
+            dict set sizes $name $entry
+        }
+        close $channel
+    }
+    return $sizes
+}
+set sizes [read_sizes [list $cells/dcc_buf.spice $cells/dcc_conv.spice]]
+
+proc size {device key} {
+    global sizes
+    if {![dict exists $sizes $device $key]} {
+        error "no $key for $device in the cell files"
+    }
+    return [dict get $sizes $device $key]
+}
+
+# finger width of a device drawn in `parts` equal fingers
+proc finger {device {parts {}}} {
+    if {$parts eq {}} {
+        set parts [size $device nf]
+    }
+    return [expr {[size $device w] / double($parts)}]
+}
+
+# segment length of a resistor drawn in `parts` equal segments
+proc segment {device parts} {
+    return [expr {[size $device l] / double($parts)}]
+}
+
+# Drawing
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# shapes of a generated cell, in um, read back from its .mag file
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Each placed cell keeps its terminals in um: strips s0.. {x y1 y2}, gate
+# contacts g0.. {x y}, resistor heads h0.. and feet f0.. {x y}.
+set placed [dict create]
+set drawn [dict create]
+
 proc shapes_of {def} {
-    global shapes_cache
-    if {[info exists shapes_cache($def)]} {
-        return $shapes_cache($def)
-    }
     writeall force $def
     set channel [open $def.mag r]
     set layer {}
     set shapes [dict create]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * 0.005}}]
         }
     }
     close $channel
-    set shapes_cache($def) $shapes
     return $shapes
 }
 
-proc extent {shapes} {
-    set box {Inf Inf -Inf -Inf}
+# Place a generated cell with the lower left corner of its box at (x, y).
+# owners: the schematic device of each finger or resistor segment, ~DEVICE for a
+# dummy drawn like DEVICE.
+proc place {name x y owners args} {
+    global placed drawn
+    set device [string trimleft [lindex $owners 0] ~]
+    set model [size $device model]
+    set params [dict create {*}$args]
+    set count [llength $owners]
+    if {[string match *res_* $model]} {
+        set params [dict merge [dict create nx $count guard 0] $params]
+    } else {
+        set params [dict merge [dict create l [size $device l] nf $count guard 0 topc 1 botc 0] $params]
+    }
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$model $name {*}$params
+    select clear
+    select cell $name
+    lassign [box values] bx1 by1
+    set dx [expr {round(($x - $bx1) / 0.005) * 0.005}]
+    set dy [expr {round(($y - $by1) / 0.005) * 0.005}]
+    move e ${dx}um
+    move n ${dy}um
+    select clear
+    set shapes [shapes_of [instance list celldef $name]]
+    set ox [expr {$bx1 + $dx}]
+    set oy [expr {$by1 + $dy}]
+    set extent {Inf Inf -Inf -Inf}
     dict for {layer list} $shapes {
         if {$layer eq "checkpaint"} continue
         foreach r $list {
-            lassign $box a b c d
-            lassign $r x1 y1 x2 y2
-            set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+            lassign $r a b c d
+            lassign $extent e f g h
+            set extent [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
         }
     }
-    return $box
-}
-
-proc centres_x {list} {
-    lsort -real -index 0 [lmap r $list {list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] {*}$r}]
-}
-
-# Place one generated device with its lower left corner at (x, 0) and return
-# its terminals relative to that corner: {net x y side}, where side "up" goes
-# to the channel above the row and "down" to the one below.
-proc generate {name device params x} {
-    box ${x}um 0um ${x}um 0um
-    magic::gencell sky130::$device $name {*}$params
-    set shapes [shapes_of [instance list celldef $name]]
-    lassign [extent $shapes] cx1 cy1 cx2 cy2
-    select clear
-    select cell $name
-    lassign [box values] bx1 by1 bx2 by2
-    return [list [expr {$bx1 - $cx1}] [expr {$by1 - $cy1}] [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] $shapes]
-}
-
-# MOS: one gate net a finger, one net a source or drain strip, left to right
-proc mos {name device w l gates strips} {
-    set nf [llength $gates]
-    if {[llength $strips] != $nf + 1} {
-        error "$name: $nf fingers need [expr {$nf + 1}] strip nets"
+    set ox [expr {$ox - [lindex $extent 0]}]
+    set oy [expr {$oy - [lindex $extent 1]}]
+    set terminals [dict create]
+    set index 0
+    foreach layer {ndiffc pdiffc} {
+        if {![dict exists $shapes $layer]} continue
+        foreach r [lsort -real -index 0 [dict get $shapes $layer]] {
+            lassign $r a b c d
+            dict set terminals s$index [list [expr {($a + $c) / 2 + $ox}] [expr {$b + $oy}] [expr {$d + $oy}]]
+            incr index
+        }
     }
-    return [list kind mos name $name device $device gates $gates strips $strips \
-        params [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
-}
-
-# poly resistors of one length side by side: head nets (top) and foot nets (bottom)
-proc resistors {name device l heads feet} {
-    return [list kind res name $name device $device heads $heads feet $feet \
-        params [list l $l nx [llength $heads] guard 0]]
-}
-
-proc terminals_of {item dx dy shapes} {
-    set result {}
-    if {[dict get $item kind] eq "mos"} {
-        set contacts {}
-        foreach layer {ndiffc pdiffc} {
-            if {[dict exists $shapes $layer]} {
-                set contacts [centres_x [dict get $shapes $layer]]
+    set index 0
+    if {[dict exists $shapes polycont]} {
+        foreach r [lsort -real -index 0 [dict get $shapes polycont]] {
+            lassign $r a b c d
+            dict set terminals g$index [list [expr {($a + $c) / 2 + $ox}] [expr {($b + $d) / 2 + $oy}]]
+            incr index
+        }
+    }
+    set heads 0
+    set feet 0
+    if {[dict exists $shapes xpolycontact]} {
+        foreach r [lsort -real -index 0 [dict get $shapes xpolycontact]] {
+            lassign $r a b c d
+            set point [list [expr {($a + $c) / 2 + $ox}] [expr {($b + $d) / 2 + $oy}]]
+            if {$b > 0} {
+                dict set terminals h$heads $point
+                incr heads
+            } else {
+                dict set terminals f$feet $point
+                incr feet
             }
         }
-        set gates [centres_x [dict get $shapes polycont]]
-        foreach strip $contacts net [dict get $item strips] {
-            lassign $strip x x1 y1 x2 y2
-            lappend result [list $net [expr {$x + $dx}] [expr {$y1 + $dy}] down]
+    }
+    dict set placed $name $terminals
+    foreach owner $owners {
+        if {[string match ~* $owner]} continue
+        if {[string match *res_* $model]} {
+            dict lappend drawn $owner [dict get $params l]
+        } else {
+            dict lappend drawn $owner [dict get $params w]
         }
-        # a short gate may get its contact at the bottom whatever topc and botc say
-        foreach gate $gates net [dict get $item gates] {
-            lassign $gate x x1 y1 x2 y2
-            lappend result [list $net [expr {$x + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}] [expr {$y1 > 0 ? "up" : "down"}]]
+    }
+}
+
+proc term {spec} {
+    global placed
+    lassign [split $spec .] name pin
+    if {![dict exists $placed $name $pin]} {
+        error "no terminal $spec"
+    }
+    return [dict get $placed $name $pin]
+}
+
+# A metal2 wire at height y joining terminals: a via on each strip that the
+# wire crosses, a metal1 riser from any other terminal; `reach` lists further
+# x (vias to metal3) that the wire runs to.
+proc wire {y terminals {reach {}}} {
+    set xs $reach
+    foreach spec $terminals {
+        set t [term $spec]
+        set x [lindex $t 0]
+        if {[llength $t] == 3} {
+            lassign $t x y1 y2
+            if {$y < $y1 + 0.1 || $y > $y2 - 0.1} {
+                set end [expr {$y < $y1 ? $y1 + 0.1 : $y2 - 0.1}]
+                rect metal1 [expr {$x - 0.115}] [expr {min($y, $end)}] [expr {$x + 0.115}] [expr {max($y, $end)}]
+            }
+        } else {
+            set from [lindex $t 1]
+            rect metal1 [expr {$x - 0.13}] [expr {min($y, $from)}] [expr {$x + 0.13}] [expr {max($y, $from)}]
         }
-        if {[llength $contacts] != [llength [dict get $item strips]] || [llength $gates] != [llength [dict get $item gates]]} {
-            error "[dict get $item name]: generated cell has [llength $contacts] strips and [llength $gates] gate contacts"
+        via1 $x $y
+        lappend xs $x
+    }
+    set x1 [expr {max(0, [tcl::mathfunc::min {*}$xs] - 0.25)}]
+    set x2 [expr {min($::right, [tcl::mathfunc::max {*}$xs] + 0.25)}]
+    rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+}
+
+# metal3 at x joining metal2 wires at each y
+proc riser {x args} {
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$args] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$args] + 0.2}]
+    foreach y $args {
+        via2 $x $y
+    }
+}
+
+# metal3 from a riser straight down to a pin at the bottom edge
+proc pin_down {x y} {
+    rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $y
+}
+
+proc label_at {text x y layer} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $text c $layer
+}
+
+# metal1 along a row of gate contacts
+proc bar {terminals {reach {}}} {
+    set xs $reach
+    foreach spec $terminals {
+        lassign [term $spec] x y
+        lappend xs $x
+    }
+    rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.115}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.115}]
+}
+
+# metal1 from a strip's end to y (a supply rail or ring)
+proc drop {spec y} {
+    lassign [term $spec] x y1 y2
+    set end [expr {$y < $y1 ? $y1 + 0.1 : $y2 - 0.1}]
+    rect metal1 [expr {$x - 0.1}] [expr {min($y, $end)}] [expr {$x + 0.1}] [expr {max($y, $end)}]
+}
+
+# local interconnect from a strip's end to a tap line at y
+proc li_drop {spec y} {
+    lassign [term $spec] x y1 y2
+    set end [expr {$y < $y1 ? $y1 + 0.1 : $y2 - 0.1}]
+    rect li [expr {$x - 0.085}] [expr {min($y, $end)}] [expr {$x + 0.085}] [expr {max($y, $end)}]
+}
+
+# a dummy's gate contact and both strips on one piece of metal1
+proc tie_dummy {name} {
+    lassign [term $name.s0] x0 y1 y2
+    lassign [term $name.s1] x1
+    lassign [term $name.g0] xg yg
+    if {$yg > $y2} {
+        rect metal1 [expr {$x0 - 0.115}] [expr {$y2 - 0.3}] [expr {$x1 + 0.115}] [expr {$yg + 0.115}]
+    } else {
+        rect metal1 [expr {$x0 - 0.115}] [expr {$yg - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.3}]
+    }
+}
+
+# Tap line or ring side: diffusion with a row of contacts, li over it, and on a
+# ring a second row of contacts up to a metal1 strap. kind p: p+ tap on vss,
+# n+ tap on vdd (drawn in the n-well).
+proc tap {kind x1 y1 x2 y2 {strap 1}} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2}]
+        set cy [expr {$strap ? $ym - 0.2 : $ym}]
+        rect $contact [expr {$x1 + 0.6}] [expr {$cy - 0.085}] [expr {$x2 - 0.6}] [expr {$cy + 0.085}]
+        if {$strap} {
+            rect viali [expr {$x1 + 0.6}] [expr {$ym + 0.115}] [expr {$x2 - 0.6}] [expr {$ym + 0.285}]
         }
     } else {
-        set heads {}
-        set feet {}
-        foreach contact [centres_x [dict get $shapes xpolycontact]] {
-            lassign $contact x x1 y1 x2 y2
-            if {$y1 > 0} {
-                lappend heads [list [expr {$x + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}]]
-            } else {
-                lappend feet [list [expr {$x + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}]]
-            }
-        }
-        foreach head $heads net [dict get $item heads] {
-            lappend result [list $net {*}$head up]
-        }
-        foreach foot $feet net [dict get $item feet] {
-            lappend result [list $net {*}$foot down]
+        set xm [expr {($x1 + $x2) / 2}]
+        set cx [expr {$strap ? $xm - 0.2 : $xm}]
+        rect $contact [expr {$cx - 0.085}] [expr {$y1 + 0.6}] [expr {$cx + 0.085}] [expr {$y2 - 0.6}]
+        if {$strap} {
+            rect viali [expr {$xm + 0.115}] [expr {$y1 + 0.6}] [expr {$xm + 0.285}] [expr {$y2 - 0.6}]
         }
     }
-    return $result
+    if {$strap} {
+        rect metal1 $x1 $y1 $x2 $y2
+    }
 }
 
-# repeat a list n times
-proc times {n list} {
-    set result {}
-    for {set i 0} {$i < $n} {incr i} {
-        lappend result {*}$list
-    }
-    return $result
+# ring of four strapped sides, each 0.9 um wide, outer edges given
+proc ring {kind x1 y1 x2 y2} {
+    tap $kind $x1 $y1 $x2 [expr {$y1 + 0.9}]
+    tap $kind $x1 [expr {$y2 - 0.9}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1 + 0.9}] $y2
+    tap $kind [expr {$x2 - 0.9}] $y1 $x2 $y2
 }
 
 # ---------------------------------------------------------------------------
-# Devices. Sizes follow cells/dcc_buf.spice and cells/dcc_conv.spice; a size or
-# a count changes here only.
+# Devices
 
-set nlvt sky130_fd_pr__nfet_01v8_lvt
-set plvt sky130_fd_pr__pfet_01v8_lvt
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-set rpo sky130_fd_pr__res_high_po_0p69
-set rpo_narrow sky130_fd_pr__res_high_po_0p35
-set rpo_wide sky130_fd_pr__res_high_po_1p41
+# Tails on ns1 with their gate contacts below: stage 2 in the bottom row, stage 1
+# with its replica under its pair, the two small replicas beside it.
+place tails2 5.5 2.0 [lrepeat 8 XM16] w [finger XM16] topc 0 botc 1
+place tails1 5.5 8.4 {XM3 XM3 XM4 XM4 XM7 XM7 XM4 XM4 XM3 XM3} w [finger XM3] topc 0 botc 1
+place tails_replica 2.0 8.4 {XM18 XM20} w [finger XM18] topc 0 botc 1
 
-# Tail mirrors on ns1, 5 um fingers: each drain strip in the middle serves two
-# fingers, and the one-finger replica tails sit at the ends in place of dummies.
-set tail_w 5
-set tail_drains {t2 t1a t1b t2 rt t2 t1b t1a t2}
-set tail_ends {bt mt}
-proc tail_strips {drains ends} {
-    lassign $ends left right
-    set strips [list $left vss]
-    foreach drain $drains {
-        lappend strips $drain vss
-    }
-    lappend strips $right
-    return $strips
+# replica inputs on cm
+place input_bfix 2.0 15.6 XM28 w [finger XM28]
+place input_mid 3.1 15.6 XM29 w [finger XM29]
+place input_swing 4.2 15.6 XM27 w [finger XM27]
+
+# stage-1 pair ABBA between dummies over its tails, stage 2 beside it
+foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XM1 XM1 XM2 XM2 XM1 ~XM1} x {8.9 10.0 11.1 12.2 13.3 14.4} {
+    place pair1_$name $x 15.6 $device w [finger XM1]
 }
-proc tail_gates {drains} {
-    return [times [expr {2 * [llength $drains] + 2}] ns1]
+foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XM14 XM14 XM15 XM15 XM14 ~XM14} x {15.5 16.6 17.7 18.8 19.9 21.0} {
+    place pair2_$name $x 15.6 $device w [finger XM14]
 }
 
-# stage-1 pair, stage-2 pair and converter pair: one finger a unit, ABBA between dummies
-set pair1_w 4
-set pair2_w 3
-set conv_pair_w 2.5
+# loads ABBA over each pair, degeneration beside them
+place degeneration 5.3 22.0 {XRS XRS XRS XRS} l [segment XRS 4]
+place loads1 10.3 22.0 {XRL1 XRL2 XRL2 XRL1} l [segment XRL1 2]
+place loads2 16.55 22.0 {XRL3 XRL4 XRL4 XRL3} l [segment XRL3 2]
 
-# phase loads A (vctl) and B (vfix): two-finger units ABBA between dummies
-set load_w 8.5
-set load_l 0.5
+# phase loads between dummies, ABBA by finger pairs; replica loads beside them
+place phase_loads 7.8 34.3 {~XM5 XM5 XM5 XM6 XM6 XM6 XM6 XM5 XM5 ~XM5} w [finger XM5] topc 0 botc 1
+place replica_loads 3.8 34.3 {XM17 XM19 XM19} w [finger XM17] topc 0 botc 1
 
-# resistors of 9.5 um as two 4.75 um segments in series
-set segment 4.75
-
-# input common mode for the replicas: 50 um as twelve segments a side
-set cm_segment [expr {50.0 / 12}]
-
-# series chain of resistor segments from one net to another, as head and foot lists
-proc chain {from to count prefix} {
-    set heads {}
-    set feet {}
-    set node $from
-    for {set i 0} {$i < $count} {incr i} {
-        set next [expr {$i == $count - 1 ? $to : "${prefix}_$i"}]
-        if {$i % 2 == 0} {
-            lappend heads $node
-            lappend feet $next
-        } else {
-            lappend feet $node
-            lappend heads $next
-        }
-        set node $next
-    }
-    return [list $heads $feet]
-}
-
-proc chains {args} {
-    set heads {}
-    set feet {}
-    foreach spec $args {
-        lassign [chain {*}$spec] h f
-        lappend heads {*}$h
-        lappend feet {*}$f
-    }
-    return [list $heads $feet]
-}
+# OTA mirrors, common-centroid
+place swing_mirror 17.5 34.3 {XM10 XM11 XM11 XM10} w [finger XM10 2] topc 0 botc 1
+place centre_mirror 17.5 37.3 {XM23 XM24 XM24 XM23} w [finger XM23] topc 0 botc 1
 
 # ---------------------------------------------------------------------------
-# Buffer block: tails, resistors and the buffer's devices in five rows, right
-# aligned, so that stage 2 ends at the side that faces the converter
+# Converter: the x half left of its axis, the y half right, PMOS above NMOS
 
-set buffer_rows {}
-
-# row 0: tail mirrors, stage-2 tail units under the stage-2 pair
-lappend buffer_rows [list \
-    [mos ota_tail $nfet 2 0.5 nb {vss ot}] \
-    [mos centre_tail $nfet 2 0.5 nb {vss tc}] \
-    [mos tail_mirror $nfet $tail_w 1 [tail_gates $tail_drains] [tail_strips $tail_drains $tail_ends]]]
-
-# row 1: divider, loop capacitor of the swing replica, replica input common mode
-lassign [chains {vdd set 4 top} {set dm 4 middle} {dm vss 4 bottom}] divider_heads divider_feet
-lassign [chains {inp cm 12 cm_p} {inn cm 12 cm_n}] cm_heads cm_feet
-lappend buffer_rows [list \
-    [resistors divider_top $rpo_narrow 7 [lrange $divider_heads 0 3] [lrange $divider_feet 0 3]] \
-    [resistors divider_middle $rpo_narrow 8 [lrange $divider_heads 4 7] [lrange $divider_feet 4 7]] \
-    [resistors divider_bottom $rpo_narrow 8.25 [lrange $divider_heads 8 11] [lrange $divider_feet 8 11]] \
-    [mos loop_cap $nfet 10 5 {ns1 ns1} {vss vss vss}] \
-    [resistors input_cm $rpo_narrow $cm_segment $cm_heads $cm_feet]]
-
-# row 2: loop capacitor of the centring loop, links, degeneration, stage-1 loads
-# between the replicas, stage-2 loads
-# The two stage-1 loads take four places (ABBA) right of the middle, under the
-# stage-1 pair; the replicas lie outside them.
-lassign [chains {vdd rm1 2 rm1a} {rm1 mtop 2 rm2a} {mtop rm3 2 rm3a} {rm3 mid 2 rm4a}] far_heads far_feet
-lassign [chains {vdd rb1 2 rb1a} {rb1 rb2 2 rb2a} {vdd rm 2 rr1} {vdd s1p 2 load_p}] left_heads left_feet
-lassign [chains {vdd s1n 2 load_n}] middle_heads middle_feet
-lassign [chains {rm rep 2 rr2} {rb2 rb3 2 rb3a} {rb3 bfix 2 rb4a}] right_heads right_feet
-set stage1_heads [list {*}$far_heads {*}[lrange $left_heads 0 5] [lindex $left_heads 6] \
-    {*}$middle_heads [lindex $left_heads 7] {*}$right_heads]
-set stage1_feet [list {*}$far_feet {*}[lrange $left_feet 0 5] [lindex $left_feet 6] \
-    {*}$middle_feet [lindex $left_feet 7] {*}$right_feet]
-lappend buffer_rows [list \
-    [mos centre_cap $nlvt 10 5 {vfix vfix} {vss vss vss}] \
-    [resistors links $rpo_wide 1.41 {ns1 vfix} {ns1_ota vfix_ota}] \
-    [resistors degeneration $rpo 5 {t1a t1b} {degeneration degeneration}] \
-    [resistors stage1_loads $rpo $segment $stage1_heads $stage1_feet] \
-    [resistors stage2_loads $rpo 4.2 {bp bn} {vdd vdd}]]
-
-# row 3: replica OTA pair, replica inputs, centring pair, stage-1 pair, stage-2 pair
-# Fingers of 0.15 um with different gates are separate cells: the generator joins
-# the gate heads of a multi-finger device when they are too close for two.
-lappend buffer_rows [list \
-    [mos ota_pair $nlvt 2 0.5 {rep set} {ob ot ns1_ota}] \
-    [mos swing_input $nlvt 4 0.15 cm {rt rep}] \
-    [mos bfix_input $nlvt 2 0.15 cm {bt bfix}] \
-    [mos mid_input $nlvt 2 0.15 cm {mid mt}] \
-    [mos centre_pair $nfet 5 1 {bfix mid} {oc tc vfix_ota}] \
-    [mos pair1_dummy_l $nlvt $pair1_w 0.15 vss {vss vss}] \
-    [mos pair1_a1 $nlvt $pair1_w 0.15 inp {t1a s1n}] \
-    [mos pair1_b1 $nlvt $pair1_w 0.15 inn {t1b s1p}] \
-    [mos pair1_b2 $nlvt $pair1_w 0.15 inn {s1p t1b}] \
-    [mos pair1_a2 $nlvt $pair1_w 0.15 inp {s1n t1a}] \
-    [mos pair1_dummy_r $nlvt $pair1_w 0.15 vss {vss vss}] \
-    [mos pair2_dummy_l $nlvt $pair2_w 0.15 vss {vss vss}] \
-    [mos pair2_a1 $nlvt $pair2_w 0.15 s1p {t2 bn}] \
-    [mos pair2_b1 $nlvt $pair2_w 0.15 s1n {t2 bp}] \
-    [mos pair2_b2 $nlvt $pair2_w 0.15 s1n {bp t2}] \
-    [mos pair2_a2 $nlvt $pair2_w 0.15 s1p {bn t2}] \
-    [mos pair2_dummy_r $nlvt $pair2_w 0.15 vss {vss vss}]]
-
-# row 4: OTA mirrors, replica loads, phase loads over the two pairs
-lappend buffer_rows [list \
-    [mos ota_mirror $plvt 2 1 {ob ob} {ob vdd ns1_ota}] \
-    [mos centre_mirror $plvt 4 1 {oc oc oc oc} {vdd oc vdd vfix_ota vdd}] \
-    [mos replica_loads $plvt $load_w $load_l {vdd vss vss vfix} {vdd vdd mtop vdd bfix}] \
-    [mos phase_loads $plvt $load_w $load_l \
-        [list vdd vctl vctl vfix vfix vfix vfix vctl vctl vdd] \
-        {vdd vdd s1p vdd s1n vdd s1n vdd s1p vdd vdd}]]
-
-# ---------------------------------------------------------------------------
-# Converter block: its own short rows beside the buffer, so that x, y, p and
-# p_bar stay inside a few microns
-
-set converter_rows {}
-
-# row 0: tail
-lappend converter_rows [list \
-    [mos conv_tail $nfet 5 0.5 [times 10 nb] [list vss {*}[times 5 {tail vss}]]]]
-
-# row 1: input pair next to the buffer, then the NMOS of both branches
-lappend converter_rows [list \
-    [mos conv_dummy_l $nlvt $conv_pair_w 0.15 vss {vss vss}] \
-    [mos conv_a1 $nlvt $conv_pair_w 0.15 bp {tail x}] \
-    [mos conv_b1 $nlvt $conv_pair_w 0.15 bn {tail y}] \
-    [mos conv_b2 $nlvt $conv_pair_w 0.15 bn {y tail}] \
-    [mos conv_a2 $nlvt $conv_pair_w 0.15 bp {x tail}] \
-    [mos conv_dummy_r $nlvt $conv_pair_w 0.15 vss {vss vss}] \
-    [mos ndiode_x_1 $nfet 2 0.15 mirror_x {mirror_x vss}] \
-    [mos ndiode_x_2 $nfet 2 0.15 mirror_x {vss mirror_x}] \
-    [mos ndiode_y_1 $nfet 2 0.15 mirror_y {mirror_y vss}] \
-    [mos ndiode_y_2 $nfet 2 0.15 mirror_y {vss mirror_y}] \
-    [mos down_p_1 $nfet 2.8 0.15 mirror_x {p vss}] \
-    [mos down_p_2 $nfet 2.8 0.15 mirror_x {vss p}] \
-    [mos down_pbar_1 $nfet 2.8 0.15 mirror_y {p_bar vss}] \
-    [mos down_pbar_2 $nfet 2.8 0.15 mirror_y {vss p_bar}] \
-    [mos latch_pn $nfet 1 0.15 p_bar {p vss}] \
-    [mos latch_bn $nfet 1 0.15 p {vss p_bar}] \
-    [mos op_n $nfet 1.8 0.15 p {op vss}] \
-    [mos on_n $nfet 1.8 0.15 p_bar {vss on}]]
-
-# row 2: PMOS, one finger a cell
-lappend converter_rows [list \
-    [mos diode_x_1 $pfet 2.85 0.15 x {vdd x}] \
-    [mos diode_x_2 $pfet 2.85 0.15 x {x vdd}] \
-    [mos diode_y_1 $pfet 2.85 0.15 y {vdd y}] \
-    [mos diode_y_2 $pfet 2.85 0.15 y {y vdd}] \
-    [mos cross_x $pfet 1 0.15 y {x vdd}] \
-    [mos cross_y $pfet 1 0.15 x {vdd y}] \
-    [mos feed_x_1 $pfet 3.9 0.15 x {vdd mirror_x}] \
-    [mos feed_x_2 $pfet 3.9 0.15 x {mirror_x vdd}] \
-    [mos feed_x_3 $pfet 3.9 0.15 x {vdd mirror_x}] \
-    [mos feed_y_1 $pfet 3.9 0.15 y {mirror_y vdd}] \
-    [mos feed_y_2 $pfet 3.9 0.15 y {vdd mirror_y}] \
-    [mos feed_y_3 $pfet 3.9 0.15 y {mirror_y vdd}] \
-    [mos up_p_1 $pfet 4.1 0.15 y {vdd p}] \
-    [mos up_p_2 $pfet 4.1 0.15 y {p vdd}] \
-    [mos up_p_3 $pfet 4.1 0.15 y {vdd p}] \
-    [mos up_pbar_1 $pfet 4.1 0.15 x {p_bar vdd}] \
-    [mos up_pbar_2 $pfet 4.1 0.15 x {vdd p_bar}] \
-    [mos up_pbar_3 $pfet 4.1 0.15 x {p_bar vdd}] \
-    [mos latch_pp $pfet 1.6 0.15 p_bar {p vdd}] \
-    [mos latch_bp $pfet 1.6 0.15 p {vdd p_bar}] \
-    [mos op_p $pfet 3.3 0.15 p {op vdd}] \
-    [mos on_p $pfet 3.3 0.15 p_bar {vdd on}]]
-
-# Each block: its rows, the row whose channel below holds the ring edge, the
-# channels with a tap line, the alignment of its rows, a shift of each row
-# away from that side, and the channel where each shared net meets the gap.
-set blocks [list \
-    buffer [dict create rows $buffer_rows ring_row 4 tap_channels {1 2 3} align right \
-        pads {0 0 0 0 2.7} gap {bp {3 up} bn {3 up} nb {1 up} vdd {5 up} vss {0 down}}] \
-    converter [dict create rows $converter_rows ring_row 2 tap_channels {1} align left \
-        pads {0 0 0} gap {bp {2 up} bn {2 up} nb {1 up} vdd {3 up} vss {0 down}}]]
-
-# nets that cross the gap between the blocks, one metal3 lane a side each
-set shared {bp nb bn vss vdd}
-set lane_pitch 0.8
-
-set ports {vdd vss inp inn vctl vfix nb op on}
-set probes {
-    t1a xbuf_t1a t2 xbuf_t2 ot xbuf_ot s1p xbuf_s1p s1n xbuf_s1n ns1 xbuf_ns1
-    ns1_ota xbuf_ns1_ota vfix_ota xbuf_vfix_ota tc xbuf_tc bfix xbuf_bfix mid xbuf_mid cm xbuf_cm
+set axis 35.5
+place conv_tail [expr {$axis - 4.1}] 8.4 [lrepeat 10 XMtail] w [finger XMtail] topc 0 botc 1
+foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XMinp XMinp XMinn XMinn XMinp ~XMinp} offset {-2.75 -1.65 -0.55 0.55 1.65 2.75} {
+    place conv_pair_$name [expr {$axis + $offset - 0.4}] 15.6 $device w [finger XMinp]
 }
-
-proc via1_at {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via3_at {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Complementary nets never take neighbouring tracks where their spans overlap:
-# their coupling counts twice, and side by side it made up about a third of the
-# wiring of x and of p.
-set partners {x y y x p p_bar p_bar p mirror_x mirror_y mirror_y mirror_x op on on op
-    s1p s1n s1n s1p bp bn bn bp}
-
-proc beside_partner {net x1 x2 index packed} {
-    global partners
-    if {![dict exists $partners $net]} {
-        return 0
+foreach side {x y} sign {-1 1} {
+    set bar [expr {$side eq "x" ? "" : "bar"}]
+    foreach {name device offset} [list \
+        latch_n XMlatch_[expr {$side eq "x" ? "pn" : "bn"}] 3.85 \
+        inverter_n XM[expr {$side eq "x" ? "op" : "on"}]_n 4.95 \
+        ndiode_1 XMndiode_$side 6.05 \
+        down_1 XMdown_p$bar 7.15 \
+        down_2 XMdown_p$bar 8.25 \
+        ndiode_2 XMndiode_$side 9.35] {
+        place conv_${name}_$side [expr {$axis + $sign * $offset - 0.4}] 15.6 $device w [finger $device]
     }
-    set partner [dict get $partners $net]
-    foreach track $packed {
-        lassign $track other a b other_index
-        if {$other eq $partner && abs($other_index - $index) <= 1 && $a < $x2 && $b > $x1} {
-            return 1
-        }
-    }
-    return 0
-}
-
-proc track_count {channel side} {
-    global tracks
-    if {[dict exists $tracks [list $channel $side]]} {
-        return [lindex [dict get $tracks [list $channel $side]] 0]
-    }
-    return 0
-}
-
-proc track_y {channel side index} {
-    global channel_y track_pitch
-    lassign [lindex $channel_y $channel] up_base down_base
-    if {$side eq "up"} {
-        return [expr {$up_base + $index * $track_pitch}]
-    }
-    set down [track_count $channel down]
-    return [expr {$down_base + ($down - 1 - $index) * $track_pitch}]
-}
-
-proc land {key net x} {
-    global landing
-    set nets {}
-    if {[dict exists $landing $key]} {
-        set nets [dict get $landing $key]
-    }
-    dict lappend nets $net $x
-    dict set landing $key $nets
-}
-
-# li only: an mcon line stacked on the tap contacts breaks the licon rules
-proc ring {left bottom right top contact diffusion} {
-    box ${left}um ${bottom}um ${right}um ${top}um
-    # the kit's procedure reads box sizes as internal units
-    units internal
-    sky130::guard_ring_draw $contact $diffusion
-    units microns
-}
-
-# a tap line across the p+ ring, for latch-up distance
-proc tap_line {left right y} {
-    box ${left}um [expr {$y - 0.085}]um ${right}um [expr {$y + 0.085}]um
-    paint li
-    box [expr {$left + 0.3}]um [expr {$y - 0.085}]um [expr {$right - 0.3}]um [expr {$y + 0.085}]um
-    paint psc
-    box ${left}um [expr {$y - 0.085}]um ${right}um [expr {$y + 0.085}]um
-    paint psd
-}
-
-# li tab from a ring side out to a via stack on the supply track
-proc ring_tap {x outside y} {
-    set x_out [expr {$x + $outside}]
-    rect li [expr {min($x, $x_out) - 0.085}] [expr {$y - 0.17}] [expr {max($x, $x_out) + 0.175}] [expr {$y + 0.17}]
-    rect viali [expr {$x_out - 0.085}] [expr {$y - 0.085}] [expr {$x_out + 0.085}] [expr {$y + 0.085}]
-    via1_at $x_out $y
-}
-
-set lane_ends [dict create]
-set extent_left Inf
-set extent_right -Inf
-set extent_bottom Inf
-set extent_top -Inf
-set x0 0.0
-
-foreach {block setup} $blocks {
-    set rows [dict get $setup rows]
-    set ring_row [dict get $setup ring_row]
-    set row_count [llength $rows]
-
-    # -----------------------------------------------------------------------
-    # Placement along x, all rows at y = 0 for now
-
-    set placed {}
-    for {set r 0} {$r < $row_count} {incr r} {
-        set x 0.0
-        set height 0.0
-        set terminals {}
-        set previous {}
-        foreach item [lindex $rows $r] {
-            # poly resistors keep 0.48 um from diffusion
-            if {$previous ne {} && "res" in [list $previous [dict get $item kind]] && $previous ne [dict get $item kind]} {
-                set x [expr {$x + $resistor_gap - $row_gap}]
-            }
-            set previous [dict get $item kind]
-            lassign [generate [dict get $item name] [dict get $item device] [dict get $item params] $x] dx dy width item_height shapes
-            lappend terminals {*}[terminals_of $item $dx $dy $shapes]
-            set height [expr {max($height, $item_height)}]
-            set x [expr {$x + $width + $row_gap}]
-        }
-        set width [expr {$x - $row_gap}]
-        lappend placed [dict create items [lindex $rows $r] width $width height $height terminals $terminals]
-    }
-
-    # align the rows on each other, from the block's left edge x0
-    set pads [dict get $setup pads]
-    set widest 0.0
-    for {set r 0} {$r < $row_count} {incr r} {
-        set widest [expr {max($widest, [dict get [lindex $placed $r] width] + [lindex $pads $r])}]
-    }
-    for {set r 0} {$r < $row_count} {incr r} {
-        set row [lindex $placed $r]
-        switch [dict get $setup align] {
-            left {set offset [lindex $pads $r]}
-            right {set offset [expr {$widest - [dict get $row width] - [lindex $pads $r]}]}
-            default {set offset [expr {($widest - [dict get $row width]) / 2.0}]}
-        }
-        set shift [expr {round(($x0 + $offset) / 0.005) * 0.005}]
-        foreach item [dict get $row items] {
-            select clear
-            select cell [dict get $item name]
-            move e ${shift}um
-        }
-        set moved {}
-        foreach terminal [dict get $row terminals] {
-            lassign $terminal net x y side
-            lappend moved [list $net [expr {$x + $shift}] $y $side]
-        }
-        dict set row terminals $moved
-        lset placed $r $row
-    }
-    set ring_left [expr {$x0 - $ring_margin}]
-    set ring_right [expr {$x0 + $widest + $ring_margin}]
-
-    # -----------------------------------------------------------------------
-    # Channels: channel c lies under row c; side "up" of row r lands in channel r + 1
-    #
-    # Every gate contact and resistor head is wired straight up, and every source,
-    # drain and resistor foot straight down, on metal1 to a metal2 track of its net.
-    # In a channel the tracks that serve the row below lie under those that serve the
-    # row above, so the metal1 stubs from the two sides never meet. The tracks of one
-    # net in different channels are joined by a metal3 riser.
-
-    # {channel side} -> {net -> list of x}
-    set landing [dict create]
-    for {set r 0} {$r < $row_count} {incr r} {
-        foreach terminal [dict get [lindex $placed $r] terminals] {
-            lassign $terminal net x y side
-            set channel [expr {$side eq "up" ? $r + 1 : $r}]
-            land [list $channel $side] $net $x
-        }
-    }
-
-    # each ring ties to its supply where the supply's track crosses the ring's sides
-    foreach side_x [list [expr {$ring_left - 0.7}] [expr {$ring_right + 0.7}]] {
-        land [list 0 down] vss $side_x
-        land [list $row_count up] vdd $side_x
-    }
-
-    # The shared nets run out into the gap: the buffer's to lanes right of its
-    # ring, the converter's to lanes left of its ring.
-    set lanes [dict create]
-    set i 0
-    foreach net $shared {
-        if {$block eq "buffer"} {
-            set lane_x [expr {$ring_right + 1.5 + $i * $lane_pitch}]
-        } else {
-            set lane_x [expr {$ring_left - 1.5 - ([llength $shared] - 1 - $i) * $lane_pitch}]
-        }
-        set lane_x [expr {round($lane_x / 0.005) * 0.005}]
-        set key [dict get $setup gap $net]
-        if {![dict exists $landing $key] || ![dict exists [dict get $landing $key] $net]} {
-            error "$block: $net has no track in channel $key"
-        }
-        land $key $net $lane_x
-        dict set lanes $net [list $lane_x $key]
-        incr i
-    }
-    if {$block eq "buffer"} {
-        set gap_right [expr {$ring_right + 1.5 + (2 * [llength $shared] - 1) * $lane_pitch + 1.0}]
-    }
-
-    # risers: a net with tracks in more than one channel or side
-    set net_places [dict create]
-    dict for {key nets} $landing {
-        dict for {net xs} $nets {
-            dict lappend net_places $net [list [lindex $key 0] {*}$xs]
-        }
-    }
-    set slots {}
-    for {set x [expr {$ring_left + 1.0}]} {$x < $ring_right - 0.9} {set x [expr {$x + $riser_pitch}]} {
-        lappend slots [expr {round($x / 0.005) * 0.005}]
-    }
-    set risers [dict create]
-    set taken [dict create]
-    foreach net [lsort [dict keys $net_places]] {
-        set places [dict get $net_places $net]
-        if {[llength $places] < 2} continue
-        set low Inf
-        set high -Inf
-        set sum 0.0
-        set count 0
-        foreach place $places {
-            set low [expr {min($low, [lindex $place 0])}]
-            set high [expr {max($high, [lindex $place 0])}]
-            foreach x [lrange $place 1 end] {
-                # lane ends do not pull the riser out to the gap
-                if {$x < $ring_left || $x > $ring_right} continue
-                set sum [expr {$sum + $x}]
-                incr count
-            }
-        }
-        set mean [expr {$sum / $count}]
-        set best {}
-        set by_distance [lsort -real -index 1 [lmap slot $slots {list $slot [expr {abs($slot - $mean)}]}]]
-        foreach entry $by_distance {
-            set slot [lindex $entry 0]
-            set free 1
-            set spans {}
-            if {[dict exists $taken $slot]} {
-                set spans [dict get $taken $slot]
-            }
-            foreach span $spans {
-                lassign $span a b
-                if {$low <= $b && $high >= $a} {
-                    set free 0
-                    break
-                }
-            }
-            # and two slots from its partner's riser
-            if {[dict exists $partners $net] && [dict exists $risers [dict get $partners $net]]} {
-                lassign [dict get $risers [dict get $partners $net]] other a b
-                if {abs($other - $slot) < 1.5 * $riser_pitch && $low <= $b && $high >= $a} {
-                    set free 0
-                }
-            }
-            if {$free} {
-                set best $slot
-                break
-            }
-        }
-        if {$best eq {}} {
-            error "no riser slot for $net"
-        }
-        dict lappend taken $best [list $low $high]
-        dict set risers $net [list $best $low $high]
-    }
-
-    # tracks: spans, then left-edge packing of each channel side
-    # {channel side} -> list of {net x1 x2 index}
-    set tracks [dict create]
-    dict for {key nets} $landing {
-        set spans {}
-        dict for {net xs} $nets {
-            if {[dict exists $risers $net]} {
-                lappend xs [lindex [dict get $risers $net] 0]
-            }
-            lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]]
-        }
-        set ends {}
-        set packed {}
-        foreach span [lsort -real -index 1 $spans] {
-            lassign $span net x1 x2
-            set index 0
-            while {$index < [llength $ends] && ([lindex $ends $index] + 0.4 > $x1 || [beside_partner $net $x1 $x2 $index $packed])} {
-                incr index
-            }
-            # an empty track keeps a partner's last track apart
-            if {$index == [llength $ends] && [beside_partner $net $x1 $x2 $index $packed]} {
-                lappend ends -Inf
-                incr index
-            }
-            if {$index == [llength $ends]} {
-                lappend ends $x2
-            } else {
-                lset ends $index $x2
-            }
-            lappend packed [list $net $x1 $x2 $index]
-        }
-        dict set tracks $key [list [llength $ends] $packed]
-    }
-
-    # -----------------------------------------------------------------------
-    # Heights: channels and rows from the bottom up
-
-    set ring_gap 2.6
-    set y 0.0
-    set row_y {}
-    set channel_y {}
-    for {set c 0} {$c <= $row_count} {incr c} {
-        set bottom $y
-        set up [track_count $c up]
-        set down [track_count $c down]
-        # first up track just above the row below, down tracks above them
-        set up_base [expr {$bottom + $channel_margin}]
-        set down_base [expr {$up_base + $up * $track_pitch}]
-        if {$c == $ring_row} {
-            set ring_y [expr {$down_base + 0.35}]
-            set down_base [expr {$down_base + $ring_gap}]
-        }
-        set top [expr {$down_base + max(0, $down - 1) * $track_pitch + $channel_margin}]
-        if {$down == 0} {
-            set top [expr {$down_base + $channel_margin - $track_pitch}]
-        }
-        if {$c == 0} {
-            # room under the lowest tracks for the p+ ring
-            set up_base [expr {$up_base + 1.2}]
-            set down_base [expr {$down_base + 1.2}]
-            set top [expr {$top + 1.2}]
-        }
-        if {$c == $row_count} {
-            set top [expr {$top + 1.2}]
-        }
-        lappend channel_y [list $up_base $down_base]
-        set y [expr {round($top / 0.005) * 0.005}]
-        if {$c < $row_count} {
-            lappend row_y $y
-            set y [expr {$y + [dict get [lindex $placed $c] height]}]
-        }
-    }
-
-    # The converter's input row stands level with the buffer's pair row.
-    set lift 0.0
-    if {$block eq "converter"} {
-        set lift [expr {round(($buffer_pair_y - [lindex $row_y 1]) / 0.005) * 0.005}]
-        set row_y [lmap value $row_y {expr {$value + $lift}}]
-        set channel_y [lmap pair $channel_y {lmap value $pair {expr {$value + $lift}}}]
-        set ring_y [expr {$ring_y + $lift}]
-    } else {
-        set buffer_pair_y [lindex $row_y 3]
-    }
-    set block_bottom $lift
-    set block_top [expr {$y + $lift}]
-
-    # lift the rows into place
-    for {set r 0} {$r < $row_count} {incr r} {
-        foreach item [dict get [lindex $placed $r] items] {
-            select clear
-            select cell [dict get $item name]
-            move n [lindex $row_y $r]um
-        }
-    }
-    select clear
-
-    # -----------------------------------------------------------------------
-    # Wiring
-
-    # track index of each net on each channel side
-    set index_of [dict create]
-    dict for {key entry} $tracks {
-        foreach track [lindex $entry 1] {
-            lassign $track net x1 x2 index
-            dict set index_of [list {*}$key $net] $index
-            set ty [track_y {*}$key $index]
-            rect metal2 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
-            dict lappend track_places $net [list $x1 $x2 $ty]
-        }
-    }
-
-    # stubs
-    for {set r 0} {$r < $row_count} {incr r} {
-        set base [lindex $row_y $r]
-        foreach terminal [dict get [lindex $placed $r] terminals] {
-            lassign $terminal net x y side
-            set y [expr {$y + $base}]
-            set channel [expr {$side eq "up" ? $r + 1 : $r}]
-            set ty [track_y $channel $side [dict get $index_of [list $channel $side $net]]]
-            if {$side eq "up"} {
-                rect metal1 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
-            } else {
-                rect metal1 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] [expr {$y + 0.05}]
-            }
-            via1_at $x $ty
-        }
-    }
-
-    # risers
-    dict for {net riser} $risers {
-        lassign $riser x low high
-        set ys {}
-        foreach key [dict keys $tracks] {
-            if {[dict exists $index_of [list {*}$key $net]]} {
-                lappend ys [track_y {*}$key [dict get $index_of [list {*}$key $net]]]
-            }
-        }
-        rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-        foreach ty $ys {
-            via2_at $x $ty
-        }
-    }
-
-    # where each shared net's track ends in the gap
-    dict for {net lane} $lanes {
-        lassign $lane lane_x key
-        dict lappend lane_ends $net [list $lane_x [track_y {*}$key [dict get $index_of [list {*}$key $net]]]]
-    }
-
-    # -----------------------------------------------------------------------
-    # Guard rings: p+ on vss round the NMOS and the resistors, n+ on vdd in the
-    # n-well round the PMOS
-
-    set p_bottom [expr {[lindex $channel_y 0 1] - 1.0}]
-    set n_bottom [expr {$ring_y + 1.5}]
-    set n_top [expr {$block_top - 0.6}]
-    ring $ring_left $p_bottom $ring_right $ring_y psc psd
-    ring $ring_left $n_bottom $ring_right $n_top nsc nsd
-    rect nwell [expr {$ring_left - 0.6}] [expr {$n_bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$n_top + 0.6}]
-
-    # the supplies' tracks end on the rings' tabs
-    foreach x [list $ring_left $ring_right] outside {-0.7 0.7} {
-        ring_tap $x $outside [track_y 0 down [dict get $index_of [list 0 down vss]]]
-        ring_tap $x $outside [track_y $row_count up [dict get $index_of [list $row_count up vdd]]]
-    }
-
-    # tap lines between the NMOS rows
-    foreach channel [dict get $setup tap_channels] {
-        lassign [lindex $channel_y $channel] up_base down_base
-        tap_line $ring_left $ring_right [expr {$down_base - $track_pitch / 2.0}]
-    }
-
-    set extent_left [expr {min($extent_left, $ring_left - 0.6)}]
-    set extent_right [expr {max($extent_right, $ring_right + 0.6)}]
-    set extent_bottom [expr {min($extent_bottom, $block_bottom)}]
-    set extent_top [expr {max($extent_top, $block_top)}]
-
-    # the converter starts right of the lanes
-    if {$block eq "buffer"} {
-        set x0 [expr {round(($gap_right + 1.5 + $ring_margin) / 0.005) * 0.005}]
+    foreach {name device offset} [list \
+        up_1 XMup_p$bar 0.55 \
+        up_2 XMup_p$bar 1.65 \
+        up_3 XMup_p$bar 2.75 \
+        latch_p XMlatch_[expr {$side eq "x" ? "pp" : "bp"}] 3.85 \
+        cross XMcross_$side 4.95 \
+        inverter_p XM[expr {$side eq "x" ? "op" : "on"}]_p 6.05 \
+        feed_1 XMfeed_$side 7.15 \
+        diode_1 XMdiode_$side 8.25 \
+        feed_2 XMfeed_$side 9.35 \
+        diode_2 XMdiode_$side 10.45 \
+        feed_3 XMfeed_$side 11.55] {
+        place conv_${name}_$side [expr {$axis + $sign * $offset - 0.5}] 23.8 $device w [finger $device] topc 0 botc 1
     }
 }
 
 # ---------------------------------------------------------------------------
-# Gap: each shared net climbs its buffer lane on metal3, crosses on metal4 and
-# comes down the converter lane to its track there
+# Bias side: loop capacitors, OTAs, replica and divider resistors
 
-set lane_y [expr {($extent_bottom + $extent_top) / 2.0 - [llength $shared] / 2.0}]
-foreach net $shared {
-    lassign [dict get $lane_ends $net] buffer_end converter_end
-    set lane_y [expr {round($lane_y / 0.005) * 0.005}]
-    foreach end [list $buffer_end $converter_end] {
-        lassign $end x y
-        rect metal3 [expr {$x - 0.2}] [expr {min($y, $lane_y) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $lane_y) + 0.2}]
-        via2_at $x $y
-        via3_at $x $lane_y
+place swing_cap 17.0 2.0 [lrepeat 4 XM13] w [finger XM13 4] topc 0 botc 1
+place swing_link 39.0 2.0 XRN l [size XRN l]
+
+place centre_cap 25.5 31.5 {XM26 XM26} w [finger XM26]
+place centre_pair 37.5 31.5 {XM21 XM22 XM22 XM21} w [finger XM21 2]
+place swing_pair 37.5 37.0 {XM8 XM9 XM9 XM8} w [finger XM8 2]
+place ota_tails 41.5 37.0 {XM12 XM25} w [finger XM12]
+place centre_link 44.0 31.5 XRF l [size XRF l]
+
+place input_cm_1 2.0 45.8 {XRC1 XRC1 XRC1 XRC1} l [segment XRC1 6]
+place input_cm_2 5.3 45.8 {XRC1 XRC1 XRC2 XRC2} l [segment XRC1 6]
+place input_cm_3 8.6 45.8 {XRC2 XRC2 XRC2 XRC2} l [segment XRC2 6]
+place swing_replica 12.0 45.8 {XRR1 XRR1 XRR2 XRR2} l [segment XRR1 2]
+place phase_b_replica_1 16.8 45.8 {XRB1 XRB1 XRB2 XRB2} l [segment XRB1 2]
+place phase_b_replica_2 21.6 45.8 {XRB3 XRB3 XRB4 XRB4} l [segment XRB3 2]
+place middle_replica_1 26.4 45.8 {XRM1 XRM1 XRM2 XRM2} l [segment XRM1 2]
+place middle_replica_2 31.2 45.8 {XRM3 XRM3 XRM4 XRM4} l [segment XRM3 2]
+place divider_top 36.0 45.8 [lrepeat 4 XRD1] l [segment XRD1 4]
+place divider_middle 39.3 45.8 [lrepeat 4 XRD2] l [segment XRD2 4]
+place divider_bottom 42.6 45.8 [lrepeat 4 XRD3] l [segment XRD3 4]
+
+# ---------------------------------------------------------------------------
+# Rings and tap lines
+
+set right 51.3
+set top 60.0
+ring p 0 0 $right $top
+
+# p+ tap lines: under the pair row, and under the capacitor above the converter
+tap p 0.45 14.55 $right 15.05 0
+tap p 25.2 30.5 $right 30.98 0
+
+# n+ rings: converter PMOS, and the phase loads with the OTA mirrors
+ring n 21.45 21.1 49.55 29.85
+rect nwell 21.27 20.92 49.73 30.03
+ring n 1.65 31.55 24.65 45.05
+rect nwell 1.47 31.37 24.83 45.23
+rect nwell 21.27 29.9 24.83 31.5
+# the two rings share vdd across the well bridge
+rect metal1 21.6 29.5 24.4 31.9
+
+# ---------------------------------------------------------------------------
+# Tails
+
+# ns1: gate contacts of both tail rows, the loop capacitor and its link
+bar [lmap i {0 1 2 3 4 5 6 7} {string cat tails2.g $i}] {1.5 39.8}
+bar [list tails_replica.g0 {*}[lmap i {0 1 2 3 4 5 6 7 8 9} {string cat tails1.g $i}]] 1.5
+rect metal1 1.5 2.05 1.7 8.68
+
+# sources on vss, over the bodies out to the ring
+wire 3.0 {tails2.s0 tails2.s2 tails2.s4 tails2.s6 tails2.s8 swing_cap.s0 swing_cap.s1 swing_cap.s2 swing_cap.s3 swing_cap.s4} 0.45
+via1 0.45 3.0
+wire 9.4 {tails_replica.s1 tails1.s0 tails1.s2 tails1.s4 tails1.s6 tails1.s8 tails1.s10
+    conv_tail.s0 conv_tail.s2 conv_tail.s4 conv_tail.s6 conv_tail.s8 conv_tail.s10} {0.45 50.85}
+via1 0.45 9.4
+via1 50.85 9.4
+
+# stage-2 tail up to its pair
+wire 4.0 {tails2.s1 tails2.s3 tails2.s5 tails2.s7} 21.0
+wire 15.3 {pair2_a1.s0 pair2_b1.s1 pair2_b2.s0 pair2_a2.s1} 21.0
+riser 21.0 4.0 15.3
+
+# stage-1 tails and the replica tails, up into the channel under the pairs
+wire 14.3 {tails1.s1 tails1.s9 pair1_a1.s0 pair1_a2.s1} 6.3
+wire 14.8 {tails1.s5 input_swing.s0}
+wire 15.3 {tails1.s3 tails1.s7 pair1_b1.s1 pair1_b2.s0} 8.6
+rect metal1 2.045 13.7 2.245 15.85
+wire 14.3 {tails_replica.s2 input_mid.s0}
+
+# converter tail
+wire 14.3 {conv_tail.s1 conv_tail.s3 conv_tail.s5 conv_tail.s7 conv_tail.s9
+    conv_pair_a1.s1 conv_pair_b1.s0 conv_pair_b2.s1 conv_pair_a2.s0}
+bar [lmap i {0 1 2 3 4 5 6 7 8 9} {string cat conv_tail.g $i}] 46.5
+
+# degeneration between the stage-1 tails
+wire 22.6 degeneration.f0 6.3
+riser 6.3 14.3 22.6
+wire 22.6 degeneration.f3 8.6
+riser 8.6 15.3 22.6
+bar {degeneration.f1 degeneration.f2}
+bar {degeneration.h0 degeneration.h1}
+bar {degeneration.h2 degeneration.h3}
+
+# ---------------------------------------------------------------------------
+# Stage 1
+
+foreach name {pair1_dummy_left pair1_dummy_right pair2_dummy_left pair2_dummy_right} {
+    tie_dummy $name
+}
+li_drop pair1_dummy_left.s0 14.8
+li_drop pair1_dummy_right.s1 14.8
+li_drop pair2_dummy_left.s1 14.8
+li_drop pair2_dummy_right.s1 14.8
+
+# inputs, out to the left edge
+wire 20.45 {pair1_b1.g0 pair1_b2.g0} {0 11.8}
+wire 20.95 {pair1_a1.g0 pair1_a2.g0} {0 1.3}
+
+# Outputs: over the pair, up the two risers to the load resistors and the phase
+# loads; s1p on the left riser, s1n on the right one, at equal distance.
+wire 19.4 {pair1_b1.s0 pair1_b2.s1 pair2_a1.g0 pair2_a2.g0} 11.0
+wire 18.4 {pair1_a1.s1 pair1_a2.s0} 13.3
+wire 19.9 {pair2_b1.g0 pair2_b2.g0} 13.3
+wire 29.8 loads1.h0 11.0
+wire 29.8 loads1.h2 13.3
+wire 35.3 {phase_loads.s2 phase_loads.s8} 11.0
+wire 35.9 {phase_loads.s4 phase_loads.s6} 13.3
+riser 11.0 19.4 29.8 35.3
+riser 13.3 18.4 19.9 29.8 35.9
+
+# load resistors: supply ends up to the ring, middles joined
+rect metal1 11.715 29.8 11.915 31.6
+rect metal1 14.055 29.8 14.255 31.6
+bar {loads1.f1 loads1.f2}
+wire 23.6 {loads1.f0 loads1.f3}
+
+# phase loads: vctl and vfix gates, supply strips up to the ring, dummies on vdd
+wire 33.9 {phase_loads.g1 phase_loads.g2 phase_loads.g7 phase_loads.g8} 0
+wire 34.48 {replica_loads.g0 phase_loads.g3 phase_loads.g4 phase_loads.g5 phase_loads.g6} 7.2
+foreach i {0 1 3 5 7 9 10} {
+    drop phase_loads.s$i 44.3
+}
+rect metal1 8.01 34.365 8.65 35.1
+rect metal1 15.5 34.365 16.14 35.1
+
+# ---------------------------------------------------------------------------
+# Stage 2
+
+wire 16.2 {pair2_a1.s1 pair2_a2.s0} 18.6
+wire 16.8 {pair2_b1.s0 pair2_b2.s1} 19.8
+riser 18.6 16.2 20.8 23.9
+riser 19.8 16.8 20.3 22.6
+wire 23.9 loads2.f1 18.6
+wire 22.6 loads2.f3 19.8
+wire 23.3 {loads2.f0 loads2.f2} 21.9
+via1 21.9 23.3
+bar {loads2.h1 loads2.h2}
+wire 27.2 {loads2.h0 loads2.h3}
+wire 20.3 {conv_pair_a1.g0 conv_pair_a2.g0} 19.8
+wire 20.8 {conv_pair_b1.g0 conv_pair_b2.g0} 18.6
+
+# ---------------------------------------------------------------------------
+# Converter, drawn as mirror images about the axis: on the x side (left) the
+# outer strip of each cell is s0, on the y side s1.
+
+foreach name {conv_pair_dummy_left conv_pair_dummy_right} {
+    tie_dummy $name
+}
+li_drop conv_pair_dummy_left.s1 14.8
+li_drop conv_pair_dummy_right.s0 14.8
+
+# pair drains: x on the outer fingers, y on the inner ones
+wire 16.2 {conv_pair_a1.s0 conv_pair_a2.s1} 35.9
+wire 16.8 {conv_pair_b1.s1 conv_pair_b2.s0} 35.1
+
+set vss_strips {}
+foreach side {x y} sign {-1 1} {
+    set outer [expr {$side eq "x" ? "s0" : "s1"}]
+    set inner [expr {$side eq "x" ? "s1" : "s0"}]
+    set other [expr {$side eq "x" ? "y" : "x"}]
+    set out [expr {$side eq "x" ? "p" : "p_bar"}]
+    set out_bar [expr {$side eq "x" ? "p_bar" : "p"}]
+    proc at {offset} "expr {$axis + $sign * \$offset}"
+
+    # NMOS sources on vss, down to the rail under the row
+    foreach {cell strip} [list latch_n $outer inverter_n $inner ndiode_1 $outer down_1 $outer down_2 $outer ndiode_2 $outer] {
+        lappend vss_strips conv_${cell}_$side.$strip
     }
-    rect metal4 [expr {[lindex $buffer_end 0] - 0.2}] [expr {$lane_y - 0.2}] [expr {[lindex $converter_end 0] + 0.2}] [expr {$lane_y + 0.2}]
-    set lane_y [expr {$lane_y + 1.0}]
+
+    # p (p_bar): mirror-side pull-downs, the latch, and the PMOS pull-ups
+    wire 16.2 [list conv_latch_n_$side.$inner conv_down_1_$side.$inner conv_down_2_$side.$inner] [at 3.6]
+    wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$inner conv_up_3_$side.$inner conv_latch_p_$side.$inner] [at 3.6]
+    riser [at 3.6] 16.2 [expr {$side eq "x" ? 23.0 : 22.5}] 24.8
+
+    # mirror: diodes, pull-down gates and the feeds
+    wire 17.3 [list conv_ndiode_1_$side.$inner conv_ndiode_2_$side.$inner] [at 8.8]
+    wire 19.3 [list conv_ndiode_1_$side.g0 conv_down_1_$side.g0 conv_down_2_$side.g0 conv_ndiode_2_$side.g0] [at 8.8]
+    wire 26.0 [list conv_feed_1_$side.$outer conv_feed_2_$side.$outer conv_feed_3_$side.$outer] [at 8.8]
+    riser [at 8.8] 17.3 19.3 26.0
+
+    # x (y): diode drains and gates, the cross device, the feed gates
+    wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$outer conv_diode_2_$side.$outer] [at 5.5]
+    wire 23.98 [list conv_feed_1_$side.g0 conv_diode_1_$side.g0 conv_feed_2_$side.g0 conv_diode_2_$side.g0 conv_feed_3_$side.g0] [at 5.5]
+
+    # gates driven from the other side: up devices and cross device on the other
+    # node, latch gates on the other output
+    wire 23.5 [list conv_up_1_$side.g0 conv_up_2_$side.g0 conv_up_3_$side.g0 conv_cross_$side.g0] [at 0.4]
+    wire [expr {$side eq "x" ? 22.5 : 23.0}] [list conv_latch_p_$side.g0 conv_inverter_p_[expr {$side eq "x" ? "y" : "x"}].g0] [list [at 2.9] [expr {$axis - $sign * 4.5}] [expr {$axis - $sign * 3.6}]]
+    wire 19.3 conv_latch_n_$side.g0 [at 2.9]
+    riser [at 2.9] 19.3 [expr {$side eq "x" ? 22.5 : 23.0}]
+    wire 19.8 conv_inverter_n_$side.g0 [at 4.5]
+    riser [at 4.5] 19.8 [expr {$side eq "x" ? 23.0 : 22.5}]
+
+    # output inverter, its output down to the pin at the bottom edge
+    wire 16.8 conv_inverter_n_$side.$outer [at 6.3]
+    wire 25.4 conv_inverter_p_$side.$outer [at 6.3]
+    riser [at 6.3] 16.8 25.4
+    pin_down [at 6.3] 16.8
+
+    # PMOS sources up to the ring
+    foreach {cell strip} [list up_1 $outer up_2 $outer up_3 $outer latch_p $outer cross $inner inverter_p $inner \
+        feed_1 $inner diode_1 $inner feed_2 $inner diode_2 $inner feed_3 $inner] {
+        drop conv_${cell}_$side.$strip 29.1
+    }
+}
+
+# the pair's drains to their diodes: x crossing over the PMOS at Q2, y at Q4
+riser 35.9 16.2 23.5 25.4
+wire 25.4 {} {35.9 30.0}
+riser 30.0 23.98 24.8 25.4
+riser 35.1 16.8 23.5 26.6
+wire 26.6 {} {35.1 41.0}
+riser 41.0 23.98 24.8 26.6
+
+wire 14.8 $vss_strips {22.0 50.85}
+via1 50.85 14.8
+
+# ---------------------------------------------------------------------------
+# Replica inputs and their lanes up to the bias resistors
+
+wire 21.45 {input_bfix.g0 input_mid.g0 input_swing.g0} 2.7
+wire 16.3 input_bfix.s1 3.4
+wire 16.8 input_mid.s1 4.1
+wire 17.3 input_swing.s1 5.3
+wire 38.0 replica_loads.s0 3.4
+wire 38.0 replica_loads.s2 6.2
+riser 1.3 20.95 46.4
+riser 2.7 21.45 45.9
+riser 3.4 16.3 38.0 47.4
+riser 4.1 16.8 47.9
+riser 5.3 17.3 46.9
+riser 6.2 38.0 48.4
+riser 11.8 20.45 48.9
+
+# replica loads: vdd up to the ring, the always-on pair's gates on vss
+foreach i {1 3} {
+    drop replica_loads.s$i 44.3
+}
+wire 33.4 {replica_loads.g1 replica_loads.g2} 0.45
+via1 0.45 33.4
+
+# vfix: phase-B loads, replica load, capacitor, link; pin at the left edge
+riser 7.2 34.48 42.4
+wire 42.4 {centre_cap.g0 centre_cap.g1} {0 45.3}
+wire 36.5 centre_link.h0 45.3
+riser 45.3 36.5 42.4
+
+# ---------------------------------------------------------------------------
+# OTAs
+
+# swing mirror: ob diode, ns1_ota out, vdd to the ring's side
+bar {swing_mirror.g0 swing_mirror.g1 swing_mirror.g2 swing_mirror.g3} 17.825
+rect metal1 17.71 34.365 17.94 35.1
+wire 36.45 {swing_mirror.s0 swing_mirror.s4} 36.3
+wire 37.0 {swing_mirror.s1 swing_mirror.s3} 24.2
+via1 24.2 37.0
+wire 35.95 {swing_mirror.s2 swing_pair.s2} 42.7
+
+# centring mirror: oc diode, vfix_ota out, vdd up to the ring
+bar {centre_mirror.g0 centre_mirror.g1 centre_mirror.g2 centre_mirror.g3} 17.825
+rect metal1 17.71 37.365 17.94 38.1
+drop centre_mirror.s1 44.3
+drop centre_mirror.s3 44.3
+wire 38.5 {centre_mirror.s0 centre_mirror.s4} 23.4
+wire 39.1 centre_mirror.s2 22.7
+
+# centring pair
+foreach i {0 1 2} {
+    li_drop centre_cap.s$i 30.74
+}
+wire 32.2 {centre_pair.s0 centre_pair.s4} 23.4
+wire 32.8 {centre_pair.s1 centre_pair.s3} 43.5
+wire 33.4 {centre_pair.s2 centre_link.f0} 22.7
+riser 23.4 32.2 38.5
+riser 22.7 33.4 39.1
+wire 34.95 {centre_pair.g1 centre_pair.g2} 39.0
+wire 35.45 {centre_pair.g0 centre_pair.g3} 37.0
+
+# swing pair and the two tails
+wire 37.63 {swing_pair.s0 swing_pair.s4} 36.3
+riser 36.3 36.45 37.63
+wire 36.45 {swing_pair.s1 swing_pair.s3 ota_tails.s0}
+wire 39.0 {swing_pair.g1 swing_pair.g2} 40.15
+wire 39.5 {swing_pair.g0 swing_pair.g3} 38.0
+wire 37.7 ota_tails.s2 43.5
+riser 43.5 32.8 37.7
+wire 38.4 ota_tails.s1 50.85
+via1 50.85 38.4
+
+# ns1_ota down to its link beside the loop capacitor
+wire 6.49 swing_link.h0 42.7
+riser 42.7 6.49 35.95
+
+# nb: converter tail and OTA tails, pin at the bottom edge
+wire 8.565 {} {46.0 46.5}
+via1 46.0 8.565
+wire 40.0 {ota_tails.g0 ota_tails.g1} 46.5
+riser 46.5 8.565 40.0
+pin_down 46.5 8.565
+
+# OTA inputs from the bias resistors
+riser 38.0 39.5 46.9
+riser 37.0 35.45 47.4
+riser 39.0 34.95 47.9
+riser 40.15 39.0 45.9
+
+# ---------------------------------------------------------------------------
+# Bias resistors, all ends at the bottom; segments joined in pairs
+
+foreach name {input_cm_1 input_cm_2 input_cm_3 swing_replica phase_b_replica_1 phase_b_replica_2
+        middle_replica_1 middle_replica_2 divider_top divider_middle divider_bottom} {
+    bar [list $name.h0 $name.h1]
+    bar [list $name.h2 $name.h3]
+}
+foreach name {input_cm_1 input_cm_3 swing_replica phase_b_replica_1 phase_b_replica_2
+        middle_replica_1 middle_replica_2 divider_top divider_middle divider_bottom} {
+    bar [list $name.f1 $name.f2]
+}
+bar {input_cm_2.f1 input_cm_2.f2}
+bar {input_cm_1.f3 input_cm_2.f0}
+bar {input_cm_2.f3 input_cm_3.f0}
+bar {phase_b_replica_1.f3 phase_b_replica_2.f0}
+bar {middle_replica_1.f3 middle_replica_2.f0}
+bar {divider_top.f3 divider_middle.f0}
+bar {divider_middle.f3 divider_bottom.f0}
+
+# vdd ends down to the ring, or along its top edge
+foreach spec {swing_replica.f0 phase_b_replica_1.f0} {
+    lassign [term $spec] x y
+    rect metal1 [expr {$x - 0.1}] 44.5 [expr {$x + 0.1}] $y
+}
+wire 44.6 {middle_replica_1.f0 divider_top.f0} 24.2
+via1 24.2 44.6
+
+wire 46.4 input_cm_1.f0 1.3
+wire 45.9 input_cm_2.f1 2.7
+wire 48.9 input_cm_3.f3 11.8
+wire 46.9 swing_replica.f3 {5.3 38.0}
+wire 47.4 phase_b_replica_2.f3 {3.4 37.0}
+wire 47.9 middle_replica_2.f3 {4.1 39.0}
+wire 48.4 middle_replica_1.f3 6.2
+wire 45.9 divider_top.f3 40.15
+wire 46.4 divider_bottom.f3 50.85
+via1 50.85 46.4
+
+# ---------------------------------------------------------------------------
+# Pins at the edge, and names for the inner nets
+
+wire 44.6 {} {0 2.1}
+via1 2.1 44.6
+foreach {text x y layer} {
+    vdd 0.2 44.6 metal2  vss 0.45 25.0 metal1  inp 0.2 20.95 metal2  inn 0.2 20.45 metal2
+    vctl 0.2 33.9 metal2  vfix 0.2 42.4 metal2  nb 46.5 0.3 metal3  op 29.2 0.3 metal3  on 41.8 0.3 metal3
+    bp 25.0 20.3 metal2  bn 25.0 20.8 metal2
+    xbuf_s1p 16.0 19.4 metal2  xbuf_s1n 12.0 18.4 metal2  xbuf_t1a 12.0 14.3 metal2  xbuf_t1b 10.5 15.3 metal2
+    xbuf_t2 10.0 4.0 metal2  xbuf_rt 8.0 14.8 metal2  xbuf_ns1 10.0 2.165 metal1  xbuf_ns1_ota 30.0 35.95 metal2
+    xbuf_vfix_ota 30.0 33.4 metal2  xbuf_oc 30.0 32.2 metal2  xbuf_ob 30.0 36.45 metal2  xbuf_ot 39.5 36.45 metal2
+    xbuf_tc 40.0 32.8 metal2  xbuf_cm 4.0 45.9 metal2  xbuf_rep 20.0 46.9 metal2  xbuf_bfix 20.0 47.4 metal2
+    xbuf_mid 20.0 47.9 metal2  xbuf_mtop 20.0 48.4 metal2  xbuf_set 39.0 45.9 metal2
+    xconv_tail 35.5 14.3 metal2  xconv_x 35.5 16.2 metal2  xconv_y 35.5 16.8 metal2
+    xconv_mirror_x 28.0 17.3 metal2  xconv_mirror_y 43.0 17.3 metal2  xconv_p 33.5 24.8 metal2  xconv_p_bar 37.5 24.8 metal2
+} {
+    label_at $text $x $y $layer
 }
 
 # ---------------------------------------------------------------------------
-# Labels on metal2: the ports, and the inner nets that the benches probe
+# Every schematic device drawn in full: finger widths (resistor lengths) add up
 
-proc label_net {net text} {
-    global track_places
-    if {![dict exists $track_places $net]} {
-        error "no track for $net"
+dict for {device entry} $sizes {
+    if {![dict exists $drawn $device]} {
+        error "$device is not drawn"
     }
-    lassign [lindex [dict get $track_places $net] 0] x1 x2 ty
-    set x [expr {($x1 + $x2) / 2.0}]
-    box ${x}um ${ty}um ${x}um ${ty}um
-    label $text c metal2
-}
-
-foreach port $ports {
-    label_net $port $port
-}
-foreach {net text} $probes {
-    label_net $net $text
+    set total [tcl::mathop::+ {*}[dict get $drawn $device]]
+    set want [expr {[dict exists $entry w] ? [dict get $entry w] : [dict get $entry l]}]
+    if {abs($total - $want) > 0.001 * $want} {
+        error "$device drawn at $total, cell file says $want"
+    }
 }
 
 select top cell
-puts "dcc_core: [format %.2f [expr {$extent_right - $extent_left}]] x [format %.2f [expr {$extent_top - $extent_bottom}]] um"
-
+lassign [box values] x1 y1 x2 y2
+puts "dcc_core: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
 gds write dcc_core.gds
 quit -noprompt
