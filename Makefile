@@ -3,7 +3,7 @@ CONFIG := signoff/dcc.toml
 CORE := signoff/dcc_core.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all clock test unit signoff crossings layout plot clean
+.PHONY: all clock test unit signoff crossings layout wires plot clean
 
 all: clock
 
@@ -33,6 +33,11 @@ clean:
 # drawn core: build/layout/dcc_core.gds
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dcc_core.tcl
+
+# wiring of the core's critical nets against their budgets (prints only)
+wires: layout
+	signoff extract $(CORE) dcc_core
+	tclsh scripts/wires.tcl build/extracted/dcc_core.spice
 
 # datasheet plots in doc/ from a signoff run folder (RUN) and the drawn core;
 # MODEL names another run that holds the model bench, LABEL and MODEL_LABEL the titles

@@ -324,9 +324,9 @@ foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XM14 XM14 XM15 XM15 X
 }
 
 # loads ABBA over each pair, degeneration beside them
-place degeneration 5.3 22.0 {XRS XRS XRS XRS} l [segment XRS 4]
+place degeneration 6.5 21.6 {XRS XRS} l [segment XRS 2]
 place loads1 10.3 22.0 {XRL1 XRL2 XRL2 XRL1} l [segment XRL1 2]
-place loads2 16.55 22.0 {XRL3 XRL4 XRL4 XRL3} l [segment XRL3 2]
+place loads2 17.55 22.0 {XRL3 XRL4} l [size XRL3 l]
 
 # phase loads between dummies, ABBA by finger pairs; replica loads beside them
 place phase_loads 7.8 34.3 {~XM5 XM5 XM5 XM6 XM6 XM6 XM6 XM5 XM5 ~XM5} w [finger XM5] topc 0 botc 1
@@ -451,11 +451,9 @@ bar [lmap i {0 1 2 3 4 5 6 7 8 9} {string cat conv_tail.g $i}] 46.5
 # degeneration between the stage-1 tails
 wire 22.6 degeneration.f0 6.3
 riser 6.3 14.3 22.6
-wire 22.6 degeneration.f3 8.6
+wire 22.6 degeneration.f1 8.6
 riser 8.6 15.3 22.6
-bar {degeneration.f1 degeneration.f2}
 bar {degeneration.h0 degeneration.h1}
-bar {degeneration.h2 degeneration.h3}
 
 # ---------------------------------------------------------------------------
 # Stage 1
@@ -469,7 +467,7 @@ li_drop pair2_dummy_left.s1 14.8
 li_drop pair2_dummy_right.s1 14.8
 
 # inputs, out to the left edge
-wire 20.45 {pair1_b1.g0 pair1_b2.g0} {0 11.8}
+wire 20.45 {pair1_b1.g0 pair1_b2.g0} 0
 wire 20.95 {pair1_a1.g0 pair1_a2.g0} {0 1.3}
 
 # Outputs: over the pair, up the two risers to the load resistors and the phase
@@ -507,11 +505,11 @@ wire 16.8 {pair2_b1.s0 pair2_b2.s1} 19.8
 riser 18.6 16.2 20.8 23.9
 riser 19.8 16.8 20.3 22.6
 wire 23.9 loads2.f1 18.6
-wire 22.6 loads2.f3 19.8
-wire 23.3 {loads2.f0 loads2.f2} 21.9
-via1 21.9 23.3
-bar {loads2.h1 loads2.h2}
-wire 27.2 {loads2.h0 loads2.h3}
+wire 22.6 loads2.f0 19.8
+foreach spec {loads2.h0 loads2.h1} {
+    lassign [term $spec] x y
+    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] 31.6
+}
 wire 20.3 {conv_pair_a1.g0 conv_pair_a2.g0} 19.8
 wire 20.8 {conv_pair_b1.g0 conv_pair_b2.g0} 18.6
 
@@ -606,7 +604,7 @@ riser 3.4 16.3 38.0 47.4
 riser 4.1 16.8 47.9
 riser 5.3 17.3 46.9
 riser 6.2 38.0 48.4
-riser 11.8 20.45 48.9
+riser 9.6 20.45 48.9
 
 # replica loads: vdd up to the ring, the always-on pair's gates on vss
 foreach i {1 3} {
@@ -710,7 +708,7 @@ via1 24.2 44.6
 
 wire 46.4 input_cm_1.f0 1.3
 wire 45.9 input_cm_2.f1 2.7
-wire 48.9 input_cm_3.f3 11.8
+wire 48.9 input_cm_3.f3 9.6
 wire 46.9 swing_replica.f3 {5.3 38.0}
 wire 47.4 phase_b_replica_2.f3 {3.4 37.0}
 wire 47.9 middle_replica_2.f3 {4.1 39.0}
