@@ -80,11 +80,17 @@ XRF vfix_ota vfix vss sky130_fd_pr__res_high_po_1p41 l=1.41
 XM26 vss vfix vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * stage 2: restoring CML stage into the converter
-XM14 on s1p t2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XM15 op s1n t2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* W = 3 um: half the gate load on s1p/s1n of the 6 um pair, 11 ps less in stage 1 at
+* ss_cold, and stage 2 still limits at the stage-1 swing
+XM14 on s1p t2 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM15 op s1n t2 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 20 units: 200 uA
 XM16 t2 ns1 vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XRL3 vdd op vss sky130_fd_pr__res_high_po_0p69 l=4.2
-XRL4 vdd on vss sky130_fd_pr__res_high_po_0p69 l=4.2
+* Common level shift: the tail current through it lowers op/on by about 0.25 V, so the
+* converter pair keeps its V_DS at 1.62 V. The drop follows the tail current, which the swing
+* replica sets, and the same 200 uA also sets the swing, so it tracks vdd and corner.
+XRT vdd top2 vss sky130_fd_pr__res_high_po_1p41 l=4.9
+XRL3 top2 op vss sky130_fd_pr__res_high_po_0p69 l=4.2
+XRL4 top2 on vss sky130_fd_pr__res_high_po_0p69 l=4.2
 
 .ends dcc_buf
