@@ -1,13 +1,14 @@
 Core delay bench: drawn core from CML input to converter output, loop held open
-.param din=50 fin=500e6
+.param din=50 fin=500e6 wiring=0
 .param period={1/fin} edge={0.3e-9/0.8} width={din/100*period-edge}
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * CML input, 1.2 V common mode, 400 mV p-p a side, through 50 ohm
-vsp sp 0 pulse(1.0 1.4 1n {edge} {edge} {width} {period})
-vsn sn 0 pulse(1.4 1.0 1n {edge} {edge} {width} {period})
+* The DC value is the balanced input of the operating point; the transient starts from the pulse.
+vsp sp 0 dc 1.2 pulse(1.0 1.4 1n {edge} {edge} {width} {period})
+vsn sn 0 dc 1.2 pulse(1.4 1.0 1n {edge} {edge} {width} {period})
 rsp sp inp 50
 rsn sn inn 50
 
@@ -31,14 +32,99 @@ xln2 outn 0 0 vload vload yn2 sky130_fd_sc_hd__inv_4
 xln3 outn 0 0 vload vload yn3 sky130_fd_sc_hd__inv_4
 xln4 outn 0 0 vload vload yn4 sky130_fd_sc_hd__inv_4
 
+* Inner nets of the core. The schematic names them xdut.xbuf.s1p, the extracted core
+* xdut.xbuf_s1p. Both names are tied to ground through 1 TOhm, so the one that is missing
+* reads 0 V, and each probe is the sum of the two.
+rs1p_a xdut.xbuf.s1p 0 1e12
+rs1p_b xdut.xbuf_s1p 0 1e12
+rs1n_a xdut.xbuf.s1n 0 1e12
+rs1n_b xdut.xbuf_s1n 0 1e12
+rt2_a xdut.xbuf.t2 0 1e12
+rt2_b xdut.xbuf_t2 0 1e12
+rtail_a xdut.xconv.tail 0 1e12
+rtail_b xdut.xconv_tail 0 1e12
+rx_a xdut.xconv.x 0 1e12
+rx_b xdut.xconv_x 0 1e12
+ry_a xdut.xconv.y 0 1e12
+ry_b xdut.xconv_y 0 1e12
+rp_a xdut.xconv.p 0 1e12
+rp_b xdut.xconv_p 0 1e12
+rpb_a xdut.xconv.p_bar 0 1e12
+rpb_b xdut.xconv_p_bar 0 1e12
+rmx_a xdut.xconv.mirror_x 0 1e12
+rmx_b xdut.xconv_mirror_x 0 1e12
+rmy_a xdut.xconv.mirror_y 0 1e12
+rmy_b xdut.xconv_mirror_y 0 1e12
+bs1p s1p 0 v=v(xdut.xbuf.s1p)+v(xdut.xbuf_s1p)
+bs1n s1n 0 v=v(xdut.xbuf.s1n)+v(xdut.xbuf_s1n)
+bt2 t2 0 v=v(xdut.xbuf.t2)+v(xdut.xbuf_t2)
+btail tail 0 v=v(xdut.xconv.tail)+v(xdut.xconv_tail)
+bx x 0 v=v(xdut.xconv.x)+v(xdut.xconv_x)
+by y 0 v=v(xdut.xconv.y)+v(xdut.xconv_y)
+bp p 0 v=v(xdut.xconv.p)+v(xdut.xconv_p)
+bpb p_bar 0 v=v(xdut.xconv.p_bar)+v(xdut.xconv_p_bar)
+
+* Wiring budgets of the delay table (Architecture), added with wiring=1 for the design
+* run on the schematic. Both names get the capacitor; the missing one sits on its 1 TOhm.
+cw_s1p_a xdut.xbuf.s1p 0 {wiring*8f}
+cw_s1p_b xdut.xbuf_s1p 0 {wiring*8f}
+cw_s1n_a xdut.xbuf.s1n 0 {wiring*8f}
+cw_s1n_b xdut.xbuf_s1n 0 {wiring*8f}
+cw_bp xdut.bp 0 {wiring*5f}
+cw_bn xdut.bn 0 {wiring*5f}
+cw_x_a xdut.xconv.x 0 {wiring*8f}
+cw_x_b xdut.xconv_x 0 {wiring*8f}
+cw_y_a xdut.xconv.y 0 {wiring*8f}
+cw_y_b xdut.xconv_y 0 {wiring*8f}
+cw_p_a xdut.xconv.p 0 {wiring*7f}
+cw_p_b xdut.xconv_p 0 {wiring*7f}
+cw_pb_a xdut.xconv.p_bar 0 {wiring*7f}
+cw_pb_b xdut.xconv_p_bar 0 {wiring*7f}
+cw_mx_a xdut.xconv.mirror_x 0 {wiring*5f}
+cw_mx_b xdut.xconv_mirror_x 0 {wiring*5f}
+cw_my_a xdut.xconv.mirror_y 0 {wiring*5f}
+cw_my_b xdut.xconv_mirror_y 0 {wiring*5f}
+cw_op cp 0 {wiring*4f}
+cw_on cn 0 {wiring*4f}
+
+* Shadows of the stage-2 and converter pairs at the balanced operating point: kit devices of
+* the same size whose terminals copy the pair's nodes, so that their V_dsat can be read on the
+* extracted core too, where the core's own devices are renumbered. Sizes as in the cells.
+bsh2p_d sh2p_d 0 v=v(xdut.bn)
+bsh2p_g sh2p_g 0 v=v(s1p)
+bsh2n_d sh2n_d 0 v=v(xdut.bp)
+bsh2n_g sh2n_g 0 v=v(s1n)
+bsh2_s sh2_s 0 v=v(t2)
+xsh2p sh2p_d sh2p_g sh2_s 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsh2n sh2n_d sh2n_g sh2_s 0 sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+bshcp_d shcp_d 0 v=v(x)
+bshcp_g shcp_g 0 v=v(xdut.bp)
+bshcn_d shcn_d 0 v=v(y)
+bshcn_g shcn_g 0 v=v(xdut.bn)
+bshc_s shc_s 0 v=v(tail)
+xshcp shcp_d shcp_g shc_s 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xshcn shcn_d shcn_g shc_s 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
 .option interp
 
 .control
 set wr_singlescale
 set wr_vecnames
 
+* balance: both inputs at 1.2 V
+op
+let stage2_p_vds = v(sh2p_d) - v(sh2_s)
+let stage2_p_vdsat = @m.xsh2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let stage2_n_vds = v(sh2n_d) - v(sh2_s)
+let stage2_n_vdsat = @m.xsh2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let conv_p_vds = v(shcp_d) - v(shc_s)
+let conv_p_vdsat = @m.xshcp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let conv_n_vds = v(shcn_d) - v(shc_s)
+let conv_n_vdsat = @m.xshcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata balance.dat stage2_p_vds stage2_p_vdsat stage2_n_vds stage2_n_vdsat conv_p_vds conv_p_vdsat conv_n_vds conv_n_vdsat
+
 tran 5p 80n 40n
 let vsup = v(vdd)
-wrdata core_delay.dat inp inn cp cn outp outn vsup
+wrdata core_delay.dat inp inn cp cn outp outn s1p s1n xdut.bp xdut.bn x y p p_bar vsup
 .endc
 .end
