@@ -212,6 +212,54 @@ test core-delay-garbled {a garbled record fails} -body {
     core_delays [file join $cases garbled.dat] 20e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+# stages of the core, output skew and pair margins from records in tests/cases
+test core-stages-known {each step of the core from a record with known delays} -body {
+    set stages [stage_delays [file join $cases core_stages.dat] 6e-9]
+    dict map {name delays} $stages {lmap d $delays {format %.1f $d}}
+} -result {stage1_ps {60.0 70.0} stage2_ps {30.0 34.0} conv_xy_ps {40.0 36.0} conv_p_ps {90.0 80.0 85.0 75.0} conv_out_ps {50.0 45.0 55.0 48.0}}
+
+test core-stages-sum {the steps add up to the core delay of each edge} -body {
+    set record [file join $cases core_stages.dat]
+    set core [lindex [core_delays $record 6e-9] 0]
+    lmap d $core {format %.1f $d}
+} -result {260.0 275.0 270.0 263.0}
+
+test core-stages-swapped {x and y exchanged: the branch step reads over half a period and fails} -body {
+    stage_delays [file join $cases core_stages_xy_swapped.dat] 6e-9
+} -returnCodes error -match glob -result {*conv_xy_ps*sense or edge swapped*}
+
+test core-stages-missing-column {a record without a probed net fails} -body {
+    stage_delays [file join $cases two_rows.dat] 6e-9
+} -returnCodes error -match glob -result {*no vector*}
+
+test core-stages-garbled {a garbled record fails} -body {
+    stage_delays [file join $cases garbled.dat] 6e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test output-skews-known {rise minus fall of op and on, and their mean} -body {
+    lmap s [output_skews {260.0 275.0 270.0 263.0}] {format %.1f $s}
+} -result {-15.0 7.0 -4.0}
+
+test pair-margins-known {the worse device of each pair, in mV} -body {
+    dict map {pair margin} [pair_margins [file join $cases balance_known.dat]] {format %.1f $margin}
+} -result {stage2 460.0 conv 60.0}
+
+test pair-margins-order {the worse device is found on either side} -body {
+    dict map {pair margin} [pair_margins [file join $cases balance_swapped.dat]] {format %.1f $margin}
+} -result {stage2 460.0 conv 60.0}
+
+test pair-margins-short {a balance record without V_dsat of one device fails} -body {
+    pair_margins [file join $cases balance_short.dat]
+} -returnCodes error -match glob -result {*no vector 'conv_n_vdsat'*}
+
+test pair-margins-missing {a missing balance record fails} -body {
+    pair_margins [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test pair-margins-garbled {a garbled balance record fails} -body {
+    pair_margins [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*not a number*}
+
 # shift range
 test shift-opposite {opposite shifts give both magnitudes, in either order} -body {
     list [wave::shift_range 0.25 -0.2] [wave::shift_range -0.2 0.25]
