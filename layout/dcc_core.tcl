@@ -320,13 +320,14 @@ foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XM1 XM1 XM2 XM2 XM1 ~
     place pair1_$name $x 15.6 $device w [finger XM1]
 }
 foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XM14 XM14 XM15 XM15 XM14 ~XM14} x {15.5 16.6 17.7 18.8 19.9 21.0} {
-    place pair2_$name $x 15.6 $device w [finger XM14]
+    place pair2_$name $x 15.6 $device w [finger XM14 2]
 }
 
-# loads ABBA over each pair, degeneration beside them
+# loads over each pair, degeneration beside them, stage 2's level shift
 place degeneration 6.5 21.6 {XRS XRS} l [segment XRS 2]
 place loads1 10.3 22.0 {XRL1 XRL2 XRL2 XRL1} l [segment XRL1 2]
-place loads2 17.55 22.0 {XRL3 XRL4} l [size XRL3 l]
+place loads2 16.0 22.0 {XRL3 XRL4} l [size XRL3 l]
+place level_shift 18.7 21.7 XRT l [size XRT l]
 
 # phase loads between dummies, ABBA by finger pairs; replica loads beside them
 place phase_loads 7.8 34.3 {~XM5 XM5 XM5 XM6 XM6 XM6 XM6 XM5 XM5 ~XM5} w [finger XM5] topc 0 botc 1
@@ -337,36 +338,45 @@ place swing_mirror 17.5 34.3 {XM10 XM11 XM11 XM10} w [finger XM10 2] topc 0 botc
 place centre_mirror 17.5 37.3 {XM23 XM24 XM24 XM23} w [finger XM23] topc 0 botc 1
 
 # ---------------------------------------------------------------------------
-# Converter: the x half left of its axis, the y half right, PMOS above NMOS
+# Converter: the x half left of its axis, the y half right, PMOS above NMOS.
+# Widths come from the cell file; a cell drawn in fewer fingers than the
+# schematic's nf is split as noted.
 
 set axis 35.5
-place conv_tail [expr {$axis - 4.1}] 8.4 [lrepeat 10 XMtail] w [finger XMtail] topc 0 botc 1
+set tail_fingers [size XMtail nf]
+set tail_width [expr {$tail_fingers * 0.79 + 0.3}]
+place conv_tail [expr {$axis - $tail_width / 2}] 8.4 [lrepeat $tail_fingers XMtail] w [finger XMtail] topc 0 botc 1
+# bleeds in four fingers, so that they fit the tail row
+place conv_bleed_x [expr {$axis - 9.8}] 8.4 {XMbleed_x XMbleed_x XMbleed_x XMbleed_x} w [finger XMbleed_x 4] topc 0 botc 1
+place conv_bleed_y [expr {$axis + 6.3}] 8.4 {XMbleed_y XMbleed_y XMbleed_y XMbleed_y} w [finger XMbleed_y 4] topc 0 botc 1
 foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XMinp XMinp XMinn XMinn XMinp ~XMinp} offset {-2.75 -1.65 -0.55 0.55 1.65 2.75} {
     place conv_pair_$name [expr {$axis + $offset - 0.4}] 15.6 $device w [finger XMinp]
 }
 foreach side {x y} sign {-1 1} {
     set bar [expr {$side eq "x" ? "" : "bar"}]
+    set out [expr {$side eq "x" ? "op" : "on"}]
+    # pull-downs: one diode between the two output fingers
     foreach {name device offset} [list \
-        latch_n XMlatch_[expr {$side eq "x" ? "pn" : "bn"}] 3.85 \
-        inverter_n XM[expr {$side eq "x" ? "op" : "on"}]_n 4.95 \
-        ndiode_1 XMndiode_$side 6.05 \
-        down_1 XMdown_p$bar 7.15 \
-        down_2 XMdown_p$bar 8.25 \
-        ndiode_2 XMndiode_$side 9.35] {
+        kill XMkill_$side 3.85 \
+        down_1 XMdown_p$bar 4.95 \
+        ndiode XMndiode_$side 6.05 \
+        down_2 XMdown_p$bar 7.15 \
+        inverter_n_1 XM${out}_n 8.25 \
+        inverter_n_2 XM${out}_n 9.35] {
         place conv_${name}_$side [expr {$axis + $sign * $offset - 0.4}] 15.6 $device w [finger $device]
     }
+    # pull-ups, cross device, diodes round the feeds, inverter
     foreach {name device offset} [list \
         up_1 XMup_p$bar 0.55 \
         up_2 XMup_p$bar 1.65 \
         up_3 XMup_p$bar 2.75 \
-        latch_p XMlatch_[expr {$side eq "x" ? "pp" : "bp"}] 3.85 \
-        cross XMcross_$side 4.95 \
-        inverter_p XM[expr {$side eq "x" ? "op" : "on"}]_p 6.05 \
-        feed_1 XMfeed_$side 7.15 \
-        diode_1 XMdiode_$side 8.25 \
-        feed_2 XMfeed_$side 9.35 \
-        diode_2 XMdiode_$side 10.45 \
-        feed_3 XMfeed_$side 11.55] {
+        cross XMcross_$side 3.85 \
+        diode_1 XMdiode_$side 4.95 \
+        feed_1 XMfeed_$side 6.05 \
+        feed_2 XMfeed_$side 7.15 \
+        diode_2 XMdiode_$side 8.25 \
+        inverter_p_1 XM${out}_p 9.35 \
+        inverter_p_2 XM${out}_p 10.45] {
         place conv_${name}_$side [expr {$axis + $sign * $offset - 0.5}] 23.8 $device w [finger $device] topc 0 botc 1
     }
 }
@@ -426,8 +436,12 @@ rect metal1 1.5 2.05 1.7 8.68
 # sources on vss, over the bodies out to the ring
 wire 3.0 {tails2.s0 tails2.s2 tails2.s4 tails2.s6 tails2.s8 swing_cap.s0 swing_cap.s1 swing_cap.s2 swing_cap.s3 swing_cap.s4} 0.45
 via1 0.45 3.0
-wire 9.4 {tails_replica.s1 tails1.s0 tails1.s2 tails1.s4 tails1.s6 tails1.s8 tails1.s10
-    conv_tail.s0 conv_tail.s2 conv_tail.s4 conv_tail.s6 conv_tail.s8 conv_tail.s10} {0.45 50.85}
+set tail_sources {}
+for {set i 0} {$i <= $tail_fingers} {incr i 2} {
+    lappend tail_sources conv_tail.s$i
+}
+wire 9.4 [list tails_replica.s1 tails1.s0 tails1.s2 tails1.s4 tails1.s6 tails1.s8 tails1.s10 {*}$tail_sources \
+    conv_bleed_x.s1 conv_bleed_x.s3 conv_bleed_y.s1 conv_bleed_y.s3] {0.45 50.85}
 via1 0.45 9.4
 via1 50.85 9.4
 
@@ -442,11 +456,6 @@ wire 14.8 {tails1.s5 input_swing.s0}
 wire 15.3 {tails1.s3 tails1.s7 pair1_b1.s1 pair1_b2.s0} 8.6
 rect metal1 2.045 13.7 2.245 15.85
 wire 14.3 {tails_replica.s2 input_mid.s0}
-
-# converter tail
-wire 14.3 {conv_tail.s1 conv_tail.s3 conv_tail.s5 conv_tail.s7 conv_tail.s9
-    conv_pair_a1.s1 conv_pair_b1.s0 conv_pair_b2.s1 conv_pair_a2.s0}
-bar [lmap i {0 1 2 3 4 5 6 7 8 9} {string cat conv_tail.g $i}] 46.5
 
 # degeneration between the stage-1 tails
 wire 22.6 degeneration.f0 6.3
@@ -506,10 +515,9 @@ riser 18.6 16.2 20.8 23.9
 riser 19.8 16.8 20.3 22.6
 wire 23.9 loads2.f1 18.6
 wire 22.6 loads2.f0 19.8
-foreach spec {loads2.h0 loads2.h1} {
-    lassign [term $spec] x y
-    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] 31.6
-}
+wire 29.6 {loads2.h0 loads2.h1 level_shift.h0}
+wire 23.3 level_shift.f0 21.9
+via1 21.9 23.3
 wire 20.3 {conv_pair_a1.g0 conv_pair_a2.g0} 19.8
 wire 20.8 {conv_pair_b1.g0 conv_pair_b2.g0} 18.6
 
@@ -527,66 +535,78 @@ li_drop conv_pair_dummy_right.s0 14.8
 wire 16.2 {conv_pair_a1.s0 conv_pair_a2.s1} 35.9
 wire 16.8 {conv_pair_b1.s1 conv_pair_b2.s0} 35.1
 
+# tail and bleeds: nb gates on one bar, sources on vss
+bar {conv_bleed_x.g0 conv_bleed_y.g3} 46.5
+set tail_drains {}
+for {set i 1} {$i < $tail_fingers + 1} {incr i 2} {
+    lappend tail_drains conv_tail.s$i
+}
+wire 14.3 [concat $tail_drains conv_pair_a1.s1 conv_pair_b1.s0 conv_pair_b2.s1 conv_pair_a2.s0]
+
 set vss_strips {}
 foreach side {x y} sign {-1 1} {
     set outer [expr {$side eq "x" ? "s0" : "s1"}]
     set inner [expr {$side eq "x" ? "s1" : "s0"}]
     set other [expr {$side eq "x" ? "y" : "x"}]
-    set out [expr {$side eq "x" ? "p" : "p_bar"}]
-    set out_bar [expr {$side eq "x" ? "p_bar" : "p"}]
     proc at {offset} "expr {$axis + $sign * \$offset}"
 
-    # NMOS sources on vss, down to the rail under the row
-    foreach {cell strip} [list latch_n $outer inverter_n $inner ndiode_1 $outer down_1 $outer down_2 $outer ndiode_2 $outer] {
+    # NMOS sources down to the vss rail under the row
+    foreach {cell strip} [list kill $inner down_1 $outer ndiode $outer down_2 $outer inverter_n_1 $inner inverter_n_2 $outer] {
         lappend vss_strips conv_${cell}_$side.$strip
     }
 
-    # p (p_bar): mirror-side pull-downs, the latch, and the PMOS pull-ups
-    wire 16.2 [list conv_latch_n_$side.$inner conv_down_1_$side.$inner conv_down_2_$side.$inner] [at 3.6]
-    wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$inner conv_up_3_$side.$inner conv_latch_p_$side.$inner] [at 3.6]
-    riser [at 3.6] 16.2 [expr {$side eq "x" ? 23.0 : 22.5}] 24.8
+    # bleed: drains up to the diodes
+    wire 14.3 [list conv_bleed_$side.s0 conv_bleed_$side.s2 conv_bleed_$side.s4] [at 7.7]
+    riser [at 7.7] 14.3 24.8
 
-    # mirror: diodes, pull-down gates and the feeds
-    wire 17.3 [list conv_ndiode_1_$side.$inner conv_ndiode_2_$side.$inner] [at 8.8]
-    wire 19.3 [list conv_ndiode_1_$side.g0 conv_down_1_$side.g0 conv_down_2_$side.g0 conv_ndiode_2_$side.g0] [at 8.8]
-    wire 26.0 [list conv_feed_1_$side.$outer conv_feed_2_$side.$outer conv_feed_3_$side.$outer] [at 8.8]
-    riser [at 8.8] 17.3 19.3 26.0
+    # p (p_bar): pull-downs and pull-ups, the inverter's gates
+    wire 16.2 [list conv_down_1_$side.$inner conv_down_2_$side.$inner] [at 3.3]
+    wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$inner conv_up_3_$side.$inner] [at 3.3]
+    wire 23.0 [list conv_inverter_p_1_$side.g0 conv_inverter_p_2_$side.g0] [list [at 3.3] [at 8.8]]
+    riser [at 3.3] 16.2 23.0 24.8
+    wire 19.3 [list conv_inverter_n_1_$side.g0 conv_inverter_n_2_$side.g0] [at 8.8]
+    riser [at 8.8] 19.3 23.0
 
-    # x (y): diode drains and gates, the cross device, the feed gates
-    wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$outer conv_diode_2_$side.$outer] [at 5.5]
-    wire 23.98 [list conv_feed_1_$side.g0 conv_diode_1_$side.g0 conv_feed_2_$side.g0 conv_diode_2_$side.g0 conv_feed_3_$side.g0] [at 5.5]
+    # mirror: diode, pull-down gates, the feeds, the kill device's drain
+    wire 17.3 [list conv_ndiode_$side.$inner] [at 6.6]
+    wire 15.3 [list conv_kill_$side.$outer] [at 6.6]
+    wire 26.0 [list conv_feed_1_$side.$outer conv_feed_2_$side.$outer] [at 6.6]
+    riser [at 6.6] 15.3 17.3 19.3 {*}[expr {$side eq "x" ? 19.8 : {}}] 26.0
 
-    # gates driven from the other side: up devices and cross device on the other
-    # node, latch gates on the other output
+    # x (y): diode drains and gates, the cross device's drain, the feed gates
+    wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$outer conv_diode_2_$side.$outer] [at 7.7]
+    wire 23.98 [list conv_diode_1_$side.g0 conv_feed_1_$side.g0 conv_feed_2_$side.g0 conv_diode_2_$side.g0] [at 4.5]
+
+    # gates driven from the other node: up devices and cross device
     wire 23.5 [list conv_up_1_$side.g0 conv_up_2_$side.g0 conv_up_3_$side.g0 conv_cross_$side.g0] [at 0.4]
-    wire [expr {$side eq "x" ? 22.5 : 23.0}] [list conv_latch_p_$side.g0 conv_inverter_p_[expr {$side eq "x" ? "y" : "x"}].g0] [list [at 2.9] [expr {$axis - $sign * 4.5}] [expr {$axis - $sign * 3.6}]]
-    wire 19.3 conv_latch_n_$side.g0 [at 2.9]
-    riser [at 2.9] 19.3 [expr {$side eq "x" ? 22.5 : 23.0}]
-    wire 19.8 conv_inverter_n_$side.g0 [at 4.5]
-    riser [at 4.5] 19.8 [expr {$side eq "x" ? 23.0 : 22.5}]
 
     # output inverter, its output down to the pin at the bottom edge
-    wire 16.8 conv_inverter_n_$side.$outer [at 6.3]
-    wire 25.4 conv_inverter_p_$side.$outer [at 6.3]
-    riser [at 6.3] 16.8 25.4
-    pin_down [at 6.3] 16.8
+    wire 16.2 [list conv_inverter_n_1_$side.$outer conv_inverter_n_2_$side.$inner] [at 9.9]
+    wire 25.4 [list conv_inverter_p_1_$side.$outer conv_inverter_p_2_$side.$inner] [at 9.9]
+    riser [at 9.9] 16.2 25.4
+    pin_down [at 9.9] 16.2
 
     # PMOS sources up to the ring
-    foreach {cell strip} [list up_1 $outer up_2 $outer up_3 $outer latch_p $outer cross $inner inverter_p $inner \
-        feed_1 $inner diode_1 $inner feed_2 $inner diode_2 $inner feed_3 $inner] {
+    foreach {cell strip} [list up_1 $outer up_2 $outer up_3 $outer cross $inner diode_1 $inner feed_1 $inner \
+        feed_2 $inner diode_2 $inner inverter_p_1 $inner inverter_p_2 $outer] {
         drop conv_${cell}_$side.$strip 29.1
     }
 }
 
+# mirror gates of the kill devices, across the axis: my on the lower track
+wire 19.3 {conv_kill_x.g0 conv_ndiode_y.g0 conv_down_1_y.g0 conv_down_2_y.g0}
+wire 19.3 {conv_ndiode_x.g0 conv_down_1_x.g0 conv_down_2_x.g0}
+wire 19.8 conv_kill_y.g0 28.9
+
 # the pair's drains to their diodes: x crossing over the PMOS at Q2, y at Q4
 riser 35.9 16.2 23.5 25.4
-wire 25.4 {} {35.9 30.0}
-riser 30.0 23.98 24.8 25.4
+wire 25.4 {} {35.9 31.0}
+riser 31.0 23.98 24.8 25.4
 riser 35.1 16.8 23.5 26.6
-wire 26.6 {} {35.1 41.0}
-riser 41.0 23.98 24.8 26.6
+wire 26.6 {} {35.1 40.0}
+riser 40.0 23.98 24.8 26.6
 
-wire 14.8 $vss_strips {22.0 50.85}
+wire 14.8 [concat $vss_strips] {22.0 50.85}
 via1 50.85 14.8
 
 # ---------------------------------------------------------------------------
@@ -628,7 +648,7 @@ rect metal1 17.71 34.365 17.94 35.1
 wire 36.45 {swing_mirror.s0 swing_mirror.s4} 36.3
 wire 37.0 {swing_mirror.s1 swing_mirror.s3} 24.2
 via1 24.2 37.0
-wire 35.95 {swing_mirror.s2 swing_pair.s2} 42.7
+wire 35.95 {swing_mirror.s2 swing_pair.s2} 47.6
 
 # centring mirror: oc diode, vfix_ota out, vdd up to the ring
 bar {centre_mirror.g0 centre_mirror.g1 centre_mirror.g2 centre_mirror.g3} 17.825
@@ -662,8 +682,8 @@ wire 38.4 ota_tails.s1 50.85
 via1 50.85 38.4
 
 # ns1_ota down to its link beside the loop capacitor
-wire 6.49 swing_link.h0 42.7
-riser 42.7 6.49 35.95
+wire 6.49 swing_link.h0 47.6
+riser 47.6 6.49 35.95
 
 # nb: converter tail and OTA tails, pin at the bottom edge
 wire 8.565 {} {46.0 46.5}
@@ -724,15 +744,15 @@ wire 44.6 {} {0 2.1}
 via1 2.1 44.6
 foreach {text x y layer} {
     vdd 0.2 44.6 metal2  vss 0.45 25.0 metal1  inp 0.2 20.95 metal2  inn 0.2 20.45 metal2
-    vctl 0.2 33.9 metal2  vfix 0.2 42.4 metal2  nb 46.5 0.3 metal3  op 29.2 0.3 metal3  on 41.8 0.3 metal3
+    vctl 0.2 33.9 metal2  vfix 0.2 42.4 metal2  nb 46.5 0.3 metal3  op 25.6 0.3 metal3  on 45.4 0.3 metal3
     bp 25.0 20.3 metal2  bn 25.0 20.8 metal2
     xbuf_s1p 16.0 19.4 metal2  xbuf_s1n 12.0 18.4 metal2  xbuf_t1a 12.0 14.3 metal2  xbuf_t1b 10.5 15.3 metal2
     xbuf_t2 10.0 4.0 metal2  xbuf_rt 8.0 14.8 metal2  xbuf_ns1 10.0 2.165 metal1  xbuf_ns1_ota 30.0 35.95 metal2
     xbuf_vfix_ota 30.0 33.4 metal2  xbuf_oc 30.0 32.2 metal2  xbuf_ob 30.0 36.45 metal2  xbuf_ot 39.5 36.45 metal2
     xbuf_tc 40.0 32.8 metal2  xbuf_cm 4.0 45.9 metal2  xbuf_rep 20.0 46.9 metal2  xbuf_bfix 20.0 47.4 metal2
     xbuf_mid 20.0 47.9 metal2  xbuf_mtop 20.0 48.4 metal2  xbuf_set 39.0 45.9 metal2
-    xconv_tail 35.5 14.3 metal2  xconv_x 35.5 16.2 metal2  xconv_y 35.5 16.8 metal2
-    xconv_mirror_x 28.0 17.3 metal2  xconv_mirror_y 43.0 17.3 metal2  xconv_p 33.5 24.8 metal2  xconv_p_bar 37.5 24.8 metal2
+    xconv_tail 33.6 14.3 metal2  xconv_x 35.5 16.2 metal2  xconv_y 35.5 16.8 metal2
+    xconv_mirror_x 29.2 17.3 metal2  xconv_mirror_y 41.8 17.3 metal2  xconv_p 33.5 24.8 metal2  xconv_p_bar 37.5 24.8 metal2
 } {
     label_at $text $x $y $layer
 }
