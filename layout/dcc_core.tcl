@@ -209,6 +209,13 @@ proc wire {y terminals {reach {}}} {
     rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
 }
 
+# metal3 up to metal4 at (x, y)
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # metal3 at x joining metal2 wires at each y
 proc riser {x args} {
     rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$args] - 0.2}] \
@@ -447,13 +454,13 @@ via1 50.85 9.4
 
 # stage-2 tail up to its pair
 wire 4.0 {tails2.s1 tails2.s3 tails2.s5 tails2.s7} 21.0
-wire 15.3 {pair2_a1.s0 pair2_b1.s1 pair2_b2.s0 pair2_a2.s1} 21.0
+wire 15.3 {pair2_a1.s1 pair2_b1.s0 pair2_b2.s1 pair2_a2.s0} 21.0
 riser 21.0 4.0 15.3
 
 # stage-1 tails and the replica tails, up into the channel under the pairs
-wire 14.3 {tails1.s1 tails1.s9 pair1_a1.s0 pair1_a2.s1} 6.3
+wire 14.3 {tails1.s1 tails1.s9 pair1_a1.s1 pair1_a2.s0} 6.3
 wire 14.8 {tails1.s5 input_swing.s0}
-wire 15.3 {tails1.s3 tails1.s7 pair1_b1.s1 pair1_b2.s0} 8.6
+wire 15.3 {tails1.s3 tails1.s7 pair1_b1.s0 pair1_b2.s1} 8.6
 rect metal1 2.045 13.7 2.245 15.85
 wire 14.3 {tails_replica.s2 input_mid.s0}
 
@@ -480,16 +487,16 @@ wire 20.45 {pair1_b1.g0 pair1_b2.g0} 0
 wire 20.95 {pair1_a1.g0 pair1_a2.g0} {0 1.3}
 
 # Outputs: over the pair, up the two risers to the load resistors and the phase
-# loads; s1p on the left riser, s1n on the right one, at equal distance.
-wire 19.4 {pair1_b1.s0 pair1_b2.s1 pair2_a1.g0 pair2_a2.g0} 11.0
-wire 18.4 {pair1_a1.s1 pair1_a2.s0} 13.3
-wire 19.9 {pair2_b1.g0 pair2_b2.g0} 13.3
+# loads; s1p on the riser left of the pair, s1n on the one right of it.
+wire 19.4 {pair1_b1.s1 pair1_b2.s0 pair2_a1.g0 pair2_a2.g0} 11.0
+wire 18.4 {pair1_a1.s0 pair1_a2.s1} 13.3
+wire 20.45 {pair2_b1.g0 pair2_b2.g0} 13.3
 wire 29.8 loads1.h0 11.0
 wire 29.8 loads1.h2 13.3
 wire 35.3 {phase_loads.s2 phase_loads.s8} 11.0
 wire 35.9 {phase_loads.s4 phase_loads.s6} 13.3
 riser 11.0 19.4 29.8 35.3
-riser 13.3 18.4 19.9 29.8 35.9
+riser 13.3 18.4 20.45 29.8 35.9
 
 # load resistors: supply ends up to the ring, middles joined
 rect metal1 11.715 29.8 11.915 31.6
@@ -509,17 +516,24 @@ rect metal1 15.5 34.365 16.14 35.1
 # ---------------------------------------------------------------------------
 # Stage 2
 
-wire 16.2 {pair2_a1.s1 pair2_a2.s0} 18.6
-wire 16.8 {pair2_b1.s0 pair2_b2.s1} 19.8
-riser 18.6 16.2 20.8 23.9
-riser 19.8 16.8 20.3 22.6
+wire 16.2 {pair2_a1.s0 pair2_a2.s1} 18.6
+wire 16.8 {pair2_b1.s1 pair2_b2.s0} 20.0
+riser 18.6 16.2 23.9
+riser 20.0 16.8 20.3 22.6
 wire 23.9 loads2.f1 18.6
-wire 22.6 loads2.f0 19.8
+wire 22.6 loads2.f0 20.0
 wire 29.6 {loads2.h0 loads2.h1 level_shift.h0}
 wire 23.3 level_shift.f0 21.9
 via1 21.9 23.3
-wire 20.3 {conv_pair_a1.g0 conv_pair_a2.g0} 19.8
-wire 20.8 {conv_pair_b1.g0 conv_pair_b2.g0} 18.6
+wire 20.3 {conv_pair_a1.g0 conv_pair_a2.g0} 20.0
+
+# bn crosses on metal4, away from bp
+via3 18.6 21.3
+rect metal4 18.4 21.1 36.8 21.5
+wire 20.8 {conv_pair_b1.g0 conv_pair_b2.g0} 36.6
+riser 36.6 20.8
+via3 36.6 21.3
+rect metal3 36.4 20.6 36.8 21.5
 
 # ---------------------------------------------------------------------------
 # Converter, drawn as mirror images about the axis: on the x side (left) the
@@ -745,7 +759,7 @@ via1 2.1 44.6
 foreach {text x y layer} {
     vdd 0.2 44.6 metal2  vss 0.45 25.0 metal1  inp 0.2 20.95 metal2  inn 0.2 20.45 metal2
     vctl 0.2 33.9 metal2  vfix 0.2 42.4 metal2  nb 46.5 0.3 metal3  op 25.6 0.3 metal3  on 45.4 0.3 metal3
-    bp 25.0 20.3 metal2  bn 25.0 20.8 metal2
+    bp 25.0 20.3 metal2  bn 25.0 21.3 metal4
     xbuf_s1p 16.0 19.4 metal2  xbuf_s1n 12.0 18.4 metal2  xbuf_t1a 12.0 14.3 metal2  xbuf_t1b 10.5 15.3 metal2
     xbuf_t2 10.0 4.0 metal2  xbuf_rt 8.0 14.8 metal2  xbuf_ns1 10.0 2.165 metal1  xbuf_ns1_ota 30.0 35.95 metal2
     xbuf_vfix_ota 30.0 33.4 metal2  xbuf_oc 30.0 32.2 metal2  xbuf_ob 30.0 36.45 metal2  xbuf_ot 39.5 36.45 metal2
