@@ -457,3 +457,60 @@ moved ``vctl`` by about 0.4 mV in 10 ns, and the hand-made tt case still read 48
 ``vctl`` at the gain-bandwidth times the input error, the input that holds ``vctl`` where
 it is subtracted, up to the slew rate. For a small error this is the same pole; for a
 large one it is the OTA's current into the control capacitor, as in the circuit.
+
+Redrawn core: split resistors read high
+---------------------------------------
+The first hand-drawn core (commit c79c962) gave 475 to 494 ps for ``core_delay`` at
+ss_cold, against 452 to 472 ps on the channel-routed drawing it replaced, although every
+critical net carried less wiring. Part of it was the resistors: the kit's
+``res_high_po`` model adds its contact resistance (390 Ohm for the 0.69 um device) once
+an instance, so a resistor drawn in N segments extracts about (N - 1) x 390 Ohm above its
+schematic line, while LVS compares only the summed length. The stage-2 loads (4.2 um,
+2.45 kOhm) were drawn in two segments and came out 16 % high, the degeneration (10 um)
+in four and came out 22 % high. The stage-2 loads and the level shift are now one
+segment each and the degeneration two (470 to 485 ps, commit cec7dcc). The stage-1 loads
+and the replica resistors stay in two segments each, as before, so loads and replica keep
+their ratio; both read 8 % above the schematic.
+
+Redrawn core: stage 1 slower than on the routed drawing
+-------------------------------------------------------
+Probing copies of ``core_delay`` at ss_cold (input duty 50 %, differential zero crossings)
+on the old and the new drawing of the same cells gave 61/81 ps from the input to
+``s1p - s1n`` on the old one and 90/107 ps on the new (rising/falling input), though
+``s1p`` carried 17.6 fF there and 14.6 fF here. The old drawing put 23 fF of wiring on
+each of ``t1a`` and ``t1b``, the sources either side of the degeneration resistor; that
+capacitance bypasses the degeneration at the clock's frequency and sped stage 1 up. The
+new drawing has 8 to 10 fF there. The layout does not add it back, since a capacitor with
+no line in ``dcc_buf`` would change the circuit behind the schematic's back; a source
+capacitor across the degeneration in the cell would recover the gain.
+
+Redrawn core: wiring over the delay table's budgets
+---------------------------------------------------
+With the converter of commit 42c441a drawn in (commit bec4a9c, ``make wires``), every
+critical net is over its budget, while each complementary pair agrees within 1 fF:
+
+============================  ==========  ==========
+nets                          fF          budget fF
+============================  ==========  ==========
+``s1p`` / ``s1n``             13.3 / 13.7     8
+``bp`` / ``bn``               7.5 / 7.9       5
+``x`` / ``y``                 18.3 / 16.7     8
+``p`` / ``p_bar``             12.4 / 11.9     7
+``mirror_x`` / ``mirror_y``   10.3 / 9.6      5
+``op`` / ``on``               5.6 / 6.0       4
+============================  ==========  ==========
+
+Of ``s1p``'s 13.3 fF, 4.3 go to vdd and 1.4 to ``vctl``, mostly from the strips of the
+phase loads it drains (W = 34 um a side) and from its 16 um riser from the pair up past
+the load resistors; 2.0 go to ``s1n``. ``x`` spreads over a converter 22 um wide (one
+cell a finger of 0.15 um, at 1.1 um pitch), reaches the far side for the up device and
+the cross device, and takes a 10 um riser to the bleed in the tail row. The mirror nets
+cross the axis to the kill devices (11 um each). Two changes helped a little: moving the
+``inn`` lane 1.4 um from the ``s1p`` riser (``s1p`` 14.6 to 14.3 fF), and turning the
+stage-1 and stage-2 pairs so that no output strip faces the other output, with ``bn``
+crossing to the converter on metal4 (``s1p`` 14.3 to 13.3 fF, ``bp`` 8.7 to 7.5 fF).
+``core_delay`` at ss_cold is 372 to 413 ps on this drawing against 220 to 237 ps on the
+schematic. The stage delays read from that run's waveforms as differential zero crossings are 74/92, 53, 41/44, 117/124 and 89/90 ps
+(input to stage 1, stage 2, ``y - x``, ``p - p_bar``, converter output) against 38/55,
+33, 32, 64 and 51 ps. Meeting the budgets needs a converter about half as wide, with
+shared-diffusion fingers for the PMOS, and the phase loads nearer the stage-1 pair.
