@@ -322,7 +322,8 @@ place input_bfix 2.0 15.6 XM28 w [finger XM28]
 place input_mid 3.1 15.6 XM29 w [finger XM29]
 place input_swing 4.2 15.6 XM27 w [finger XM27]
 
-# stage-1 pair ABBA between dummies over its tails, stage 2 beside it
+# stage-1 pair ABBA between dummies over its tails; stage 2 beside it, each of
+# its devices split in two fingers for the ABBA
 foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XM1 XM1 XM2 XM2 XM1 ~XM1} x {8.9 10.0 11.1 12.2 13.3 14.4} {
     place pair1_$name $x 15.6 $device w [finger XM1]
 }
@@ -346,8 +347,7 @@ place centre_mirror 17.5 37.3 {XM23 XM24 XM24 XM23} w [finger XM23] topc 0 botc 
 
 # ---------------------------------------------------------------------------
 # Converter: the x half left of its axis, the y half right, PMOS above NMOS.
-# Widths come from the cell file; a cell drawn in fewer fingers than the
-# schematic's nf is split as noted.
+# Finger widths come from the cell file, one cell a finger of 0.15 um.
 
 set axis 35.5
 set tail_fingers [size XMtail nf]
@@ -487,7 +487,7 @@ wire 20.45 {pair1_b1.g0 pair1_b2.g0} 0
 wire 20.95 {pair1_a1.g0 pair1_a2.g0} {0 1.3}
 
 # Outputs: over the pair, up the two risers to the load resistors and the phase
-# loads; s1p on the riser left of the pair, s1n on the one right of it.
+# loads; s1p on the riser left of the pair's centre, s1n on the one right of it.
 wire 19.4 {pair1_b1.s1 pair1_b2.s0 pair2_a1.g0 pair2_a2.g0} 11.0
 wire 18.4 {pair1_a1.s0 pair1_a2.s1} 13.3
 wire 20.45 {pair2_b1.g0 pair2_b2.g0} 13.3

@@ -110,6 +110,8 @@ run, and its plots come from this run (`make plot`).
 
     make          # the whole circuit at tt, input duty 50 %, figures printed
     make layout   # the drawn core, build/layout/dcc_core.gds, from layout/dcc_core.tcl
+    make wires    # extracts the core and prints the wiring of its critical nets beside
+                  # the delay table's budgets and their partners' (a design aid)
     make test     # tcltest cases of the measurements, the layout, then signoff run on
                   # signoff/dcc.toml and signoff/dcc_core.toml, then signoff/pending;
                   # this is the test command that CI runs
@@ -179,7 +181,8 @@ third of the time (runs at b5ee85e, see Design failures).
   planted faults (`tests/faults/`), each a patch that the sign-off applies to a copy.
 - `signoff/`: `dcc.toml` (the benches, faults and the project's own rows), the locked
   limits `dcc.limits.toml`, `dcc_core.toml` (the drawn core) and `pending`.
-- `scripts/`: `crossings.tcl` and its configuration `crossings.toml`; `plot_data.tcl`.
+- `scripts/`: `crossings.tcl` and its configuration `crossings.toml`; `plot_data.tcl`;
+  `wires.tcl`, the wiring table of the extracted core.
 - `doc/`: `datasheet.md`, `design_review.rst` (findings of the reviews and what covers
   them), `failures.rst` (each design failure met, its cause and fix), `plots.gp` and the
   datasheet's PNG plots.
