@@ -350,12 +350,17 @@ place centre_mirror 17.5 37.3 {XM23 XM24 XM24 XM23} w [finger XM23] topc 0 botc 
 # Finger widths come from the cell file, one cell a finger of 0.15 um.
 
 set axis 35.5
-set tail_fingers [size XMtail nf]
-set tail_width [expr {$tail_fingers * 0.79 + 0.3}]
-place conv_tail [expr {$axis - $tail_width / 2}] 8.4 [lrepeat $tail_fingers XMtail] w [finger XMtail] topc 0 botc 1
-# bleeds in four fingers, so that they fit the tail row
-place conv_bleed_x [expr {$axis - 9.8}] 8.4 {XMbleed_x XMbleed_x XMbleed_x XMbleed_x} w [finger XMbleed_x 4] topc 0 botc 1
-place conv_bleed_y [expr {$axis + 6.3}] 8.4 {XMbleed_y XMbleed_y XMbleed_y XMbleed_y} w [finger XMbleed_y 4] topc 0 botc 1
+# Tail in two halves with the bleeds between them, under the pair, so that x and
+# y reach their bleeds straight down. Bleeds in four fingers to fit the tail row.
+set half [expr {[size XMtail nf] / 2}]
+if {2 * $half != [size XMtail nf]} {
+    error "the converter tail is drawn in two equal halves"
+}
+set half_width [expr {$half * 0.79 + 0.3}]
+place conv_tail_a [expr {$axis - 4.36 - $half_width}] 8.4 [lrepeat $half XMtail] w [finger XMtail] topc 0 botc 1
+place conv_tail_b [expr {$axis + 4.36}] 8.4 [lrepeat $half XMtail] w [finger XMtail] topc 0 botc 1
+place conv_bleed_x [expr {$axis - 3.76}] 8.4 {XMbleed_x XMbleed_x XMbleed_x XMbleed_x} w [finger XMbleed_x 4] topc 0 botc 1
+place conv_bleed_y [expr {$axis + 0.3}] 8.4 {XMbleed_y XMbleed_y XMbleed_y XMbleed_y} w [finger XMbleed_y 4] topc 0 botc 1
 foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XMinp XMinp XMinn XMinn XMinp ~XMinp} offset {-2.75 -1.65 -0.55 0.55 1.65 2.75} {
     place conv_pair_$name [expr {$axis + $offset - 0.4}] 15.6 $device w [finger XMinp]
 }
@@ -444,8 +449,10 @@ rect metal1 1.5 2.05 1.7 8.68
 wire 3.0 {tails2.s0 tails2.s2 tails2.s4 tails2.s6 tails2.s8 swing_cap.s0 swing_cap.s1 swing_cap.s2 swing_cap.s3 swing_cap.s4} 0.45
 via1 0.45 3.0
 set tail_sources {}
-for {set i 0} {$i <= $tail_fingers} {incr i 2} {
-    lappend tail_sources conv_tail.s$i
+set tail_drains {}
+for {set i 0} {$i <= $half} {incr i} {
+    lappend [expr {$i % 2 ? "tail_drains" : "tail_sources"}] conv_tail_a.s$i
+    lappend [expr {($half - $i) % 2 ? "tail_drains" : "tail_sources"}] conv_tail_b.s$i
 }
 wire 9.4 [list tails_replica.s1 tails1.s0 tails1.s2 tails1.s4 tails1.s6 tails1.s8 tails1.s10 {*}$tail_sources \
     conv_bleed_x.s1 conv_bleed_x.s3 conv_bleed_y.s1 conv_bleed_y.s3] {0.45 50.85}
@@ -550,11 +557,7 @@ wire 16.2 {conv_pair_a1.s0 conv_pair_a2.s1} 35.9
 wire 16.8 {conv_pair_b1.s1 conv_pair_b2.s0} 35.1
 
 # tail and bleeds: nb gates on one bar, sources on vss
-bar {conv_bleed_x.g0 conv_bleed_y.g3} 46.5
-set tail_drains {}
-for {set i 1} {$i < $tail_fingers + 1} {incr i 2} {
-    lappend tail_drains conv_tail.s$i
-}
+bar {conv_tail_a.g0 conv_tail_b.g0} 46.5
 wire 14.3 [concat $tail_drains conv_pair_a1.s1 conv_pair_b1.s0 conv_pair_b2.s1 conv_pair_a2.s0]
 
 set vss_strips {}
@@ -569,9 +572,6 @@ foreach side {x y} sign {-1 1} {
         lappend vss_strips conv_${cell}_$side.$strip
     }
 
-    # bleed: drains up to the diodes
-    wire 14.3 [list conv_bleed_$side.s0 conv_bleed_$side.s2 conv_bleed_$side.s4] [at 7.7]
-    riser [at 7.7] 14.3 24.8
 
     # p (p_bar): pull-downs and pull-ups, the inverter's gates
     wire 16.2 [list conv_down_1_$side.$inner conv_down_2_$side.$inner] [at 3.3]
@@ -588,7 +588,7 @@ foreach side {x y} sign {-1 1} {
     riser [at 6.6] 15.3 17.3 19.3 {*}[expr {$side eq "x" ? 19.8 : {}}] 26.0
 
     # x (y): diode drains and gates, the cross device's drain, the feed gates
-    wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$outer conv_diode_2_$side.$outer] [at 7.7]
+    wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$outer conv_diode_2_$side.$outer]
     wire 23.98 [list conv_diode_1_$side.g0 conv_feed_1_$side.g0 conv_feed_2_$side.g0 conv_diode_2_$side.g0] [at 4.5]
 
     # gates driven from the other node: up devices and cross device
@@ -612,11 +612,13 @@ wire 19.3 {conv_kill_x.g0 conv_ndiode_y.g0 conv_down_1_y.g0 conv_down_2_y.g0}
 wire 19.3 {conv_ndiode_x.g0 conv_down_1_x.g0 conv_down_2_x.g0}
 wire 19.8 conv_kill_y.g0 28.9
 
-# the pair's drains to their diodes: x crossing over the PMOS at Q2, y at Q4
-riser 35.9 16.2 23.5 25.4
+# the pair's drains to their bleeds and diodes: x crossing over the PMOS at Q2, y at Q4
+wire 11.3 {conv_bleed_x.s0 conv_bleed_x.s2 conv_bleed_x.s4} 35.9
+riser 35.9 11.3 16.2 23.5 25.4
 wire 25.4 {} {35.9 31.0}
 riser 31.0 23.98 24.8 25.4
-riser 35.1 16.8 23.5 26.6
+wire 10.8 {conv_bleed_y.s0 conv_bleed_y.s2 conv_bleed_y.s4} 35.1
+riser 35.1 10.8 16.8 23.5 26.6
 wire 26.6 {} {35.1 40.0}
 riser 40.0 23.98 24.8 26.6
 
