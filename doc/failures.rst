@@ -509,6 +509,9 @@ cross the axis to the kill devices (11 um each). Two changes helped a little: mo
 ``inn`` lane 1.4 um from the ``s1p`` riser (``s1p`` 14.6 to 14.3 fF), and turning the
 stage-1 and stage-2 pairs so that no output strip faces the other output, with ``bn``
 crossing to the converter on metal4 (``s1p`` 14.3 to 13.3 fF, ``bp`` 8.7 to 7.5 fF).
+Moving the bleeds under the pair, between the two halves of the converter's tail
+(commit d8edd2c), took ``x`` and ``y`` to 16.9 and 15.6 fF but left ``core_delay``
+where it was (372 to 413 ps).
 ``core_delay`` at ss_cold is 372 to 413 ps on this drawing against 220 to 237 ps on the
 schematic. The stage delays read from that run's waveforms as differential zero crossings are 74/92, 53, 41/44, 117/124 and 89/90 ps
 (input to stage 1, stage 2, ``y - x``, ``p - p_bar``, converter output) against 38/55,
