@@ -81,10 +81,10 @@ XM26 vss vfix vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=2.9 as=5.8 pd
 
 * stage 2: restoring CML stage into the converter
 * W = 3 um: half the gate load on s1p/s1n of the 6 um pair, 11 ps less in stage 1 at
-* ss_cold; at 2 um the stage no longer steers fully at the stage-1 swing
+* ss_cold, and the stage still steers fully at the stage-1 swing
 XM14 on s1p t2 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM15 op s1n t2 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 30 units, 300 uA, into loads of two thirds the earlier ones: the same swing, 10 ps faster
+* 30 units, 300 uA, into loads of two thirds the earlier ones: the same swing, 8 ps faster
 * into the converter's wider pair
 XM16 t2 ns1 vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * Common level shift: the tail current through it lowers op/on by about 0.2 V, so the

@@ -1,11 +1,11 @@
 .subckt dcc_conv vdd vss ip in nb op on
 
 * input pair and tail
-* 44x unit, 440 uA: the x/y step and both branches scale with it, and at 35x the core
-* missed its delay budget at ss_cold by about 10 ps
+* 44x unit, 440 uA: the x/y step and both branches speed up with it; at 35x the core was
+* 17 ps slower at ss_cold with the budgeted wiring
 XMtail tail nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=88 nf=16 ad=12.76 as=14.355 pd=92.64 ps=104.22
-* W = 8 um: its lower V_GS and V_dsat leave the pair 50 mV out of triode at balance at ss_cold
-* with the tail still above 0.2 V; at 5 um there was no level of bp/bn that gave both
+* W = 8 um: a lower V_GS and V_dsat than at 5 um, so the pair stays 100 mV out of triode at
+* balance at ss_cold with its tail still above 0.2 V
 XMinp x ip tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMinn y in tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
@@ -21,8 +21,8 @@ XMcross_x x y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 XMcross_y y x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * x/y clamp
-* The released node settles within about 200 ps on this resistor instead of running on
-* towards vdd, so it carries no duty memory into the next half period. A bleed from nb
+* The released node settles on this resistor within the half period instead of running on
+* towards vdd, so it carries no duty memory into the next one. A bleed from nb
 * clamped it as well, but kept 0.25 mA flowing in the idle diode, mirrors and branch.
 XRclamp x y vss sky130_fd_pr__res_high_po_0p35 l=4
 
@@ -37,14 +37,14 @@ XMndiode_y mirror_y mirror_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=
 * Cross-coupled pull-downs on the mirror nets, a fifth of the diode: the idle mirror net is
 * pulled under threshold instead of decaying through its own diode, which left the idle
 * pull-down on and p rising 30 to 45 ps later than p_bar fell at ff_hot. Wider ones slow
-* the next turn-on instead (10 ps more rise-fall skew at ss_cold for 0.6 um).
+* the next turn-on instead (20 ps more rise-fall skew at ss_cold for 0.6 um).
 XMkill_x mirror_x mirror_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkill_y mirror_y mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output branches: p pulled up from y and down from x's mirror, p_bar the other way
 * No latch across p and p_bar: the weak one here before held every edge about 25 ps.
-* Pull-up 2.2x the diode; the pull-down width sets the rise-fall skew (5.6 to 7.2 um moved
-* it by 40 ps at ss_cold), 6.4 um centres it there.
+* Pull-up 2.2x the diode. The pull-down width sets the rise-fall skew, about 25 ps per um
+* at ss_cold, and 6.4 um puts it near zero there.
 XMup_p p y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15.6 nf=3 ad=3.016 as=3.016 pd=21.96 ps=21.96
 XMdown_p p mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.4 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 XMup_pbar p_bar x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15.6 nf=3 ad=3.016 as=3.016 pd=21.96 ps=21.96
