@@ -18,6 +18,19 @@ ven en 0 pwl(0 0 100n 0 100.2n {en*vdd})
 .include cells/dcc.spice
 xdut vdd 0 inp inn en outp outn dcc
 
+* Tails inside the core: xdut.xcore.xbuf_t2 on the extracted core, xdut.xcore.xbuf.t2 on
+* the schematic. Both names are tied to ground through 1 TOhm, so the missing one reads 0 V,
+* and each probe is the sum of the two.
+rot_a xdut.xcore.xbuf.ot 0 1e12
+rot_b xdut.xcore.xbuf_ot 0 1e12
+rt1a_a xdut.xcore.xbuf.t1a 0 1e12
+rt1a_b xdut.xcore.xbuf_t1a 0 1e12
+rt2_a xdut.xcore.xbuf.t2 0 1e12
+rt2_b xdut.xcore.xbuf_t2 0 1e12
+bot ot 0 v=v(xdut.xcore.xbuf.ot)+v(xdut.xcore.xbuf_ot)
+bt1a t1a 0 v=v(xdut.xcore.xbuf.t1a)+v(xdut.xcore.xbuf_t1a)
+bt2 t2 0 v=v(xdut.xcore.xbuf.t2)+v(xdut.xcore.xbuf_t2)
+
 * four inv_4 on each output
 xlp1 outp 0 0 vload vload yp1 sky130_fd_sc_hd__inv_4
 xlp2 outp 0 0 vload vload yp2 sky130_fd_sc_hd__inv_4
@@ -43,9 +56,9 @@ let info_vctl = v(xdut.vctl)
 let info_vfix = v(xdut.vfix)
 * the duty OTA's two sources each follow their own averager's ripple: keep the lower
 let tail_err_ota = 0.5*(v(xdut.xerr.ta) + v(xdut.xerr.tb)) - 0.5*abs(v(xdut.xerr.ta) - v(xdut.xerr.tb))
-let tail_rep_ota = v(xdut.xcore.xbuf_ot)
-let tail_stage1 = v(xdut.xcore.xbuf_t1a)
-let tail_stage2 = v(xdut.xcore.xbuf_t2)
+let tail_rep_ota = v(ot)
+let tail_stage1 = v(t1a)
+let tail_stage2 = v(t2)
 wrdata clock.dat inp inn outp outn vsup isup info_vctl info_vfix tail_err_ota tail_rep_ota tail_stage1 tail_stage2
 .endc
 .end
