@@ -313,7 +313,7 @@ proc ring {kind x1 y1 x2 y2} {
 
 # Tails on ns1 with their gate contacts below: stage 2 in the bottom row, stage 1
 # with its replica under its pair, the two small replicas beside it.
-place tails2 5.5 2.0 [lrepeat 8 XM16] w [finger XM16] topc 0 botc 1
+place tails2 5.5 2.0 [lrepeat [size XM16 nf] XM16] w [finger XM16] topc 0 botc 1
 place tails1 5.5 8.4 {XM3 XM3 XM4 XM4 XM7 XM7 XM4 XM4 XM3 XM3} w [finger XM3] topc 0 botc 1
 place tails_replica 2.0 8.4 {XM18 XM20} w [finger XM18] topc 0 botc 1
 
@@ -350,17 +350,16 @@ place centre_mirror 17.5 37.3 {XM23 XM24 XM24 XM23} w [finger XM23] topc 0 botc 
 # Finger widths come from the cell file, one cell a finger of 0.15 um.
 
 set axis 35.5
-# Tail in two halves with the bleeds between them, under the pair, so that x and
-# y reach their bleeds straight down. Bleeds in four fingers to fit the tail row.
+# Tail in two halves with the x-y clamp standing between them on the axis, under
+# the pair; the clamp reaches down into a gap of the loop capacitor below.
 set half [expr {[size XMtail nf] / 2}]
 if {2 * $half != [size XMtail nf]} {
     error "the converter tail is drawn in two equal halves"
 }
 set half_width [expr {$half * 0.79 + 0.3}]
-place conv_tail_a [expr {$axis - 4.36 - $half_width}] 8.4 [lrepeat $half XMtail] w [finger XMtail] topc 0 botc 1
-place conv_tail_b [expr {$axis + 4.36}] 8.4 [lrepeat $half XMtail] w [finger XMtail] topc 0 botc 1
-place conv_bleed_x [expr {$axis - 3.76}] 8.4 {XMbleed_x XMbleed_x XMbleed_x XMbleed_x} w [finger XMbleed_x 4] topc 0 botc 1
-place conv_bleed_y [expr {$axis + 0.3}] 8.4 {XMbleed_y XMbleed_y XMbleed_y XMbleed_y} w [finger XMbleed_y 4] topc 0 botc 1
+place conv_tail_a [expr {$axis - 1.6 - $half_width}] 7.9 [lrepeat $half XMtail] w [finger XMtail] topc 0 botc 1
+place conv_tail_b [expr {$axis + 1.6}] 7.9 [lrepeat $half XMtail] w [finger XMtail] topc 0 botc 1
+place conv_clamp [expr {$axis - 0.5}] 5.6 XRclamp l [size XRclamp l]
 foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XMinp XMinp XMinn XMinn XMinp ~XMinp} offset {-2.75 -1.65 -0.55 0.55 1.65 2.75} {
     place conv_pair_$name [expr {$axis + $offset - 0.4}] 15.6 $device w [finger XMinp]
 }
@@ -382,22 +381,26 @@ foreach side {x y} sign {-1 1} {
         up_1 XMup_p$bar 0.55 \
         up_2 XMup_p$bar 1.65 \
         up_3 XMup_p$bar 2.75 \
-        cross XMcross_$side 3.85 \
-        diode_1 XMdiode_$side 4.95 \
-        feed_1 XMfeed_$side 6.05 \
-        feed_2 XMfeed_$side 7.15 \
-        diode_2 XMdiode_$side 8.25 \
-        inverter_p_1 XM${out}_p 9.35 \
-        inverter_p_2 XM${out}_p 10.45] {
-        place conv_${name}_$side [expr {$axis + $sign * $offset - 0.5}] 23.8 $device w [finger $device] topc 0 botc 1
+        up_4 XMup_p$bar 3.85 \
+        cross XMcross_$side 4.95 \
+        diode_1 XMdiode_$side 6.05 \
+        feed_1 XMfeed_$side 7.15 \
+        feed_2 XMfeed_$side 8.25 \
+        diode_2 XMdiode_$side 9.35 \
+        inverter_p_1 XM${out}_p 10.45 \
+        inverter_p_2 XM${out}_p 11.55] {
+        # the pull-up in four fingers, so that it fits under the ring
+        set parts [expr {[string match up_* $name] ? 4 : {}}]
+        place conv_${name}_$side [expr {$axis + $sign * $offset - 0.5}] 23.8 $device w [finger $device $parts] topc 0 botc 1
     }
 }
 
 # ---------------------------------------------------------------------------
 # Bias side: loop capacitors, OTAs, replica and divider resistors
 
-place swing_cap 17.0 2.0 [lrepeat 4 XM13] w [finger XM13 4] topc 0 botc 1
-place swing_link 39.0 2.0 XRN l [size XRN l]
+place swing_cap_a [expr {$axis - 1.5 - 10.9}] 2.0 {XM13 XM13} w [finger XM13 4] topc 0 botc 1
+place swing_cap_b [expr {$axis + 1.5}] 2.0 {XM13 XM13} w [finger XM13 4] topc 0 botc 1
+place swing_link 2.6 2.0 XRN l [size XRN l]
 
 place centre_cap 25.5 31.5 {XM26 XM26} w [finger XM26]
 place centre_pair 37.5 31.5 {XM21 XM22 XM22 XM21} w [finger XM21 2]
@@ -441,12 +444,17 @@ rect metal1 21.6 29.5 24.4 31.9
 # Tails
 
 # ns1: gate contacts of both tail rows, the loop capacitor and its link
-bar [lmap i {0 1 2 3 4 5 6 7} {string cat tails2.g $i}] {1.5 39.8}
+bar {tails2.g0 swing_cap_b.g1} 1.5
 bar [list tails_replica.g0 {*}[lmap i {0 1 2 3 4 5 6 7 8 9} {string cat tails1.g $i}]] 1.5
 rect metal1 1.5 2.05 1.7 8.68
 
 # sources on vss, over the bodies out to the ring
-wire 3.0 {tails2.s0 tails2.s2 tails2.s4 tails2.s6 tails2.s8 swing_cap.s0 swing_cap.s1 swing_cap.s2 swing_cap.s3 swing_cap.s4} 0.45
+set stage2_sources {}
+set stage2_drains {}
+for {set i 0} {$i <= [size XM16 nf]} {incr i} {
+    lappend [expr {$i % 2 ? "stage2_drains" : "stage2_sources"}] tails2.s$i
+}
+wire 3.0 [concat $stage2_sources swing_cap_a.s0 swing_cap_a.s1 swing_cap_a.s2 swing_cap_b.s0 swing_cap_b.s1 swing_cap_b.s2] 0.45
 via1 0.45 3.0
 set tail_sources {}
 set tail_drains {}
@@ -454,13 +462,12 @@ for {set i 0} {$i <= $half} {incr i} {
     lappend [expr {$i % 2 ? "tail_drains" : "tail_sources"}] conv_tail_a.s$i
     lappend [expr {($half - $i) % 2 ? "tail_drains" : "tail_sources"}] conv_tail_b.s$i
 }
-wire 9.4 [list tails_replica.s1 tails1.s0 tails1.s2 tails1.s4 tails1.s6 tails1.s8 tails1.s10 {*}$tail_sources \
-    conv_bleed_x.s1 conv_bleed_x.s3 conv_bleed_y.s1 conv_bleed_y.s3] {0.45 50.85}
+wire 9.4 [list tails_replica.s1 tails1.s0 tails1.s2 tails1.s4 tails1.s6 tails1.s8 tails1.s10 {*}$tail_sources] {0.45 50.85}
 via1 0.45 9.4
 via1 50.85 9.4
 
 # stage-2 tail up to its pair
-wire 4.0 {tails2.s1 tails2.s3 tails2.s5 tails2.s7} 21.0
+wire 4.0 $stage2_drains 21.0
 wire 15.3 {pair2_a1.s1 pair2_b1.s0 pair2_b2.s1 pair2_a2.s0} 21.0
 riser 21.0 4.0 15.3
 
@@ -556,7 +563,7 @@ li_drop conv_pair_dummy_right.s0 14.8
 wire 16.2 {conv_pair_a1.s0 conv_pair_a2.s1} 35.9
 wire 16.8 {conv_pair_b1.s1 conv_pair_b2.s0} 35.1
 
-# tail and bleeds: nb gates on one bar, sources on vss
+# tail: nb gates on one bar
 bar {conv_tail_a.g0 conv_tail_b.g0} 46.5
 wire 14.3 [concat $tail_drains conv_pair_a1.s1 conv_pair_b1.s0 conv_pair_b2.s1 conv_pair_a2.s0]
 
@@ -575,7 +582,7 @@ foreach side {x y} sign {-1 1} {
 
     # p (p_bar): pull-downs and pull-ups, the inverter's gates
     wire 16.2 [list conv_down_1_$side.$inner conv_down_2_$side.$inner] [at 3.3]
-    wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$inner conv_up_3_$side.$inner] [at 3.3]
+    wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$inner conv_up_3_$side.$inner conv_up_4_$side.$inner] [at 3.3]
     wire 23.0 [list conv_inverter_p_1_$side.g0 conv_inverter_p_2_$side.g0] [list [at 3.3] [at 8.8]]
     riser [at 3.3] 16.2 23.0 24.8
     wire 19.3 [list conv_inverter_n_1_$side.g0 conv_inverter_n_2_$side.g0] [at 8.8]
@@ -589,10 +596,10 @@ foreach side {x y} sign {-1 1} {
 
     # x (y): diode drains and gates, the cross device's drain, the feed gates
     wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$outer conv_diode_2_$side.$outer]
-    wire 23.98 [list conv_diode_1_$side.g0 conv_feed_1_$side.g0 conv_feed_2_$side.g0 conv_diode_2_$side.g0] [at 4.5]
+    wire 23.98 [list conv_diode_1_$side.g0 conv_feed_1_$side.g0 conv_feed_2_$side.g0 conv_diode_2_$side.g0] [at 5.5]
 
     # gates driven from the other node: up devices and cross device
-    wire 23.5 [list conv_up_1_$side.g0 conv_up_2_$side.g0 conv_up_3_$side.g0 conv_cross_$side.g0] [at 0.4]
+    wire 23.5 [list conv_up_1_$side.g0 conv_up_2_$side.g0 conv_up_3_$side.g0 conv_up_4_$side.g0 conv_cross_$side.g0] [at 0.4]
 
     # output inverter, its output down to the pin at the bottom edge
     wire 16.2 [list conv_inverter_n_1_$side.$outer conv_inverter_n_2_$side.$inner] [at 9.9]
@@ -601,7 +608,7 @@ foreach side {x y} sign {-1 1} {
     pin_down [at 9.9] 16.2
 
     # PMOS sources up to the ring
-    foreach {cell strip} [list up_1 $outer up_2 $outer up_3 $outer cross $inner diode_1 $inner feed_1 $inner \
+    foreach {cell strip} [list up_1 $outer up_2 $outer up_3 $outer up_4 $outer cross $inner diode_1 $inner feed_1 $inner \
         feed_2 $inner diode_2 $inner inverter_p_1 $inner inverter_p_2 $outer] {
         drop conv_${cell}_$side.$strip 29.1
     }
@@ -612,15 +619,17 @@ wire 19.3 {conv_kill_x.g0 conv_ndiode_y.g0 conv_down_1_y.g0 conv_down_2_y.g0}
 wire 19.3 {conv_ndiode_x.g0 conv_down_1_x.g0 conv_down_2_x.g0}
 wire 19.8 conv_kill_y.g0 28.9
 
-# the pair's drains to their bleeds and diodes: x crossing over the PMOS at Q2, y at Q4
-wire 11.3 {conv_bleed_x.s0 conv_bleed_x.s2 conv_bleed_x.s4} 35.9
-riser 35.9 11.3 16.2 23.5 25.4
-wire 25.4 {} {35.9 31.0}
-riser 31.0 23.98 24.8 25.4
-wire 10.8 {conv_bleed_y.s0 conv_bleed_y.s2 conv_bleed_y.s4} 35.1
-riser 35.1 10.8 16.8 23.5 26.6
-wire 26.6 {} {35.1 40.0}
-riser 40.0 23.98 24.8 26.6
+# the pair's drains down to the clamp and up to their diodes: x crossing over
+# the PMOS at Q2, y at Q4
+set clamp_top [lindex [term conv_clamp.h0] 1]
+wire $clamp_top conv_clamp.h0 35.9
+riser 35.9 $clamp_top 16.2 23.5 25.4
+wire 25.4 {} {35.9 30.0}
+riser 30.0 23.98 24.8 25.4
+wire 7.2 conv_clamp.f0 35.1
+riser 35.1 7.2 16.8 23.5 26.6
+wire 26.6 {} {35.1 41.0}
+riser 41.0 23.98 24.8 26.6
 
 wire 14.8 [concat $vss_strips] {22.0 50.85}
 via1 50.85 14.8
@@ -702,11 +711,11 @@ wire 6.49 swing_link.h0 47.6
 riser 47.6 6.49 35.95
 
 # nb: converter tail and OTA tails, pin at the bottom edge
-wire 8.565 {} {46.0 46.5}
-via1 46.0 8.565
+wire 8.065 {} {46.0 46.5}
+via1 46.0 8.065
 wire 40.0 {ota_tails.g0 ota_tails.g1} 46.5
-riser 46.5 8.565 40.0
-pin_down 46.5 8.565
+riser 46.5 8.065 40.0
+pin_down 46.5 8.065
 
 # OTA inputs from the bias resistors
 riser 38.0 39.5 46.9
