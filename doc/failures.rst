@@ -457,3 +457,99 @@ moved ``vctl`` by about 0.4 mV in 10 ns, and the hand-made tt case still read 48
 ``vctl`` at the gain-bandwidth times the input error, the input that holds ``vctl`` where
 it is subtracted, up to the slew rate. For a small error this is the same pole; for a
 large one it is the OTA's current into the control capacitor, as in the circuit.
+
+Converter level shift without a clamp
+-------------------------------------
+At ss_cold the converter pair sat in triode at balance on the schematic of cc98585
+(V_DS 69 mV against a V_dsat of 135 mV). A common resistor above the stage-2 loads
+(res_high_po_1p41, l = 2.8 um) lowered ``bp``/``bn`` from 1.37 to 1.18 V and put the pair
+70 mV out of triode, but the core got slower: 312 to 336 ps at ss_cold instead of 262 to
+279 ps, the stage-2 to ``y - x`` step 78 ps instead of 29 ps. With a saturated pair only
+the cross-coupled load charged the released node, which ran up to 1.30 V and had to come
+all the way back at the next edge. These figures, and those of the next four entries,
+come from ngspice runs of a copy of the ``core_delay`` deck with the corner's model set
+and the cell under trial, outside ``signoff sim``. The released node is now clamped.
+
+Latch across p and p_bar
+------------------------
+The weak latch between the converter's branch outputs held every edge. With the budget
+wiring of the delay table at ss_cold, the core took 320 to 340 ps with it and 292 to
+317 ps without it, the other sizes unchanged. It is gone.
+
+Bleed clamp kept the mirrors on
+-------------------------------
+A bleed from ``nb`` on ``x`` and ``y`` (6 units against a 0.5 um cross-coupled load)
+held the released node at a fixed level, so the clamp worked, but the released diode then
+carried the bleed less the cross-coupled current. Its mirror and branch stayed on: ``p``
+stayed 55 mV above ground and 110 mV under vdd at tt, the converter drew 1.49 mA at tt against its
+1.2 mA budget, and ``p`` rose 30 ps later than it fell at ff_hot, a rise-fall skew of
+-26 ps at the converter output. A cross-coupled nfet pair on the mirror nets, a fifth to a
+half of the mirror diode, pulls the idle mirror net under threshold. At half the diode it
+turned the skew to +34 to +59 ps (the next turn-on started too low), at a quarter it left
++28, +13 and +13 ps at ss_cold, tt and ff_hot.
+
+Design run missed with the bleed clamp
+--------------------------------------
+The first settled topology (commit 42c441a: 35-unit tail, 8 um pair, 7.2 um diodes, bleed
+and mirror-net pull-downs) was run with the budget wiring of the delay table
+(``signoff sim signoff/dcc_core.toml core_delay --corner ss_cold --schematic --at
+wiring=1``): 293.8 to 315.7 ps against the 280 ps design budget, with the pair 56 mV out
+of triode. Resized in the copied deck (1:1 feed, 2.2x pull-up, 6.4 um pull-down, 300 uA in
+stage 2), it reached 290 ps at ss_cold, with 1.34 mA in the converter at tt. The bleed
+cost about 0.35 mA at tt (its own current, the released diode's share in the feed and
+the idle pull-up; 0.99 mA with the resistor clamp below and the same tail), and cutting
+it to 4 units cost 9 ps at ss_cold. The bleed gave way to
+a resistor between ``x`` and ``y``, which holds the released node at the cross-coupled
+current times its resistance above the other node with no current in the idle mirror,
+and the current it saved went into the tail (44 units).
+
+Design run of the resistor-clamped converter
+--------------------------------------------
+Commit b052e98, ``signoff sim signoff/dcc_core.toml core_delay --corner C --schematic
+--at wiring=0,1``, stage delays from the ``core_delay`` post script (ps):
+
+=========================  ===================  ===================  ===================
+Step                       ss_cold (wiring)     tt (wiring)          ff_hot (wiring)
+=========================  ===================  ===================  ===================
+Input to stage 1           46-54 (71-79)        50 (74-75)           47 (70)
+Stage 1 to ``bp - bn``     26 (34)              23 (30)              20 (26)
+Stage 2 to ``y - x``       28 (32)              29 (34)              25 (30)
+``x``/``y`` to ``p``       57-62 (76-79)        44-54 (59-67)        30-53 (41-64)
+``p`` to output            42-50 (55-67)        30-32 (40-43)        25-26 (33-34)
+Core                       204-215 (271-287)    178-186 (239-245)    147-171 (200-224)
+=========================  ===================  ===================  ===================
+
+At balance the stage-2 pair keeps V_DS - V_dsat of 515, 391 and 229 mV at ss_cold, tt and
+ff_hot, the converter pair 80, 188 and 289 mV; at the fast-hot-low-supply crossing (ff_hot
+at 1.62 V, ``--at vdd=1.62``) 275 and 148 mV. At tt the converter draws 1.18 mA and the
+buffer 0.70 mA (separate supplies in the copied deck, no wiring).
+
+With the wiring the core misses the 280 ps design budget at ss_cold by 7 ps, on one edge:
+the rise of ``on``, which carries the slower edge of stage 1 (79 against 71 ps; with
+``en`` low, ``vctl`` sat 7 mV under ``vfix`` in the same bench on cc98585) and the
+converter's rise-fall skew. The same cells in the copied deck with 400 uA in stage 2 and
+5/2.4 um output inverters reached 285 ps, but took 0.1 mA more in the buffer, left the
+converter's tail at 0.18 V at ss_cold and moved the skew at ff_hot from -24 to -28 ps, so
+they were not taken.
+
+Rise-fall skew of the converter does not track the corners
+----------------------------------------------------------
+The rise-fall skew at the converter output, common to ``op`` and ``on``, is +8.5 ps at
+ss_cold, -5.3 ps at tt and -23.7 ps at ff_hot with the budget wiring (b052e98), against
++2.3, -6.4 and -13.2 ps for the converter of cc98585 (schematic, no wiring) and the 3 ps
+of the Architecture. At ss_cold the output inverter's pfet and the feed pfet make the
+rise of ``op`` the slow edge. At ff_hot the clamp's swing, the cross-coupled current of a
+1 um pfet times a low-corner resistor, no longer lifts the released node clear of the
+pfet threshold, so its diode and feed keep conducting and ``p`` rises 23 ps after
+``p_bar`` falls. A longer clamp resistor moved the skew at ff_hot by 4 ps (l = 6 um) and
+9 ps (l = 8 um, with 0.5 um mirror-net pull-downs), but slowed the fall of ``p`` at
+ss_cold by 12 and 28 ps. The pull-down width, the mirror-net pull-downs and the inverter
+ratio each move ss_cold at least half as far as ff_hot, in the same direction.
+
+Clock bench stopped on the schematic
+------------------------------------
+``signoff sim signoff/dcc.toml clock --schematic`` stopped with "no such vector
+tail_rep_ota" at every corner: the bench read the core's tails by their names in the
+extracted netlist (``xdut.xcore.xbuf_ot``), which the schematic calls
+``xdut.xcore.xbuf.ot``. Both names are now tied to ground through 1 TOhm and summed, as in
+``core_delay``, so the bench runs on either.
