@@ -706,7 +706,7 @@ riser 43.5 32.8 37.7
 wire 38.4 ota_tails.s1 50.85
 via1 50.85 38.4
 
-# ns1_ota down to its link beside the loop capacitor
+# ns1_ota down and along the bottom row to its link left of the stage-2 tail
 wire 6.49 swing_link.h0 47.6
 riser 47.6 6.49 35.95
 
