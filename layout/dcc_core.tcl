@@ -582,7 +582,7 @@ foreach side {x y} sign {-1 1} {
 
     # p (p_bar): pull-downs and pull-ups, the inverter's gates
     wire 16.2 [list conv_down_1_$side.$inner conv_down_2_$side.$inner] [at 3.3]
-    wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$inner conv_up_3_$side.$inner conv_up_4_$side.$inner] [at 3.3]
+    wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$outer conv_up_3_$side.$inner conv_up_4_$side.$outer] [at 3.3]
     wire 23.0 [list conv_inverter_p_1_$side.g0 conv_inverter_p_2_$side.g0] [list [at 3.3] [at 8.8]]
     riser [at 3.3] 16.2 23.0 24.8
     wire 19.3 [list conv_inverter_n_1_$side.g0 conv_inverter_n_2_$side.g0] [at 8.8]
@@ -591,11 +591,11 @@ foreach side {x y} sign {-1 1} {
     # mirror: diode, pull-down gates, the feeds, the kill device's drain
     wire 17.3 [list conv_ndiode_$side.$inner] [at 6.6]
     wire 15.3 [list conv_kill_$side.$outer] [at 6.6]
-    wire 26.0 [list conv_feed_1_$side.$outer conv_feed_2_$side.$outer] [at 6.6]
+    wire 26.0 [list conv_feed_1_$side.$outer conv_feed_2_$side.$inner] [at 6.6]
     riser [at 6.6] 15.3 17.3 19.3 {*}[expr {$side eq "x" ? 19.8 : {}}] 26.0
 
     # x (y): diode drains and gates, the cross device's drain, the feed gates
-    wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$outer conv_diode_2_$side.$outer]
+    wire 24.8 [list conv_cross_$side.$outer conv_diode_1_$side.$inner conv_diode_2_$side.$outer]
     wire 23.98 [list conv_diode_1_$side.g0 conv_feed_1_$side.g0 conv_feed_2_$side.g0 conv_diode_2_$side.g0] [at 5.5]
 
     # gates driven from the other node: up devices and cross device
@@ -607,9 +607,10 @@ foreach side {x y} sign {-1 1} {
     riser [at 9.9] 16.2 25.4
     pin_down [at 9.9] 16.2
 
-    # PMOS sources up to the ring
-    foreach {cell strip} [list up_1 $outer up_2 $outer up_3 $outer up_4 $outer cross $inner diode_1 $inner feed_1 $inner \
-        feed_2 $inner diode_2 $inner inverter_p_1 $inner inverter_p_2 $outer] {
+    # PMOS sources up to the ring; neighbouring cells face each other with
+    # strips of one net, so a signal strip has the supply on one side only
+    foreach {cell strip} [list up_1 $outer up_2 $inner up_3 $outer up_4 $inner cross $inner diode_1 $outer feed_1 $inner \
+        feed_2 $outer diode_2 $inner inverter_p_1 $inner inverter_p_2 $outer] {
         drop conv_${cell}_$side.$strip 29.1
     }
 }
@@ -777,7 +778,7 @@ foreach {text x y layer} {
     xbuf_tc 40.0 32.8 metal2  xbuf_cm 4.0 45.9 metal2  xbuf_rep 20.0 46.9 metal2  xbuf_bfix 20.0 47.4 metal2
     xbuf_mid 20.0 47.9 metal2  xbuf_mtop 20.0 48.4 metal2  xbuf_set 39.0 45.9 metal2
     xconv_tail 33.6 14.3 metal2  xconv_x 35.5 16.2 metal2  xconv_y 35.5 16.8 metal2
-    xconv_mirror_x 29.2 17.3 metal2  xconv_mirror_y 41.8 17.3 metal2  xconv_p 33.5 24.8 metal2  xconv_p_bar 37.5 24.8 metal2
+    xconv_mirror_x 29.2 17.3 metal2  xconv_mirror_y 41.8 17.3 metal2  xconv_p 34.4 24.8 metal2  xconv_p_bar 36.6 24.8 metal2
 } {
     label_at $text $x $y $layer
 }
