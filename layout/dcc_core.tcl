@@ -574,14 +574,15 @@ foreach side {x y} sign {-1 1} {
     set other [expr {$side eq "x" ? "y" : "x"}]
     proc at {offset} "expr {$axis + $sign * \$offset}"
 
-    # NMOS sources down to the vss rail under the row
-    foreach {cell strip} [list kill $inner down_1 $outer ndiode $outer down_2 $outer inverter_n_1 $inner inverter_n_2 $outer] {
+    # NMOS sources down to the vss rail under the row; cells turned as in the
+    # PMOS row below
+    foreach {cell strip} [list kill $outer down_1 $inner ndiode $inner down_2 $inner inverter_n_1 $inner inverter_n_2 $outer] {
         lappend vss_strips conv_${cell}_$side.$strip
     }
 
 
     # p (p_bar): pull-downs and pull-ups, the inverter's gates
-    wire 16.2 [list conv_down_1_$side.$inner conv_down_2_$side.$inner] [at 3.3]
+    wire 16.2 [list conv_down_1_$side.$outer conv_down_2_$side.$outer] [at 3.3]
     wire 24.8 [list conv_up_1_$side.$inner conv_up_2_$side.$outer conv_up_3_$side.$inner conv_up_4_$side.$outer] [at 3.3]
     wire 23.0 [list conv_inverter_p_1_$side.g0 conv_inverter_p_2_$side.g0] [list [at 3.3] [at 8.8]]
     riser [at 3.3] 16.2 23.0 24.8
@@ -589,8 +590,8 @@ foreach side {x y} sign {-1 1} {
     riser [at 8.8] 19.3 23.0
 
     # mirror: diode, pull-down gates, the feeds, the kill device's drain
-    wire 17.3 [list conv_ndiode_$side.$inner] [at 6.6]
-    wire 15.3 [list conv_kill_$side.$outer] [at 6.6]
+    wire 17.3 [list conv_ndiode_$side.$outer] [at 6.6]
+    wire 15.3 [list conv_kill_$side.$inner] [at 6.6]
     wire 26.0 [list conv_feed_1_$side.$outer conv_feed_2_$side.$inner] [at 6.6]
     riser [at 6.6] 15.3 17.3 19.3 {*}[expr {$side eq "x" ? 19.8 : {}}] 26.0
 
@@ -778,7 +779,7 @@ foreach {text x y layer} {
     xbuf_tc 40.0 32.8 metal2  xbuf_cm 4.0 45.9 metal2  xbuf_rep 20.0 46.9 metal2  xbuf_bfix 20.0 47.4 metal2
     xbuf_mid 20.0 47.9 metal2  xbuf_mtop 20.0 48.4 metal2  xbuf_set 39.0 45.9 metal2
     xconv_tail 33.6 14.3 metal2  xconv_x 35.5 16.2 metal2  xconv_y 35.5 16.8 metal2
-    xconv_mirror_x 29.2 17.3 metal2  xconv_mirror_y 41.8 17.3 metal2  xconv_p 34.4 24.8 metal2  xconv_p_bar 36.6 24.8 metal2
+    xconv_mirror_x 33.0 19.8 metal2  xconv_mirror_y 37.5 19.3 metal2  xconv_p 34.4 24.8 metal2  xconv_p_bar 36.6 24.8 metal2
 } {
     label_at $text $x $y $layer
 }
