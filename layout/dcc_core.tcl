@@ -651,7 +651,7 @@ riser 3.4 16.3 38.0 47.4
 riser 4.1 16.8 47.9
 riser 5.3 17.3 46.9
 riser 6.2 38.0 48.4
-riser 9.6 20.45 48.9
+riser 0.6 20.45 48.9
 
 # replica loads: vdd up to the ring, the always-on pair's gates on vss
 foreach i {1 3} {
@@ -755,7 +755,7 @@ via1 24.2 44.6
 
 wire 46.4 input_cm_1.f0 1.3
 wire 45.9 input_cm_2.f1 2.7
-wire 48.9 input_cm_3.f3 9.6
+wire 48.9 input_cm_3.f3 0.6
 wire 46.9 swing_replica.f3 {5.3 38.0}
 wire 47.4 phase_b_replica_2.f3 {3.4 37.0}
 wire 47.9 middle_replica_2.f3 {4.1 39.0}
