@@ -520,6 +520,10 @@ the converter of commit f2aeb85 drawn in (commit bf1c3e3) the wiring is 13.3/13.
 ``s1p``/``s1n``, 7.4/7.9 on ``bp``/``bn``, 15.2/14.6 on ``x``/``y``, 13.6/13.2 on
 ``p``/``p_bar``, 10.6/9.9 on the mirror nets and 5.3/6.1 on ``op``/``on``, and
 ``core_delay`` at ss_cold is 345 to 371 ps against 204 to 215 ps on the schematic.
+Turning the converter's cells so that neighbours face each other with strips of one net,
+and moving the ``inn`` lane to the left edge, off the phase loads' ``s1p`` strip
+(commit 4ee25bb), gave 12.9/13.6, 7.4/7.9, 14.9/14.3, 12.7/12.2, 9.8/9.1 and 5.3/6.1 fF
+and 339 to 365 ps.
 Meeting the budgets needs a converter about half as wide, with shared-diffusion fingers
 for the PMOS, and the phase loads nearer the stage-1 pair.
 
