@@ -3,7 +3,7 @@ CONFIG := signoff/dcc.toml
 CORE := signoff/dcc_core.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all clock test unit signoff crossings layout plot clean
+.PHONY: all clock test unit signoff crossings layout plot clean design_run
 
 all: clock
 
@@ -29,6 +29,10 @@ crossings: layout
 
 clean:
 	rm -rf build
+
+# design run of the core on its schematic, without and with the delay table's wiring budgets
+design_run:
+	signoff sim $(CORE) core_delay --corner ss_cold,tt,ff_hot --schematic --at wiring=0,1 --out build/design_run -j 2
 
 # drawn core: build/layout/dcc_core.gds
 layout:

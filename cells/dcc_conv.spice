@@ -51,11 +51,12 @@ XMup_pbar p_bar x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15.6 nf=3 ad=3.016 as
 XMdown_pbar p_bar mirror_y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.4 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 
 * output inverters
-* 4/2: a higher switching point meets the slow falling p earlier at ss_cold; a wider pfet
-* moves the common duty error further negative at ff_hot
-XMop_p op p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 3.4/2 sets the rise-fall skew at the output to +14, -1 and -19 ps at ss_cold, tt and
+* ff_hot, which keeps the common duty error at ff_hot near where it was. At 4/2 the core
+* was 3 ps faster at ss_cold, but the skew 5 ps more negative at every corner.
+XMop_p op p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.4 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96
 XMop_n op p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMon_p on p_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMon_p on p_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.4 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96
 XMon_n on p_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 .ends dcc_conv
