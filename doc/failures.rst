@@ -460,7 +460,7 @@ large one it is the OTA's current into the control capacitor, as in the circuit.
 
 Redrawn core: split resistors read high
 ---------------------------------------
-The first hand-drawn core (commit c79c962) gave 475 to 494 ps for ``core_delay`` at
+The first drawing of the core at written coordinates (commit c79c962) gave 475 to 494 ps for ``core_delay`` at
 ss_cold, against 452 to 472 ps on the channel-routed drawing it replaced, although every
 critical net carried less wiring. Part of it was the resistors: the kit's
 ``res_high_po`` model adds its contact resistance (390 Ohm for the 0.69 um device) once
