@@ -460,8 +460,8 @@ large one it is the OTA's current into the control capacitor, as in the circuit.
 
 Redrawn core: split resistors read high
 ---------------------------------------
-The first drawing of the core at written coordinates (commit c79c962) gave 475 to 494 ps for ``core_delay`` at
-ss_cold, against 452 to 472 ps on the channel-routed drawing it replaced, although every
+The first drawing of the core at written coordinates (commit c79c962) gave 475 to
+494 ps for ``core_delay`` at ss_cold, against 452 to 472 ps on the channel-routed drawing it replaced, although every
 critical net carried less wiring. Part of it was the resistors: the kit's
 ``res_high_po`` model adds its contact resistance (390 Ohm for the 0.69 um device) once
 an instance, so a resistor drawn in N segments extracts about (N - 1) x 390 Ohm above its
