@@ -6,9 +6,12 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * CML input, 1.2 V common mode, 400 mV p-p a side, through 50 ohm
-* The DC value is the balanced input of the operating point; the transient starts from the pulse.
-vsp sp 0 dc 1.2 pulse(1.0 1.4 1n {edge} {edge} {width} {period})
-vsn sn 0 dc 1.2 pulse(1.4 1.0 1n {edge} {edge} {width} {period})
+* Both sides sit at 1.2 V until the clock starts at 30 ns, so the core settles at balance
+* first. The balanced DC operating point alone did not converge at every corner.
+vsp sp spb pulse(1.0 1.4 31n {edge} {edge} {width} {period})
+vsn sn snb pulse(1.4 1.0 31n {edge} {edge} {width} {period})
+vspb spb 0 pwl(0 0.2 30n 0.2 30.1n 0)
+vsnb snb 0 pwl(0 -0.2 30n -0.2 30.1n 0)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -32,58 +35,28 @@ xln2 outn 0 0 vload vload yn2 sky130_fd_sc_hd__inv_4
 xln3 outn 0 0 vload vload yn3 sky130_fd_sc_hd__inv_4
 xln4 outn 0 0 vload vload yn4 sky130_fd_sc_hd__inv_4
 
-* Inner nets of the core. The schematic names them xdut.xbuf.s1p, the extracted core
-* xdut.xbuf_s1p. Both names are tied to ground through 1 TOhm, so the one that is missing
-* reads 0 V, and each probe is the sum of the two.
-rs1p_a xdut.xbuf.s1p 0 1e12
-rs1p_b xdut.xbuf_s1p 0 1e12
-rs1n_a xdut.xbuf.s1n 0 1e12
-rs1n_b xdut.xbuf_s1n 0 1e12
-rt2_a xdut.xbuf.t2 0 1e12
-rt2_b xdut.xbuf_t2 0 1e12
-rtail_a xdut.xconv.tail 0 1e12
-rtail_b xdut.xconv_tail 0 1e12
-rx_a xdut.xconv.x 0 1e12
-rx_b xdut.xconv_x 0 1e12
-ry_a xdut.xconv.y 0 1e12
-ry_b xdut.xconv_y 0 1e12
-rp_a xdut.xconv.p 0 1e12
-rp_b xdut.xconv_p 0 1e12
-rpb_a xdut.xconv.p_bar 0 1e12
-rpb_b xdut.xconv_p_bar 0 1e12
-rmx_a xdut.xconv.mirror_x 0 1e12
-rmx_b xdut.xconv_mirror_x 0 1e12
-rmy_a xdut.xconv.mirror_y 0 1e12
-rmy_b xdut.xconv_mirror_y 0 1e12
-bs1p s1p 0 v=v(xdut.xbuf.s1p)+v(xdut.xbuf_s1p)
-bs1n s1n 0 v=v(xdut.xbuf.s1n)+v(xdut.xbuf_s1n)
-bt2 t2 0 v=v(xdut.xbuf.t2)+v(xdut.xbuf_t2)
-btail tail 0 v=v(xdut.xconv.tail)+v(xdut.xconv_tail)
-bx x 0 v=v(xdut.xconv.x)+v(xdut.xconv_x)
-by y 0 v=v(xdut.xconv.y)+v(xdut.xconv_y)
-bp p 0 v=v(xdut.xconv.p)+v(xdut.xconv_p)
-bpb p_bar 0 v=v(xdut.xconv.p_bar)+v(xdut.xconv_p_bar)
+* inner nets of the core, by their schematic names
+bs1p s1p 0 v=v(xdut.xbuf.s1p)
+bs1n s1n 0 v=v(xdut.xbuf.s1n)
+bt2 t2 0 v=v(xdut.xbuf.t2)
+btail tail 0 v=v(xdut.xconv.tail)
+bx x 0 v=v(xdut.xconv.x)
+by y 0 v=v(xdut.xconv.y)
+bp p 0 v=v(xdut.xconv.p)
+bpb p_bar 0 v=v(xdut.xconv.p_bar)
 
 * Wiring budgets of the delay table (Architecture), added with wiring=1 for the design
-* run on the schematic. Both names get the capacitor; the missing one sits on its 1 TOhm.
-cw_s1p_a xdut.xbuf.s1p 0 {wiring*8f}
-cw_s1p_b xdut.xbuf_s1p 0 {wiring*8f}
-cw_s1n_a xdut.xbuf.s1n 0 {wiring*8f}
-cw_s1n_b xdut.xbuf_s1n 0 {wiring*8f}
+* run on the schematic
+cw_s1p xdut.xbuf.s1p 0 {wiring*8f}
+cw_s1n xdut.xbuf.s1n 0 {wiring*8f}
 cw_bp xdut.bp 0 {wiring*5f}
 cw_bn xdut.bn 0 {wiring*5f}
-cw_x_a xdut.xconv.x 0 {wiring*8f}
-cw_x_b xdut.xconv_x 0 {wiring*8f}
-cw_y_a xdut.xconv.y 0 {wiring*8f}
-cw_y_b xdut.xconv_y 0 {wiring*8f}
-cw_p_a xdut.xconv.p 0 {wiring*7f}
-cw_p_b xdut.xconv_p 0 {wiring*7f}
-cw_pb_a xdut.xconv.p_bar 0 {wiring*7f}
-cw_pb_b xdut.xconv_p_bar 0 {wiring*7f}
-cw_mx_a xdut.xconv.mirror_x 0 {wiring*5f}
-cw_mx_b xdut.xconv_mirror_x 0 {wiring*5f}
-cw_my_a xdut.xconv.mirror_y 0 {wiring*5f}
-cw_my_b xdut.xconv_mirror_y 0 {wiring*5f}
+cw_x xdut.xconv.x 0 {wiring*8f}
+cw_y xdut.xconv.y 0 {wiring*8f}
+cw_p xdut.xconv.p 0 {wiring*7f}
+cw_pb xdut.xconv.p_bar 0 {wiring*7f}
+cw_mx xdut.xconv.mirror_x 0 {wiring*5f}
+cw_my xdut.xconv.mirror_y 0 {wiring*5f}
 cw_op cp 0 {wiring*4f}
 cw_on cn 0 {wiring*4f}
 
@@ -111,19 +84,32 @@ xshcn shcn_d shcn_g shc_s 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 
 set wr_singlescale
 set wr_vecnames
 
-* balance: both inputs at 1.2 V
-op
-let stage2_p_vds = v(sh2p_d) - v(sh2_s)
-let stage2_p_vdsat = @m.xsh2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let stage2_n_vds = v(sh2n_d) - v(sh2_s)
-let stage2_n_vdsat = @m.xsh2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let conv_p_vds = v(shcp_d) - v(shc_s)
-let conv_p_vdsat = @m.xshcp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let conv_n_vds = v(shcn_d) - v(shc_s)
-let conv_n_vdsat = @m.xshcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-wrdata balance.dat stage2_p_vds stage2_p_vdsat stage2_n_vds stage2_n_vdsat conv_p_vds conv_p_vdsat conv_n_vds conv_n_vdsat
+save inp inn cp cn outp outn s1p s1n xdut.bp xdut.bn x y p p_bar vdd
+save sh2p_d sh2n_d sh2_s shcp_d shcn_d shc_s
+save @m.xsh2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xsh2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xshcp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xshcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+tran 5p 110n 27n
 
-tran 5p 80n 40n
+* Balance, 28 ns into the run: with the output interpolated to 5 ps steps from 27 ns,
+* that is sample 200. The figures go to a plot of their own, so that balance.dat holds a
+* single row.
+let stage2_p_vds = v(sh2p_d)[200] - v(sh2_s)[200]
+let stage2_n_vds = v(sh2n_d)[200] - v(sh2_s)[200]
+let conv_p_vds = v(shcp_d)[200] - v(shc_s)[200]
+let conv_n_vds = v(shcn_d)[200] - v(shc_s)[200]
+let stage2_p_vdsat = @m.xsh2p.msky130_fd_pr__nfet_01v8_lvt[vdsat][200]
+let stage2_n_vdsat = @m.xsh2n.msky130_fd_pr__nfet_01v8_lvt[vdsat][200]
+let conv_p_vdsat = @m.xshcp.msky130_fd_pr__nfet_01v8_lvt[vdsat][200]
+let conv_n_vdsat = @m.xshcn.msky130_fd_pr__nfet_01v8_lvt[vdsat][200]
+let balance_time = time[200]
+setplot new
+let balance_time = tran1.balance_time
+foreach name stage2_p_vds stage2_p_vdsat stage2_n_vds stage2_n_vdsat conv_p_vds conv_p_vdsat conv_n_vds conv_n_vdsat
+  let $name = tran1.$name
+end
+wrdata balance.dat stage2_p_vds stage2_p_vdsat stage2_n_vds stage2_n_vdsat conv_p_vds conv_p_vdsat conv_n_vds conv_n_vdsat
+setplot tran1
+
 let vsup = v(vdd)
 wrdata core_delay.dat inp inn cp cn outp outn s1p s1n xdut.bp xdut.bn x y p p_bar vsup
 .endc
