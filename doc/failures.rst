@@ -505,37 +505,41 @@ and the current it saved went into the tail (44 units).
 
 Design run of the resistor-clamped converter
 --------------------------------------------
-Commit b052e98, ``signoff sim signoff/dcc_core.toml core_delay --corner C --schematic
---at wiring=0,1``, stage delays from the ``core_delay`` post script (ps):
+``make design_run`` (``signoff sim signoff/dcc_core.toml core_delay --corner
+ss_cold,tt,ff_hot --schematic --at wiring=0,1``) at e1c8880, stage delays from the
+``core_delay`` post script, in ps, without and (in parentheses) with the budget wiring:
 
 =========================  ===================  ===================  ===================
-Step                       ss_cold (wiring)     tt (wiring)          ff_hot (wiring)
+Step                       ss_cold              tt                   ff_hot
 =========================  ===================  ===================  ===================
-Input to stage 1           46-54 (71-79)        50 (74-75)           47 (70)
+Input to stage 1           49-53 (74-78)        51 (75)              47 (70)
 Stage 1 to ``bp - bn``     26 (34)              23 (30)              20 (26)
 Stage 2 to ``y - x``       28 (32)              29 (34)              25 (30)
-``x``/``y`` to ``p``       57-62 (76-79)        44-54 (59-67)        30-53 (41-64)
-``p`` to output            42-50 (55-67)        30-32 (40-43)        25-26 (33-34)
-Core                       204-215 (271-287)    178-186 (239-245)    147-171 (200-224)
+``x``/``y`` to ``p``       56-61 (75-77)        43-53 (58-66)        29-52 (41-63)
+``p`` to output            41-53 (54-71)        29-35 (39-46)        25-28 (33-37)
+Core                       204-216 (272-290)    180-184 (242-244)    149-169 (203-222)
 =========================  ===================  ===================  ===================
 
-At balance the stage-2 pair keeps V_DS - V_dsat of 515, 391 and 229 mV at ss_cold, tt and
-ff_hot, the converter pair 80, 188 and 289 mV; at the fast-hot-low-supply crossing (ff_hot
-at 1.62 V, ``--at vdd=1.62``) 275 and 148 mV. At tt the converter draws 1.18 mA and the
-buffer 0.70 mA (separate supplies in the copied deck, no wiring).
+With the wiring the core misses the 280 ps design budget at ss_cold by 10 ps on two of its
+four edges. The rises of ``op`` and ``on`` are the slow ones there: the rise-fall skew at
+the converter output is +14 ps at ss_cold, against -1 ps at tt and -19 ps at ff_hot (see
+the next entry), and the rise of ``on`` also carries the slower edge of stage 1 (78
+against 74 ps; with ``en`` low, ``vctl`` sat 7 mV under ``vfix`` in the same bench on
+cc98585). With 4/2 um output inverters (b052e98) the same run gave 271 to 287 ps at
+ss_cold, but the skew 5 ps more negative at every corner, and the common duty error of
+``clock`` at ff_hot rose to 0.68 point. With 400 uA in stage 2 and 5/2.4 um inverters the
+copied deck gave 285 ps, but took 0.1 mA more in the buffer and left the converter's tail
+at 0.18 V at ss_cold.
 
-With the wiring the core misses the 280 ps design budget at ss_cold by 7 ps, on one edge:
-the rise of ``on``, which carries the slower edge of stage 1 (79 against 71 ps; with
-``en`` low, ``vctl`` sat 7 mV under ``vfix`` in the same bench on cc98585) and the
-converter's rise-fall skew. The same cells in the copied deck with 400 uA in stage 2 and
-5/2.4 um output inverters reached 285 ps, but took 0.1 mA more in the buffer, left the
-converter's tail at 0.18 V at ss_cold and moved the skew at ff_hot from -24 to -28 ps, so
-they were not taken.
+At balance the stage-2 pair keeps V_DS - V_dsat of 515, 391 and 229 mV at ss_cold, tt and
+ff_hot, the converter pair 80, 188 and 289 mV; at the fast-hot-low-supply crossing
+(``--corner ff_hot --at vdd=1.62``) 275 and 148 mV. At tt the converter draws 1.18 mA and
+the buffer 0.70 mA (separate supplies in the copied deck, b052e98, no wiring).
 
 Rise-fall skew of the converter does not track the corners
 ----------------------------------------------------------
-The rise-fall skew at the converter output, common to ``op`` and ``on``, is +8.5 ps at
-ss_cold, -5.3 ps at tt and -23.7 ps at ff_hot with the budget wiring (b052e98), against
+The rise-fall skew at the converter output, common to ``op`` and ``on``, is +13.9 ps at
+ss_cold, -1.1 ps at tt and -18.8 ps at ff_hot with the budget wiring (e1c8880), against
 +2.3, -6.4 and -13.2 ps for the converter of cc98585 (schematic, no wiring) and the 3 ps
 of the Architecture. At ss_cold the output inverter's pfet and the feed pfet make the
 rise of ``op`` the slow edge. At ff_hot the clamp's swing, the cross-coupled current of a
@@ -544,7 +548,20 @@ pfet threshold, so its diode and feed keep conducting and ``p`` rises 23 ps afte
 ``p_bar`` falls. A longer clamp resistor moved the skew at ff_hot by 4 ps (l = 6 um) and
 9 ps (l = 8 um, with 0.5 um mirror-net pull-downs), but slowed the fall of ``p`` at
 ss_cold by 12 and 28 ps. The pull-down width, the mirror-net pull-downs and the inverter
-ratio each move ss_cold at least half as far as ff_hot, in the same direction.
+ratio each move ss_cold at least half as far as ff_hot, in the same direction. The
+inverters were set for the common duty error of the whole circuit instead (``clock`` on
+the schematic, input duty 45 and 55 %): 0.17 to 0.18 point at ss_cold, 0.24 to 0.27 at tt
+and 0.53 to 0.60 at ff_hot, against the row's 0.7.
+
+Balanced operating point did not converge
+-----------------------------------------
+The first ``core_delay`` bench took the pair margins from a DC operating point with both
+inputs at 1.2 V. At ss_cold with 3.4/2 um output inverters, gmin and source stepping
+failed and ngspice fell back to a transient operating point from the pulse's first value,
+which read the converter pair 115 mV into triode with the stage-2 outputs 0.55 V apart.
+The bench now holds both inputs at 1.2 V for the first 30 ns of its transient and reads
+the margins 28 ns in, which gave the same figures as the converged operating point
+before (80 mV at ss_cold).
 
 Clock bench stopped on the schematic
 ------------------------------------
