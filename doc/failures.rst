@@ -568,5 +568,5 @@ Clock bench stopped on the schematic
 ``signoff sim signoff/dcc.toml clock --schematic`` stopped with "no such vector
 tail_rep_ota" at every corner: the bench read the core's tails by their names in the
 extracted netlist (``xdut.xcore.xbuf_ot``), which the schematic calls
-``xdut.xcore.xbuf.ot``. Both names are now tied to ground through 1 TOhm and summed, as in
-``core_delay``, so the bench runs on either.
+``xdut.xcore.xbuf.ot``. The bench now reads them by their schematic names, through
+behavioural sources in the netlist, which signoff maps onto the extracted core as well.
