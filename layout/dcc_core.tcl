@@ -55,6 +55,17 @@ proc segment {device parts} {
     return [expr {[size $device l] / double($parts)}]
 }
 
+# Leg length of a 0.69 um resistor folded once, and the length Magic extracts for
+# it: the fold adds 0.99 um (read from extractions). Legs off the 0.01 um grid come
+# out at other lengths, so the leg is rounded to it.
+set fold 0.99
+proc leg {device} {
+    return [expr {round(([size $device l] - $::fold) * 50) / 100.0}]
+}
+proc folded {leg} {
+    return [expr {2 * $leg + $::fold}]
+}
+
 # Drawing
 
 proc rect {layer x1 y1 x2 y2} {
@@ -82,10 +93,15 @@ proc shapes_of {def} {
     set channel [open $def.mag r]
     set layer {}
     set shapes [dict create]
+    # Magic writes a cell without the magscale line when its grid allows
+    set unit 0.01
     foreach line [split [read $channel] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / $b}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * 0.005}}]
+            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $unit}}]
         }
     }
     close $channel
@@ -164,10 +180,25 @@ proc place {name x y owners args} {
         }
     }
     dict set placed $name $terminals
+
+    # a folded resistor comes without metal on its contacts
+    if {[dict exists $params snake] && ![dict exists $shapes metal1]} {
+        foreach r [dict get $shapes xpolycontact] {
+            lassign $r a b c d
+            set x [expr {($a + $c) / 2 + $ox}]
+            set y [expr {($b + $d) / 2 + $oy}]
+            rect viali [expr {$x - 0.2}] [expr {$y - 0.85}] [expr {$x + 0.2}] [expr {$y + 0.85}]
+            rect metal1 [expr {$x - 0.29}] [expr {$y - 0.95}] [expr {$x + 0.29}] [expr {$y + 0.95}]
+        }
+    }
     foreach owner $owners {
         if {[string match ~* $owner]} continue
         if {[string match *res_* $model]} {
-            dict lappend drawn $owner [dict get $params l]
+            set length [dict get $params l]
+            if {[dict exists $params snake]} {
+                set length [expr {[folded $length] / 2}]
+            }
+            dict lappend drawn $owner $length
         } else {
             dict lappend drawn $owner [dict get $params w]
         }
@@ -331,9 +362,12 @@ foreach name {dummy_left a1 b1 b2 a2 dummy_right} device {~XM14 XM14 XM15 XM15 X
     place pair2_$name $x 15.6 $device w [finger XM14 2]
 }
 
-# loads over each pair, degeneration beside them, stage 2's level shift
-place degeneration 6.5 21.6 {XRS XRS} l [segment XRS 2]
-place loads1 10.3 22.0 {XRL1 XRL2 XRL2 XRL1} l [segment XRL1 2]
+# Loads over each pair, degeneration beside them, stage 2's level shift. A resistor
+# is drawn as one instance, folded in two where it is long: the kit's model adds its
+# contact resistance once an instance, so segments in series would read high.
+place degeneration 6.5 21.6 {XRS XRS} l [leg XRS] snake 1
+place load_a 10.3 22.0 {XRL1 XRL1} l [leg XRL1] snake 1
+place load_b 12.56 22.0 {XRL2 XRL2} l [leg XRL2] snake 1
 place loads2 16.0 22.0 {XRL3 XRL4} l [size XRL3 l]
 place level_shift 18.7 21.7 XRT l [size XRT l]
 
@@ -411,11 +445,11 @@ place centre_link 44.0 31.5 XRF l [size XRF l]
 place input_cm_1 2.0 45.8 {XRC1 XRC1 XRC1 XRC1} l [segment XRC1 6]
 place input_cm_2 5.3 45.8 {XRC1 XRC1 XRC2 XRC2} l [segment XRC1 6]
 place input_cm_3 8.6 45.8 {XRC2 XRC2 XRC2 XRC2} l [segment XRC2 6]
-place swing_replica 12.0 45.8 {XRR1 XRR1 XRR2 XRR2} l [segment XRR1 2]
-place phase_b_replica_1 16.8 45.8 {XRB1 XRB1 XRB2 XRB2} l [segment XRB1 2]
-place phase_b_replica_2 21.6 45.8 {XRB3 XRB3 XRB4 XRB4} l [segment XRB3 2]
-place middle_replica_1 26.4 45.8 {XRM1 XRM1 XRM2 XRM2} l [segment XRM1 2]
-place middle_replica_2 31.2 45.8 {XRM3 XRM3 XRM4 XRM4} l [segment XRM3 2]
+set x 12.0
+foreach device {XRR1 XRR2 XRB1 XRB2 XRB3 XRB4 XRM1 XRM2 XRM3 XRM4} {
+    place [string tolower [string range $device 1 end]] $x 45.8 [list $device $device] l [leg $device] snake 1
+    set x [expr {$x + 2.3}]
+}
 place divider_top 36.0 45.8 [lrepeat 4 XRD1] l [segment XRD1 4]
 place divider_middle 39.3 45.8 [lrepeat 4 XRD2] l [segment XRD2 4]
 place divider_bottom 42.6 45.8 [lrepeat 4 XRD3] l [segment XRD3 4]
@@ -483,7 +517,6 @@ wire 22.6 degeneration.f0 6.3
 riser 6.3 14.3 22.6
 wire 22.6 degeneration.f1 8.6
 riser 8.6 15.3 22.6
-bar {degeneration.h0 degeneration.h1}
 
 # ---------------------------------------------------------------------------
 # Stage 1
@@ -505,18 +538,12 @@ wire 20.95 {pair1_a1.g0 pair1_a2.g0} {0 1.3}
 wire 19.4 {pair1_b1.s1 pair1_b2.s0 pair2_a1.g0 pair2_a2.g0} 11.0
 wire 18.4 {pair1_a1.s0 pair1_a2.s1} 13.3
 wire 20.45 {pair2_b1.g0 pair2_b2.g0} 13.3
-wire 29.8 loads1.h0 11.0
-wire 29.8 loads1.h2 13.3
+wire 22.6 load_a.f0 11.0
+wire 22.6 load_b.f0 13.3
 wire 35.3 {phase_loads.s2 phase_loads.s8} 11.0
 wire 35.9 {phase_loads.s4 phase_loads.s6} 13.3
-riser 11.0 19.4 29.8 35.3
-riser 13.3 18.4 20.45 29.8 35.9
-
-# load resistors: supply ends up to the ring, middles joined
-rect metal1 11.715 29.8 11.915 31.6
-rect metal1 14.055 29.8 14.255 31.6
-bar {loads1.f1 loads1.f2}
-wire 23.6 {loads1.f0 loads1.f3}
+riser 11.0 19.4 22.6 35.3
+riser 13.3 18.4 20.45 22.6 35.9
 
 # phase loads: vctl and vfix gates, supply strips up to the ring, dummies on vdd
 wire 33.9 {phase_loads.g1 phase_loads.g2 phase_loads.g7 phase_loads.g8} 0
@@ -537,7 +564,7 @@ riser 20.0 16.8 20.3 22.6
 wire 23.9 loads2.f1 18.6
 wire 22.6 loads2.f0 20.0
 wire 29.6 {loads2.h0 loads2.h1 level_shift.h0}
-wire 23.3 level_shift.f0 21.9
+wire 23.3 {load_a.f1 load_b.f1 level_shift.f0} 21.9
 via1 21.9 23.3
 wire 20.3 {conv_pair_a1.g0 conv_pair_a2.g0} 20.0
 
@@ -726,40 +753,42 @@ riser 39.0 34.95 47.9
 riser 40.15 39.0 45.9
 
 # ---------------------------------------------------------------------------
-# Bias resistors, all ends at the bottom; segments joined in pairs
+# Bias resistors, all ends at the bottom. The input common-mode and divider
+# resistors are long enough to need segments; their ends are joined in pairs.
 
-foreach name {input_cm_1 input_cm_2 input_cm_3 swing_replica phase_b_replica_1 phase_b_replica_2
-        middle_replica_1 middle_replica_2 divider_top divider_middle divider_bottom} {
+foreach name {input_cm_1 input_cm_2 input_cm_3 divider_top divider_middle divider_bottom} {
     bar [list $name.h0 $name.h1]
     bar [list $name.h2 $name.h3]
 }
-foreach name {input_cm_1 input_cm_3 swing_replica phase_b_replica_1 phase_b_replica_2
-        middle_replica_1 middle_replica_2 divider_top divider_middle divider_bottom} {
+foreach name {input_cm_1 input_cm_3 divider_top divider_middle divider_bottom} {
     bar [list $name.f1 $name.f2]
 }
 bar {input_cm_2.f1 input_cm_2.f2}
 bar {input_cm_1.f3 input_cm_2.f0}
 bar {input_cm_2.f3 input_cm_3.f0}
-bar {phase_b_replica_1.f3 phase_b_replica_2.f0}
-bar {middle_replica_1.f3 middle_replica_2.f0}
 bar {divider_top.f3 divider_middle.f0}
 bar {divider_middle.f3 divider_bottom.f0}
 
+# replica chains, one folded resistor after the other
+foreach {from to} {rr1 rr2 rb1 rb2 rb2 rb3 rb3 rb4 rm1 rm2 rm2 rm3 rm3 rm4} {
+    bar [list $from.f1 $to.f0]
+}
+
 # vdd ends down to the ring, or along its top edge
-foreach spec {swing_replica.f0 phase_b_replica_1.f0} {
+foreach spec {rr1.f0 rb1.f0} {
     lassign [term $spec] x y
     rect metal1 [expr {$x - 0.1}] 44.5 [expr {$x + 0.1}] $y
 }
-wire 44.6 {middle_replica_1.f0 divider_top.f0} 24.2
+wire 44.6 {rm1.f0 divider_top.f0} 24.2
 via1 24.2 44.6
 
 wire 46.4 input_cm_1.f0 1.3
 wire 45.9 input_cm_2.f1 2.7
 wire 48.9 input_cm_3.f3 0.6
-wire 46.9 swing_replica.f3 {5.3 38.0}
-wire 47.4 phase_b_replica_2.f3 {3.4 37.0}
-wire 47.9 middle_replica_2.f3 {4.1 39.0}
-wire 48.4 middle_replica_1.f3 6.2
+wire 46.9 rr2.f1 {5.3 38.0}
+wire 47.4 rb4.f1 {3.4 37.0}
+wire 47.9 rm4.f1 {4.1 39.0}
+wire 48.4 rm2.f1 6.2
 wire 45.9 divider_top.f3 40.15
 wire 46.4 divider_bottom.f3 50.85
 via1 50.85 46.4
@@ -793,7 +822,7 @@ dict for {device entry} $sizes {
     }
     set total [tcl::mathop::+ {*}[dict get $drawn $device]]
     set want [expr {[dict exists $entry w] ? [dict get $entry w] : [dict get $entry l]}]
-    if {abs($total - $want) > 0.001 * $want} {
+    if {abs($total - $want) > 0.002 * $want} {
         error "$device drawn at $total, cell file says $want"
     }
 }
