@@ -469,8 +469,16 @@ schematic line, while LVS compares only the summed length. The stage-2 loads (4.
 2.45 kOhm) were drawn in two segments and came out 16 % high, the degeneration (10 um)
 in four and came out 22 % high. The stage-2 loads and the level shift are now one
 segment each and the degeneration two (470 to 485 ps, commit cec7dcc). The stage-1 loads
-and the replica resistors stay in two segments each, as before, so loads and replica keep
-their ratio; both read 8 % above the schematic.
+and the replica resistors stayed in two segments, 8 % above the schematic. Loads and
+replica kept their ratio, but the swing replica then set every tail on ``ns1`` about 8 %
+low, stage 2 included, and with the converter of commit 6ff2040 the converter pair's
+V_DS - V_dsat at balance read 41.6 mV at ss_cold against 80.4 mV on the schematic
+(``core_delay``, commit 8ba6a90). Each of these resistors is now one instance folded in
+two by the kit's generator (``snake``), whose fold Magic extracts as 0.99 um of length;
+the legs are drawn that much shorter, on the 0.01 um grid, since legs off the grid came
+out up to 0.24 um long or short. The pair's margin is then 85.6 mV and ``core_delay``
+328.6 to 365.1 ps at ss_cold, against 340.0 to 368.8 ps (commit 6a361f4). The two load
+resistors now stand side by side instead of interleaved.
 
 Redrawn core: stage 1 slower than on the routed drawing
 -------------------------------------------------------
