@@ -18,10 +18,18 @@ ven en 0 pwl(0 0 100n 0 100.2n {en*vdd})
 .include cells/dcc.spice
 xdut vdd 0 inp inn en outp outn dcc
 
-* tails inside the core, by their schematic names
-bot ot 0 v=v(xdut.xcore.xbuf.ot)
-bt1a t1a 0 v=v(xdut.xcore.xbuf.t1a)
-bt2 t2 0 v=v(xdut.xcore.xbuf.t2)
+* Tails inside the core: xdut.xcore.xbuf_t2 on the extracted core, xdut.xcore.xbuf.t2 on
+* the schematic. Both names are tied to ground through 1 TOhm, so the missing one reads 0 V,
+* and each probe is the sum of the two.
+rot_a xdut.xcore.xbuf.ot 0 1e12
+rot_b xdut.xcore.xbuf_ot 0 1e12
+rt1a_a xdut.xcore.xbuf.t1a 0 1e12
+rt1a_b xdut.xcore.xbuf_t1a 0 1e12
+rt2_a xdut.xcore.xbuf.t2 0 1e12
+rt2_b xdut.xcore.xbuf_t2 0 1e12
+bot ot 0 v=v(xdut.xcore.xbuf.ot)+v(xdut.xcore.xbuf_ot)
+bt1a t1a 0 v=v(xdut.xcore.xbuf.t1a)+v(xdut.xcore.xbuf_t1a)
+bt2 t2 0 v=v(xdut.xcore.xbuf.t2)+v(xdut.xcore.xbuf_t2)
 
 * four inv_4 on each output
 xlp1 outp 0 0 vload vload yp1 sky130_fd_sc_hd__inv_4

@@ -568,5 +568,7 @@ Clock bench stopped on the schematic
 ``signoff sim signoff/dcc.toml clock --schematic`` stopped with "no such vector
 tail_rep_ota" at every corner: the bench read the core's tails by their names in the
 extracted netlist (``xdut.xcore.xbuf_ot``), which the schematic calls
-``xdut.xcore.xbuf.ot``. The bench now reads them by their schematic names, through
-behavioural sources in the netlist, which signoff maps onto the extracted core as well.
+``xdut.xcore.xbuf.ot``. Signoff maps schematic names onto the extracted core only for the
+cell that a deck instantiates itself (``core_delay`` reads ``xdut.xbuf.s1p`` either way),
+not two levels down as in ``clock``. There both names are now tied to ground through
+1 TOhm and summed, so the one that is missing reads 0 V and the bench runs on either.
