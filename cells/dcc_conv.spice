@@ -43,8 +43,8 @@ XMkill_y mirror_y mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad
 
 * output branches: p pulled up from y and down from x's mirror, p_bar the other way
 * No latch across p and p_bar: the weak one here before held every edge about 25 ps.
-* Pull-up 2.2x the diode. The pull-down width sets the rise-fall skew, about 25 ps per um
-* at ss_cold, and 6.4 um puts it near zero there.
+* Pull-up 2.2x the diode. The pull-down width moves the rise-fall skew by about 25 ps per um
+* at ss_cold; 6.4 um is set together with the inverter ratio below.
 XMup_p p y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15.6 nf=3 ad=3.016 as=3.016 pd=21.96 ps=21.96
 XMdown_p p mirror_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.4 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 XMup_pbar p_bar x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15.6 nf=3 ad=3.016 as=3.016 pd=21.96 ps=21.96
