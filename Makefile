@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # cores for signoff sim
 J ?= 8
 
-.PHONY: all clock test unit signoff crossings layout plot clean
+.PHONY: all clock test unit signoff crossings layout wires plot clean design_run
 
 all: clock
 
@@ -33,11 +33,20 @@ crossings: layout
 clean:
 	rm -rf build
 
+# design run of the core on its schematic, without and with the delay table's wiring budgets
+design_run:
+	signoff sim $(CORE) core_delay --corner ss_cold,tt,ff_hot --schematic --at wiring=0,1 --out build/design_run -j $(J)
+
 # drawn core: build/layout/dcc_core.gds, Magic's output in build/layout.log
 layout:
 	@mkdir -p build
 	@$(MAGIC) layout/dcc_core.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
 	@echo "layout: build/layout/dcc_core.gds (log in build/layout.log)"
+
+# wiring of the core's critical nets against their budgets (prints only)
+wires: layout
+	signoff extract $(CORE) dcc_core
+	tclsh scripts/wires.tcl build/extracted/dcc_core.spice
 
 # datasheet plots in doc/ from a signoff run folder (RUN) and the drawn core;
 # MODEL names another run that holds the model bench, LABEL and MODEL_LABEL the titles

@@ -487,3 +487,195 @@ Three changes were run, each at ss_cold, tt and ff_hot on the same core.
    0.02 at ff_hot) and the duty moves straight towards 50 % from the first cycle.
 
 ``enable`` prints this as ``excess_pts``, the project row ``enable_closing``.
+
+Redrawn core: split resistors read high
+---------------------------------------
+The first drawing of the core at written coordinates (commit c79c962) gave 475 to
+494 ps for ``core_delay`` at ss_cold, against 452 to 472 ps on the channel-routed drawing it replaced, although every
+critical net carried less wiring. Part of it was the resistors: the kit's
+``res_high_po`` model adds its contact resistance (390 Ohm for the 0.69 um device) once
+an instance, so a resistor drawn in N segments extracts about (N - 1) x 390 Ohm above its
+schematic line, while LVS compares only the summed length. The stage-2 loads (4.2 um,
+2.45 kOhm) were drawn in two segments and came out 16 % high, the degeneration (10 um)
+in four and came out 22 % high. The stage-2 loads and the level shift are now one
+segment each and the degeneration two (470 to 485 ps, commit cec7dcc). The stage-1 loads
+and the replica resistors stayed in two segments, 8 % above the schematic. Loads and
+replica kept their ratio, but the swing replica then set every tail on ``ns1`` about 8 %
+low, stage 2 included, and with the converter of commit 6ff2040 the converter pair's
+V_DS - V_dsat at balance read 41.6 mV at ss_cold against 80.4 mV on the schematic
+(``core_delay``, commit 8ba6a90). Each of these resistors is now one instance folded in
+two by the kit's generator (``snake``), whose fold Magic extracts as 0.99 um of length;
+the legs are drawn that much shorter, on the 0.01 um grid, since legs off the grid came
+out up to 0.24 um long or short. The pair's margin is then 85.6 mV and ``core_delay``
+328.6 to 365.1 ps at ss_cold, against 340.0 to 368.8 ps (commit 6a361f4). The two load
+resistors now stand side by side instead of interleaved.
+
+Redrawn core: stage 1 slower than on the routed drawing
+-------------------------------------------------------
+Probing copies of ``core_delay`` at ss_cold (input duty 50 %, differential zero crossings)
+on the old and the new drawing of the same cells gave 61/81 ps from the input to
+``s1p - s1n`` on the old one and 90/107 ps on the new (rising/falling input), though
+``s1p`` carried 17.6 fF there and 14.6 fF here. The old drawing put 23 fF of wiring on
+each of ``t1a`` and ``t1b``, the sources either side of the degeneration resistor; that
+capacitance bypasses the degeneration at the clock's frequency and sped stage 1 up. The
+new drawing has 8 to 10 fF there. The layout does not add it back, since a capacitor with
+no line in ``dcc_buf`` would change the circuit behind the schematic's back; a source
+capacitor across the degeneration in the cell would recover the gain.
+
+Redrawn core: wiring over the delay table's budgets
+---------------------------------------------------
+With the converter of commit 42c441a drawn in (commit bec4a9c, ``make wires``), every
+critical net is over its budget, while each complementary pair agrees within 1 fF:
+
+============================  ==========  ==========
+nets                          fF          budget fF
+============================  ==========  ==========
+``s1p`` / ``s1n``             13.3 / 13.7     8
+``bp`` / ``bn``               7.5 / 7.9       5
+``x`` / ``y``                 18.3 / 16.7     8
+``p`` / ``p_bar``             12.4 / 11.9     7
+``mirror_x`` / ``mirror_y``   10.3 / 9.6      5
+``op`` / ``on``               5.6 / 6.0       4
+============================  ==========  ==========
+
+Of ``s1p``'s 13.3 fF, 4.3 go to vdd and 1.4 to ``vctl``, mostly from the strips of the
+phase loads it drains (W = 34 um a side) and from its 16 um riser from the pair up past
+the load resistors; 2.0 go to ``s1n``. ``x`` spreads over a converter 22 um wide (one
+cell a finger of 0.15 um, at 1.1 um pitch), reaches the far side for the up device and
+the cross device, and takes a 10 um riser to the bleed in the tail row. The mirror nets
+cross the axis to the kill devices (11 um each). Two changes helped a little: moving the
+``inn`` lane 1.4 um from the ``s1p`` riser (``s1p`` 14.6 to 14.3 fF), and turning the
+stage-1 and stage-2 pairs so that no output strip faces the other output, with ``bn``
+crossing to the converter on metal4 (``s1p`` 14.3 to 13.3 fF, ``bp`` 8.7 to 7.5 fF).
+Moving the bleeds under the pair, between the two halves of the converter's tail
+(commit d8edd2c), took ``x`` and ``y`` to 16.9 and 15.6 fF but left ``core_delay``
+where it was (372 to 413 ps).
+``core_delay`` at ss_cold is 372 to 413 ps on this drawing against 220 to 237 ps on the
+schematic. The stage delays read from that run's waveforms as differential zero
+crossings are 74/92, 53, 41/44, 117/124 and 89/90 ps (input to stage 1, stage 2,
+``y - x``, ``p - p_bar``, converter output) against 38/55, 33, 32, 64 and 51 ps. With
+the converter of commit f2aeb85 drawn in (commit bf1c3e3) the wiring is 13.3/13.7 fF on
+``s1p``/``s1n``, 7.4/7.9 on ``bp``/``bn``, 15.2/14.6 on ``x``/``y``, 13.6/13.2 on
+``p``/``p_bar``, 10.6/9.9 on the mirror nets and 5.3/6.1 on ``op``/``on``, and
+``core_delay`` at ss_cold is 345 to 371 ps against 204 to 215 ps on the schematic.
+Turning the converter's cells so that neighbours face each other with strips of one net,
+and moving the ``inn`` lane to the left edge, off the phase loads' ``s1p`` strip
+(commit 4ee25bb), gave 12.9/13.6, 7.4/7.9, 14.9/14.3, 12.7/12.2, 9.8/9.1 and 5.3/6.1 fF
+and 339 to 365 ps.
+Meeting the budgets needs a converter about half as wide, with shared-diffusion fingers
+for the PMOS, and the phase loads nearer the stage-1 pair.
+
+Converter level shift without a clamp
+-------------------------------------
+At ss_cold the converter pair sat in triode at balance on the schematic of cc98585
+(V_DS 69 mV against a V_dsat of 135 mV). A common resistor above the stage-2 loads
+(res_high_po_1p41, l = 2.8 um) lowered ``bp``/``bn`` from 1.37 to 1.18 V and put the pair
+70 mV out of triode, but the core got slower: 312 to 336 ps at ss_cold instead of 262 to
+279 ps, the stage-2 to ``y - x`` step 78 ps instead of 29 ps. With a saturated pair only
+the cross-coupled load charged the released node, which ran up to 1.30 V and had to come
+all the way back at the next edge. These figures, and those of the next four entries,
+come from ngspice runs of a copy of the ``core_delay`` deck with the corner's model set
+and the cell under trial, outside ``signoff sim``. The released node is now clamped.
+
+Latch across p and p_bar
+------------------------
+The weak latch between the converter's branch outputs held every edge. With the budget
+wiring of the delay table at ss_cold, the core took 320 to 340 ps with it and 292 to
+317 ps without it, the other sizes unchanged. It is gone.
+
+Bleed clamp kept the mirrors on
+-------------------------------
+A bleed from ``nb`` on ``x`` and ``y`` (6 units against a 0.5 um cross-coupled load)
+held the released node at a fixed level, so the clamp worked, but the released diode then
+carried the bleed less the cross-coupled current. Its mirror and branch stayed on: ``p``
+stayed 55 mV above ground and 110 mV under vdd at tt, the converter drew 1.49 mA at tt against its
+1.2 mA budget, and ``p`` rose 30 ps later than it fell at ff_hot, a rise-fall skew of
+-26 ps at the converter output. A cross-coupled nfet pair on the mirror nets, a fifth to a
+half of the mirror diode, pulls the idle mirror net under threshold. At half the diode it
+turned the skew to +34 to +59 ps (the next turn-on started too low), at a quarter it left
++28, +13 and +13 ps at ss_cold, tt and ff_hot.
+
+Design run missed with the bleed clamp
+--------------------------------------
+The first settled topology (commit 42c441a: 35-unit tail, 8 um pair, 7.2 um diodes, bleed
+and mirror-net pull-downs) was run with the budget wiring of the delay table
+(``signoff sim signoff/dcc_core.toml core_delay --corner ss_cold --schematic --at
+wiring=1``): 293.8 to 315.7 ps against the 280 ps design budget, with the pair 56 mV out
+of triode. Resized in the copied deck (1:1 feed, 2.2x pull-up, 6.4 um pull-down, 300 uA in
+stage 2), it reached 290 ps at ss_cold, with 1.34 mA in the converter at tt. The bleed
+cost about 0.35 mA at tt (its own current, the released diode's share in the feed and
+the idle pull-up; 0.99 mA with the resistor clamp below and the same tail), and cutting
+it to 4 units cost 9 ps at ss_cold. The bleed gave way to
+a resistor between ``x`` and ``y``, which holds the released node at the cross-coupled
+current times its resistance above the other node with no current in the idle mirror,
+and the current it saved went into the tail (44 units).
+
+Design run of the resistor-clamped converter
+--------------------------------------------
+``make design_run`` (``signoff sim signoff/dcc_core.toml core_delay --corner
+ss_cold,tt,ff_hot --schematic --at wiring=0,1``) at e1c8880, stage delays from the
+``core_delay`` post script, in ps, without and (in parentheses) with the budget wiring:
+
+=========================  ===================  ===================  ===================
+Step                       ss_cold              tt                   ff_hot
+=========================  ===================  ===================  ===================
+Input to stage 1           49-53 (74-78)        51 (75)              47 (70)
+Stage 1 to ``bp - bn``     26 (34)              23 (30)              20 (26)
+Stage 2 to ``y - x``       28 (32)              29 (34)              25 (30)
+``x``/``y`` to ``p``       56-61 (75-77)        43-53 (58-66)        29-52 (41-63)
+``p`` to output            41-53 (54-71)        29-35 (39-46)        25-28 (33-37)
+Core                       204-216 (272-290)    180-184 (242-244)    149-169 (203-222)
+=========================  ===================  ===================  ===================
+
+With the wiring the core misses the 280 ps design budget at ss_cold by 10 ps on two of its
+four edges. The rises of ``op`` and ``on`` are the slow ones there: the rise-fall skew at
+the converter output is +14 ps at ss_cold, against -1 ps at tt and -19 ps at ff_hot (see
+the next entry), and the rise of ``on`` also carries the slower edge of stage 1 (78
+against 74 ps; with ``en`` low, ``vctl`` sat 7 mV under ``vfix`` in the same bench on
+cc98585). With 4/2 um output inverters (b052e98) the same run gave 271 to 287 ps at
+ss_cold, but the skew 5 ps more negative at every corner, and the common duty error of
+``clock`` at ff_hot rose to 0.68 point. With 400 uA in stage 2 and 5/2.4 um inverters the
+copied deck gave 285 ps, but took 0.1 mA more in the buffer and left the converter's tail
+at 0.18 V at ss_cold.
+
+At balance the stage-2 pair keeps V_DS - V_dsat of 515, 391 and 229 mV at ss_cold, tt and
+ff_hot, the converter pair 80, 188 and 289 mV; at the fast-hot-low-supply crossing
+(``--corner ff_hot --at vdd=1.62``) 275 and 148 mV. At tt the converter draws 1.18 mA and
+the buffer 0.70 mA (separate supplies in the copied deck, b052e98, no wiring).
+
+Rise-fall skew of the converter does not track the corners
+----------------------------------------------------------
+The rise-fall skew at the converter output, common to ``op`` and ``on``, is +13.9 ps at
+ss_cold, -1.1 ps at tt and -18.8 ps at ff_hot with the budget wiring (e1c8880), against
++2.3, -6.4 and -13.2 ps for the converter of cc98585 (schematic, no wiring) and the 3 ps
+of the Architecture. At ss_cold the output inverter's pfet and the feed pfet make the
+rise of ``op`` the slow edge. At ff_hot the clamp's swing, the cross-coupled current of a
+1 um pfet times a low-corner resistor, no longer lifts the released node clear of the
+pfet threshold, so its diode and feed keep conducting and ``p`` rises 23 ps after
+``p_bar`` falls. A longer clamp resistor moved the skew at ff_hot by 4 ps (l = 6 um) and
+9 ps (l = 8 um, with 0.5 um mirror-net pull-downs), but slowed the fall of ``p`` at
+ss_cold by 12 and 28 ps. The pull-down width, the mirror-net pull-downs and the inverter
+ratio each move ss_cold at least half as far as ff_hot, in the same direction. The
+inverters were set for the common duty error of the whole circuit instead (``clock`` on
+the schematic, input duty 45 and 55 %): 0.17 to 0.18 point at ss_cold, 0.24 to 0.27 at tt
+and 0.53 to 0.60 at ff_hot, against the row's 0.7.
+
+Balanced operating point did not converge
+-----------------------------------------
+The first ``core_delay`` bench took the pair margins from a DC operating point with both
+inputs at 1.2 V. At ss_cold with 3.4/2 um output inverters, gmin and source stepping
+failed and ngspice fell back to a transient operating point from the pulse's first value,
+which read the converter pair 115 mV into triode with the stage-2 outputs 0.55 V apart.
+The bench now holds both inputs at 1.2 V for the first 30 ns of its transient and reads
+the margins 28 ns in, which gave the same figures as the converged operating point
+before (80 mV at ss_cold).
+
+Clock bench stopped on the schematic
+------------------------------------
+``signoff sim signoff/dcc.toml clock --schematic`` stopped with "no such vector
+tail_rep_ota" at every corner: the bench read the core's tails by their names in the
+extracted netlist (``xdut.xcore.xbuf_ot``), which the schematic calls
+``xdut.xcore.xbuf.ot``. Signoff maps schematic names onto the extracted core only for the
+cell that a deck instantiates itself (``core_delay`` reads ``xdut.xbuf.s1p`` either way),
+not two levels down as in ``clock``. There both names are now tied to ground through
+1 TOhm and summed, so the one that is missing reads 0 V and the bench runs on either.
