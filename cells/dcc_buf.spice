@@ -6,6 +6,11 @@
 XM1 s1n inp t1a vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM2 s1p inn t1b vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRS t1a t1b vss sky130_fd_pr__res_high_po_0p69 l=10
+* About 17 fF across the degeneration lifts the gain at the edge, so stage 1 keeps pace with
+* the input, and the core meets its delay at ss_cold. Each fF also steepens the edge that
+* vctl shifts, so K_d falls: 25 fF moved the settled vctl at ss_cold, input duty 55 %,
+* 20 mV nearer the window edge.
+XCS t1b t1a sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
 * 10 units each: 100 uA a side
 XM3 t1a ns1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM4 t1b ns1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -679,3 +679,33 @@ extracted netlist (``xdut.xcore.xbuf_ot``), which the schematic calls
 cell that a deck instantiates itself (``core_delay`` reads ``xdut.xbuf.s1p`` either way),
 not two levels down as in ``clock``. There both names are now tied to ground through
 1 TOhm and summed, so the one that is missing reads 0 V and the bench runs on either.
+
+Core delay at ss_cold after the redraw
+--------------------------------------
+With the re-levelled converter and the hand-drawn core merged (commit 375d04d),
+``core_delay`` at ss_cold read 337 to 362 ps against the 300 ps row, stage 1 taking 81
+to 85 ps of it (its budget is 72 ps). A capacitor placed in a copy of the bench across
+the degeneration (``t1a`` to ``t1b``, extracted core, ss_cold) showed how much the
+bypass buys and what it costs:
+
+=================  =============  ==============  ======================
+bridging C         stage 1 (ps)   core (ps)       ``vctl`` at din 55 (V)
+=================  =============  ==============  ======================
+none               81-85          337-362         0.910
+12 fF              38-42          295-320         0.918
+25 fF              6-9            261-287         0.930
+=================  =============  ==============  ======================
+
+The ``vctl`` column comes from ``clock`` with the same capacitor, whose delay at input duty
+55 % went from 590.8 to 548.8 and 516.4 ps. The edge at ``s1p - s1n`` gets steeper, so a
+given shift of phase A moves it by less time, K_d falls, and ``vctl`` settles nearer the
+window edge (0.951 V at ss_cold). A MIM of 2.3 x 2.3 um (``XCS``, about 12 fF drawn, more
+with its plates' coupling to the tail strips) gave 283 to 309 ps. At 2.75 x 2.75 um it
+gives 268.5 to 294.3 ps at ss_cold, 231.4 to 238.3 ps at tt and 196.1 to 217.1 ps at
+ff_hot (``signoff sim`` of ``core_delay`` at the commit that drew it). ``clock`` at ss_cold
+then reads 523.6 ps at most and ``vctl`` 0.927 V at input duty 55 %, 0.967 V in the worst
+of ten mismatch samples, where the duty is 49.31 to 50.67 %; the ``mismatch`` row reads
+49.15 to 50.70 % at ss_cold. The slow edge of the core is still the converter's rising
+output at ss_cold, 24 ps behind the falling one: the ``p`` step (100 to 106 ps against 85)
+and the output step (74 to 96 ps against 53) carry the wiring that ``p``, ``p_bar`` and
+the mirror nets hold over their budgets.

@@ -518,6 +518,21 @@ riser 6.3 14.3 22.6
 wire 22.6 degeneration.f1 8.6
 riser 8.6 15.3 22.6
 
+# Bypass capacitor under the two tail risers: bottom plate (metal3) on t1a, top plate
+# (metal4) up to a via on the t1b riser
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 bypass w [size XCS w] l [size XCS l]
+select clear
+select cell bypass
+lassign [box values] bx1 by1
+move e [expr {6.6 - $bx1}]um
+move n [expr {10.5 - $by1}]um
+select clear
+dict lappend drawn XCS [size XCS w]
+rect metal3 6.1 12.9 6.8 14.3
+rect metal4 8.4 12.6 8.8 15.7
+via3 8.6 15.5
+
 # ---------------------------------------------------------------------------
 # Stage 1
 
