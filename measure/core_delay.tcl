@@ -30,8 +30,10 @@ proc core_delays {path window} {
 # Delay of each step of the core in ps, as the rows of the Architecture's delay table:
 # a dict of step -> {rise fall} of its output, or {rise fall rise fall} where the step
 # drives p and p_bar (or op and on). Differential nets are timed at their zero, the
-# single-ended ones at half the supply. A step that takes half a period or more has
-# its sense or an edge swapped, so it fails.
+# single-ended ones at half the supply. A step may lead its cause a little (stage 1,
+# whose degeneration is bypassed at speed, can cross before its input): a delay within
+# a quarter period of a whole period is read as that lead. A step a quarter period or
+# more from its cause either way has its sense or an edge swapped, so it fails.
 proc stage_delays {path window} {
     set data [wave::read $path]
     set times [wave::column $data time]
@@ -72,8 +74,11 @@ proc stage_delays {path window} {
             }
             foreach delay [wave::delays $times [set $cause] $cause_level \
                     $effect_values $effect_level $sense $from $to] {
-                if {$delay >= $half_period} {
-                    error "core_delay: $name takes [format %.0f [expr {$delay * 1e12}]] ps, half a period or more: sense or edge swapped"
+                if {$delay > 1.5 * $half_period} {
+                    set delay [expr {$delay - 2 * $half_period}]
+                }
+                if {$delay >= $half_period / 2} {
+                    error "core_delay: $name takes [format %.0f [expr {$delay * 1e12}]] ps, a quarter period or more: sense or edge swapped"
                 }
                 lappend delays [expr {$delay * 1e12}]
             }

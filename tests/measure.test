@@ -224,7 +224,7 @@ test core-stages-sum {the steps add up to the core delay of each edge} -body {
     lmap d $core {format %.1f $d}
 } -result {260.0 275.0 270.0 263.0}
 
-test core-stages-swapped {x and y exchanged: the branch step reads over half a period and fails} -body {
+test core-stages-swapped {x and y exchanged: the branch step reads half a period off and fails} -body {
     stage_delays [file join $cases core_stages_xy_swapped.dat] 6e-9
 } -returnCodes error -match glob -result {*conv_xy_ps*sense or edge swapped*}
 
@@ -608,5 +608,28 @@ test enable-closing-clean {a loop that closes straight towards 50 % reads a nega
 } -cleanup {
     removeDirectory enable_clean
 } -result {{open_pts = 5.00} {closing_pts = 3.00} {excess_pts = -2.00}}
+
+# the same record with s1p and s1n 80 ps earlier: stage 1 leads its input by 20 and 10 ps
+test core-stages-lead {a stage that crosses before its cause reads a negative delay} -setup {
+    set data [wave::read [file join $cases core_stages.dat]]
+    set times [wave::column $data time]
+    set end [lindex $times end]
+    # corners of both the shifted and the unshifted nets stay on the time axis
+    set axis [lsort -real -unique [concat $times [lmap t $times {expr {max(0.0, $t - 80e-12)}}]]]
+    set names [dict keys $data]
+    set columns [list $axis]
+    foreach name [lrange $names 1 end] {
+        set values [wave::column $data $name]
+        set shift [expr {$name in {s1p s1n} ? 80e-12 : 0.0}]
+        lappend columns [lmap t $axis {wave::value_at $times $values [expr {min($t + $shift, $end)}]}]
+    }
+    set path [makeFile {} core_stages_lead.dat]
+    write_record $path $names $columns
+} -body {
+    set stages [stage_delays $path 6e-9]
+    lmap name {stage1_ps stage2_ps} {lmap d [dict get $stages $name] {format %.1f $d}}
+} -cleanup {
+    removeFile core_stages_lead.dat
+} -result {{-20.0 -10.0} {110.0 114.0}}
 
 cleanupTests
