@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading the requirements and the pla
 working concrete cases through it. The table keeps each finding that held, what was done
 about it, and the test or run that covers it. "CI" means a row of ``signoff run
 signoff/dcc.toml``. Rows D1 and D2 come from a review of the first whole circuit, rows
-C1 to C4 from a review of the centring change. A status of *open* means the case is not closed yet and stands in
+C1 to C4 from a review of the centring change, rows D3 to D8 from a review of the drawn
+core and the model, and rows E1 to E5 from a review of the delay change. A status of *open* means the case is not closed yet and stands in
 ``signoff/pending`` or below.
 
 .. list-table::
@@ -180,3 +181,103 @@ C1 to C4 from a review of the centring change. A status of *open* means the case
      - ``enable`` at every corner in CI, project rows ``enable_tie`` (at most 10 mV) and
        ``enable_duty``
      - covered: 1.19 to 4.95 mV, duty after the loop closes again 50.11 to 50.88 % (clean-clone CI run of d3882a8)
+   * - D3
+     - The converter never switches hard at 1.62 V: its pair sits at V_DS of about 67 mV
+       at balance at ss_cold, so ``x`` and ``y`` swing less than the PMOS threshold and
+       the idle mirror stays on.
+     - blocks ``delay``, ``core_delay``
+     - Stage 2 feeds the converter through a common level-shift resistor (about 0.2 V,
+       tracking vdd through the swing replica); the converter's lvt pair is 8 um over a
+       44-unit tail with 7.2 um diodes, so ``x`` and ``y`` sit near 0.43 V at ss_cold;
+       the latch across ``p`` and ``p_bar`` is gone (Design failures).
+     - ``core_delay`` prints ``conv_margin_mv`` and ``stage2_margin_mv`` at every corner
+       in CI; ff_hot_low by ``signoff sim --at vdd=1.62`` on the schematic
+     - covered: converter pair at least {CONV_MARGIN} mV, stage-2 pair at least
+       {STAGE2_MARGIN} mV over the three corners ({CIRUN}); 148 and 275 mV at ff_hot_low
+       (schematic, e1c8880)
+   * - D4
+     - The core's wiring came from a track packer: long converter nets, complementary
+       nets unlike (``x`` 21.0 fF against ``y`` 15.7 fF).
+     - blocks ``delay``
+     - ``layout/dcc_core.tcl`` places each device at written coordinates and draws each
+       wire; the converter is one mirror-symmetric cell beside stage 2; 51.3 x 60.0 um.
+     - ``signoff run signoff/dcc_core.toml`` (DRC, LVS, ``core_delay``); ``make wires``
+     - partly covered: every complementary pair within 1 fF, but every critical net over
+       its wiring budget (``make wires`` at 97aee90, pending ``budget_wiring``);
+       ``core_delay`` met, {CORE_DELAY} ({CIRUN})
+   * - D5
+     - The schematic predicted a core delay that no drawing could give, since its inner
+       nets carried no wire estimate.
+     - hid D3 and D4
+     - ``core_delay`` prints each step of the delay table; ``make design_run`` loads the
+       schematic core with the table's wiring budgets.
+     - ``make design_run``; ``core_delay`` in CI
+     - covered: design run 202.5 to 220.7 ps at ss_cold with the budgets (``make
+       design_run`` at 97aee90), against {CORE_DELAY_SS} on the extracted core ({CIRUN})
+   * - D6
+     - Matching and rings weaker than drawn: converter NMOS X X Y Y, OTA pairs A B,
+       rings of bare tap without contacts or strap, ports at inner tracks.
+     - mismatch margin, latch-up
+     - The three input pairs ABBA with dummies; tail mirror and converter mirrors
+       common-centroid; OTA pairs and mirrors common-centroid; rings of tap, contacts and
+       a metal-1 strap along their length; pins at the core's edge.
+     - ``mismatch`` on the redrawn core in CI; LVS
+     - partly covered: ``mismatch`` {MISMATCH} ({CIRUN}); the converter's n+ ring is tied
+       to vdd on two of its sides, and the two stage-1 load resistors stand side by side
+       (pending ``layout_ring_ties``, ``layout_load_interleave``)
+   * - D7
+     - The model passes a positive-feedback loop and is checked against the transistors
+       on settled duty only.
+     - check can pass a broken loop
+     - not built yet
+     - none yet
+     - open: pending ``model_loop_sign``
+   * - D8
+     - Closing the loop threw the duty the wrong way: 58.1 % against 55.0 % loop-open at
+       ss_cold. The cause was ``en`` switching the duty OTA's tail gates onto ``nb``,
+       whose charge pulled ``nb`` 0.26 V down and stopped the outputs for 7 ns.
+     - mode change makes the clock worse
+     - The OTA stays biased with ``en`` low, its inputs shorted, and half-size dummies take
+       back the tie's charge (Design failures).
+     - ``enable`` at every corner in CI, project row ``enable_closing`` (largest cycle
+       error after the rise no larger than the loop-open one)
+     - covered: {ENABLE_CLOSING} ({CIRUN})
+   * - E1
+     - A fixed level drop into the converter leaves a narrow window and may push the
+       stage-2 pair into triode at ff_hot.
+     - blocks ``delay`` at ff_hot or the crossings
+     - Level-shift resistor above stage 2's loads, sized from the margins at every corner.
+     - ``core_delay`` margins at three corners; ff_hot_low by ``signoff sim``
+     - covered: as D3
+   * - E2
+     - The wiring budgets alone do not reach the delay budget.
+     - blocks ``core_delay``
+     - Design run of the schematic core with the budgeted wiring before drawing; stage 1's
+       degeneration bypassed by a MIM of about 17 fF.
+     - ``make design_run``; ``core_delay`` on the redrawn core
+     - covered: 202.5 to 220.7 ps at ss_cold against the 280 ps aim (``make design_run``
+       at 97aee90); the drawn core reads {CORE_DELAY_SS}, over the aim, since its wiring
+       is over budget (pending ``budget_core_delay``)
+   * - E3
+     - A released ``x``/``y`` node running on past cut-off carries a duty memory into the
+       next half period.
+     - removes ``mismatch`` and window margin
+     - A res_high_po clamp between ``x`` and ``y`` holds the released node within the half
+       period (a bleed from ``nb`` did too, but kept the mirrors on).
+     - ``core_delay`` steps at input duty 50 %; ``clock`` settled ``vctl`` at ss_cold
+     - covered: the released node settles within the half period in a copy of the deck
+       (schematic, f2aeb85); ``vctl`` at ss_cold {VCTL_SS} ({CIRUN})
+   * - E4
+     - The rise-fall skew at the converter output, common to both outputs, was cancelled
+       only by inverter ratios tuned to the old converter.
+     - blocks ``common_duty``
+     - Output inverters re-ratioed (3.4/2) to keep ``common_duty`` inside its row.
+     - ``core_delay`` ``skew_ps`` at three corners; ``clock`` ``common_pct``
+     - open: skew {SKEW} against 3 ps; ``common_duty`` met, {COMMON} ({CIRUN}), outside the
+       +-0.4 aim at ff_hot (pending ``budget_conv_skew``)
+   * - E5
+     - The model's dynamics are not checked against the transistors.
+     - check can pass a wrong model
+     - not built yet
+     - none yet
+     - open: pending ``model_step``

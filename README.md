@@ -188,10 +188,15 @@ run, and its plots come from this run (`make plot`).
 
 ## Commands
 
-    make          # the whole circuit at tt, input duty 50 %, figures printed
-    make layout   # the drawn core, build/layout/dcc_core.gds, from layout/dcc_core.tcl
+    make          # one clock run of the whole circuit at tt, input duty 50 %, no
+                  # mismatch samples, figures printed; J=4 sets the cores (default 8)
+    make layout   # the drawn core, build/layout/dcc_core.gds, from layout/dcc_core.tcl;
+                  # Magic's output goes to build/layout.log
     make wires    # extracts the core and prints the wiring of its critical nets beside
                   # the delay table's budgets and their partners' (a design aid)
+    make design_run
+                  # core_delay on the schematic core at the three corners, with and
+                  # without the wiring budgets of the Architecture's delay table
     make test     # tcltest cases of the measurements, the layout, then signoff run on
                   # signoff/dcc.toml and signoff/dcc_core.toml, then signoff/pending;
                   # this is the test command that CI runs
@@ -248,8 +253,9 @@ third of the time (runs at b5ee85e, see Design failures).
 - `cells/`: one subcircuit a file (`dcc_ref`, `dcc_buf`, `dcc_conv`, `dcc_outbuf`,
   `dcc_err`), the drawn core `dcc_core` (buffer and converter) and the top `dcc`; the
   reasons for the sizes stand beside the devices.
-- `layout/`: `dcc_core.tcl`, the Magic script that places the kit's device generators and
-  draws the core, and `boxes.tcl`, which writes its layer boxes for the plot.
+- `layout/`: `dcc_core.tcl`, the Magic script that places each of the kit's generated
+  devices at written coordinates and draws each wire of the core, reading the sizes from
+  the cell files, and `boxes.tcl`, which writes its layer boxes for the plot.
 - `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`, `err_offset`,
   `ref_start`, `ref_loop` and `core_delay`.
 - `measure/`: Tcl procedures (`wave.tcl`) and the post script of each bench.
