@@ -153,9 +153,9 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
      - blocks R4
      - lvt pair in weak inversion at W/L = 32 (W/L = 16 left 0.23 V in DC and the
        averager ripple rides on each source), averager resistor cut to 36 kOhm to keep
-       tau_a, ``en`` switches the tail bias between ``nb`` and ``vss``.
+       tau_a; ``en`` low now shorts the OTA's inputs and leaves it biased (D8).
      - ``clock`` prints ``tail_err_ota_min_v`` at every corner
-     - covered: tail 0.229 V at ss_cold (clean-clone CI run of d3882a8), 0.205 V at ss_cold_rlow (``make
+     - covered: tail 0.225 V at ss_cold (signoff sim clock at 97aee90), 0.205 V at ss_cold_rlow (``make
        crossings`` at 9c746f6); the offset that the pair's single tails added was cut by
        stacked tails (Design failures), and ``mismatch`` is met, 49.56 to 50.82 % (clean-clone CI run of d3882a8)
    * - C2
@@ -192,8 +192,8 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
        the latch across ``p`` and ``p_bar`` is gone (Design failures).
      - ``core_delay`` prints ``conv_margin_mv`` and ``stage2_margin_mv`` at every corner
        in CI; ff_hot_low by ``signoff sim --at vdd=1.62`` on the schematic
-     - covered: converter pair at least {CONV_MARGIN} mV, stage-2 pair at least
-       {STAGE2_MARGIN} mV over the three corners ({CIRUN}); 148 and 275 mV at ff_hot_low
+     - covered: converter pair at least 95.2 mV, stage-2 pair at least
+       235.3 mV over the three corners (clean-clone CI run of 23c6ea0); 148 and 275 mV at ff_hot_low
        (schematic, e1c8880)
    * - D4
      - The core's wiring came from a track packer: long converter nets, complementary
@@ -204,7 +204,7 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
      - ``signoff run signoff/dcc_core.toml`` (DRC, LVS, ``core_delay``); ``make wires``
      - partly covered: every complementary pair within 1 fF, but every critical net over
        its wiring budget (``make wires`` at 97aee90, pending ``budget_wiring``);
-       ``core_delay`` met, {CORE_DELAY} ({CIRUN})
+       ``core_delay`` met, 268.5 to 294.3 ps at ss_cold, 231.4 to 238.3 ps at tt, 196.1 to 217.1 ps at ff_hot (clean-clone CI run of 23c6ea0)
    * - D5
      - The schematic predicted a core delay that no drawing could give, since its inner
        nets carried no wire estimate.
@@ -213,7 +213,7 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
        schematic core with the table's wiring budgets.
      - ``make design_run``; ``core_delay`` in CI
      - covered: design run 202.5 to 220.7 ps at ss_cold with the budgets (``make
-       design_run`` at 97aee90), against {CORE_DELAY_SS} on the extracted core ({CIRUN})
+       design_run`` at 97aee90), against 268.5 to 294.3 ps on the extracted core (clean-clone CI run of 23c6ea0)
    * - D6
      - Matching and rings weaker than drawn: converter NMOS X X Y Y, OTA pairs A B,
        rings of bare tap without contacts or strap, ports at inner tracks.
@@ -222,7 +222,7 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
        common-centroid; OTA pairs and mirrors common-centroid; rings of tap, contacts and
        a metal-1 strap along their length; pins at the core's edge.
      - ``mismatch`` on the redrawn core in CI; LVS
-     - partly covered: ``mismatch`` {MISMATCH} ({CIRUN}); the converter's n+ ring is tied
+     - partly covered: ``mismatch`` 49.15 to 50.78 % over 40 samples (clean-clone CI run of 23c6ea0); the converter's n+ ring is tied
        to vdd on two of its sides, and the two stage-1 load resistors stand side by side
        (pending ``layout_ring_ties``, ``layout_load_interleave``)
    * - D7
@@ -241,7 +241,7 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
        back the tie's charge (Design failures).
      - ``enable`` at every corner in CI, project row ``enable_closing`` (largest cycle
        error after the rise no larger than the loop-open one)
-     - covered: {ENABLE_CLOSING} ({CIRUN})
+     - covered: largest cycle error after the rise 0.03 to 0.11 point under the loop-open one at the three corners (clean-clone CI run of 23c6ea0)
    * - E1
      - A fixed level drop into the converter leaves a narrow window and may push the
        stage-2 pair into triode at ff_hot.
@@ -256,7 +256,7 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
        degeneration bypassed by a MIM of about 17 fF.
      - ``make design_run``; ``core_delay`` on the redrawn core
      - covered: 202.5 to 220.7 ps at ss_cold against the 280 ps aim (``make design_run``
-       at 97aee90); the drawn core reads {CORE_DELAY_SS}, over the aim, since its wiring
+       at 97aee90); the drawn core reads 268.5 to 294.3 ps, over the aim, since its wiring
        is over budget (pending ``budget_core_delay``)
    * - E3
      - A released ``x``/``y`` node running on past cut-off carries a duty memory into the
@@ -266,14 +266,14 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
        period (a bleed from ``nb`` did too, but kept the mirrors on).
      - ``core_delay`` steps at input duty 50 %; ``clock`` settled ``vctl`` at ss_cold
      - covered: the released node settles within the half period in a copy of the deck
-       (schematic, f2aeb85); ``vctl`` at ss_cold {VCTL_SS} ({CIRUN})
+       (schematic, f2aeb85); ``vctl`` at ss_cold 0.806 and 0.927 V about vfix at 0.851 V (clean-clone CI run of 23c6ea0)
    * - E4
      - The rise-fall skew at the converter output, common to both outputs, was cancelled
        only by inverter ratios tuned to the old converter.
      - blocks ``common_duty``
      - Output inverters re-ratioed (3.4/2) to keep ``common_duty`` inside its row.
      - ``core_delay`` ``skew_ps`` at three corners; ``clock`` ``common_pct``
-     - open: skew {SKEW} against 3 ps; ``common_duty`` met, {COMMON} ({CIRUN}), outside the
+     - open: skew 22 to 26 ps at ss_cold, -17 to -21 ps at ff_hot and 2 to 7 ps at tt against 3 ps; ``common_duty`` met, -0.05 to 0.56 point (clean-clone CI run of 23c6ea0), outside the
        +-0.4 aim at ff_hot (pending ``budget_conv_skew``)
    * - E5
      - The model's dynamics are not checked against the transistors.

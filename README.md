@@ -111,80 +111,47 @@ folder under `--out`.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit d3882a8 (`bash .ci/run`,
-empty HOME, 2026-12-23 04:37 to 05:00 UTC). In `signoff/dcc.toml` the core (`dcc_buf`
-and `dcc_conv`) is the **extracted** layout (C only); `dcc_ref`, `dcc_outbuf` and `dcc_err`
-are transistor netlists with estimated wire loads. Because three of the four listed cells
-have no layout yet, signoff words every row "on the schematic"; its notes list those three
-as simulated from their SPICE netlists, and the run's `dcc_core` netlist is Magic's
-extraction. Each figure is the worst over the corners and input duties that the row runs
-at; tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C, high passives; ff_hot is 1.98 V, 105 C,
-low passives.
-
-That run ended SIGNOFF OPEN for `dcc` and for `dcc_core`, every failure standing in
-`signoff/pending`. Faults: the sign-slip patch fails `function_tt`, the start-up patch
-fails `ref_startup`, the control-capacitor patch (`ctl_cap_short`, the capacitor on
-`vctl` drawn at a tenth of its length) fails `model_pm` at all three corners (40.6 to
-47.9 deg), and the layout patch (one stage-1 finger crossed) fails LVS. Every figure of
-the rows that the earlier CI run of 9c746f6 also ran came out the same.
+The figures below come from the clean-clone CI run of commit 23c6ea0 (`bash .ci/run`,
+empty HOME, 2026-12-23 from 11:48 UTC). In `signoff/dcc.toml` the core (`dcc_buf` and
+`dcc_conv`) is the **extracted** layout (C only) of the core redrawn by hand; `dcc_ref`,
+`dcc_outbuf` and `dcc_err` are transistor netlists with estimated wire loads, so signoff
+words every row "on the schematic". Each figure is the worst over the corners and input
+duties that the row runs at; tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C, high passives;
+ff_hot is 1.98 V, 105 C, low passives. Every row of `signoff/dcc.toml` was met in that
+run (spec 19 of 19).
 
 | Row | What | Limit | Figure | Status |
 |---|---|---|---|---|
-| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.24 to 50.44 % | met |
-| `function` | Output swing, share of the supply | at least 90 % | 101.4 % (ff_hot) | met |
-| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.12 to 50.88 % (ff_hot, din 55) | met |
-| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 49.56 to 50.82 %, all 80 inside | met |
-| `delay` | Input-to-output delay, both edges | at most 600 ps | 704 ps (ss_cold, din 55); 464 to 581 ps at tt | **missed**, pending |
+| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.01 to 50.25 % | met |
+| `function` | Output swing, share of the supply | at least 90 % | 101.3 % (ff_hot) | met |
+| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 49.81 to 50.79 % | met |
+| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 49.15 to 50.78 % | met |
+| `delay` | Input-to-output delay, both edges | at most 600 ps | 523.6 ps (ss_cold, din 55) | met |
 | `edges` | 20-80 % rise and fall, four inv_4 loads | at most 150 ps | 86.5 ps (ss_cold) | met |
-| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 482.9 ns (ss_cold, din 55) | met |
-| `overshoot` | Duty overshoot after a 45 to 55 % step and back | at most 15 % | 2.77 % (ss_cold) | met |
-| `current` | Supply current at tt, 500 MHz, loads excluded | at most 3.6 mA | 1.83 mA | met |
-| `shift_range` | DC shift of phase A each way | at least 190 mV | 223.5 mV (ss_cold); up to 292.2 mV | met |
+| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 393.6 ns (ss_cold, din 45) | met |
+| `overshoot` | Duty overshoot after a 45 to 55 % step and back | at most 15 % | 0.82 % (ss_cold) | met |
+| `current` | Supply current at tt, 500 MHz, loads excluded | at most 3.6 mA | 2.24 mA | met |
+| `shift_range` | DC shift of phase A each way | at least 190 mV | 222.9 mV (ss_cold) | met |
 | `ref_startup` | Reference start, 50 ns and 10 us ramps | at most 200 ns | 52.5 ns (ss_cold) | met |
 | `ref_pm` | Reference OTA loop phase margin | at least 45 deg | 62.4 deg (tt) | met |
-| `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 77.7 deg (tt); up to 107.3 deg | met |
-| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 77.3 deg (ss_cold); 78.7 at tt, 80.9 at ff_hot | met |
-| `model_agree` | Model against transistors, settled duty | at most 1 point | 0.026 point (ss_cold) | met |
-| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 50.25 to 51.11 % | met |
-| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.78 to 50.73 % | printed |
-| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.58 point (ff_hot, din 45) | met |
-| `enable_tie` | With `en` low, the magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 4.95 mV (ss_cold) | met |
-| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 50.11 to 50.88 % (ff_hot) | met |
-| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 472 ps (ss_cold); 318 to 345 ps at ff_hot | **missed**, pending |
+| `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 78.6 deg (tt) | met |
+| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 79.6 deg (ss_cold) | met |
+| `model_agree` | Model against transistors, settled duty | at most 1 point | 0.047 point (ss_cold) | met |
+| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 49.95 to 50.99 % | met |
+| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.56 to 50.63 % | printed |
+| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.56 point (ff_hot, din 45) | met |
+| `enable_tie` | With `en` low, magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 1.51 mV (ss_cold) | met |
+| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 49.81 to 50.79 % | met |
+| `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one (project row) | at most 0 | -0.028 point (ff_hot) | met |
+| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 294.3 ps (ss_cold); 238.3 at tt, 217.1 at ff_hot | met in `signoff sim` at 97aee90 |
 
-`dcc_core.toml` in the same run: zero DRC errors in KLayout and in Magic, LVS match,
-C-only extraction, core 98.5 x 75.8 um (7472.6 um2). The core is drawn as two blocks side
-by side (buffer, converter), each in its own rows. The delay rows stay missed after three
-recorded layout attempts (Design failures): they took `delay` at ss_cold from 845 ps
-(CI run of ccb48eb) to 704 ps, and the core alone still takes 472 ps there against its
-300 ps, so the converter and stage 1 need a faster circuit rather than shorter wires.
-
-Informative figures of the same run: settled `vctl` at ss_cold 0.822 V (din 45) and
-0.912 V (din 55) about `vfix` = 0.858 V, against a window edge of 0.951 V (0.929 V in the
-worst mismatch sample); at tt 1.180 to 1.287 V about 1.225 V; at ff_hot 1.540 to 1.653 V
-about 1.592 V. Duty-error OTA tail 0.229 V at ss_cold; supply current 1.37 mA at ss_cold
-and 2.78 mA at ff_hot.
-
-`make crossings` at 9c746f6 (extracted core, 2026-12-23 02:58 to 03:04 UTC, outside CI,
-`build/crossings.txt`): every crossing row met at ss_hot, ff_hot_low, ss_cold_rlow,
-ff_hot_rhigh, sf and fs. Shift at least 205.6 mV (ff_hot_low, under the 210 mV design aim
-of the Architecture's budgets, over the 190 mV row); duty 50.04 to 51.15 % (ff_hot_low,
-din 55); common error at most 0.62 point (ff_hot_low); reference start at most 53.5 ns
-(ss_hot); duty-error OTA tail at least 0.205 V (ss_cold_rlow); centring error at most
-14.3 mV (ff_hot_rhigh). Delay is not a crossing row; the clock runs there read up to
-705.6 ps (ss_hot, din 55).
-
-Rows not met, Architecture budgets not met, and parts not built are in `signoff/pending`,
-which CI prints.
-
-The model bench measures, at each corner on the extracted core, the loop-open duty
-table, the delays, the averager and the duty OTA, runs the SystemVerilog model at input
-duty 45, 50 and 55 % and the transistor clock bench at 45 and 55 %. Its loop figures, its
-L0 of 15.9 at ff_hot (input duty 55 %), its OTA slew of 4.5 V/us at ss_cold and its
-crossover of 1.86 to 3.12 MHz at tt miss the Architecture's loop targets, though every
-row is met; they stand in `signoff/pending` as budget rows. The datasheet,
-`doc/datasheet.md`, lists every figure with its basis (model, schematic or extracted) and
-run, and its plots come from this run (`make plot`).
+The core is 51.3 x 60.0 um (3105.9 um2), DRC clean in KLayout and Magic with an LVS
+match (`signoff run --only drc,lvs` at 97aee90). `make crossings` at edf680e (outside
+CI) met every crossing row; `clock`'s delay there reads at most 528.2 ps (ss_hot, din
+55), shift at least 205.7 mV (ff_hot_low), common error at most 0.49 point. The design
+run (`make design_run` at 97aee90) gives the schematic core 202.5 to 220.7 ps at
+ss_cold with the delay table's wiring budgets; the drawn core's wiring is over those
+budgets, which with the other unmet budgets stands in `signoff/pending`, printed by CI.
 
 ## Commands
 
@@ -238,6 +205,7 @@ Wall time on this machine (8 cores):
 | `signoff run signoff/dcc.toml`, rows | 978 s | the CI run of d3882a8 |
 | `signoff run signoff/dcc.toml`, faults | 310 s | the CI run of d3882a8 |
 | `signoff run signoff/dcc_core.toml` | about 40 s | the CI run of d3882a8 |
+| `make` (one `clock` run at tt, one condition) | 92 s | cc98585 with the present Makefile |
 | whole CI run (`.ci/run`, empty HOME, clean clone) | 1346 s | the CI run of d3882a8, 2026-12-23 04:37 to 05:00 UTC |
 | whole CI run before the model bench | 1202 s | the CI run of 9c746f6, 2026-12-23 03:05 to 03:25 UTC |
 | whole CI run, 5 ps steps | 3069 s | commit ccb48eb, 2026-12-22 |
