@@ -54,9 +54,9 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
      - pfet_01v8_lvt loads of W = 34 um, L = 0.5 um; ``vfix`` from the centring loop
        (D1).
      - ``clock`` prints ``vctl_v`` and ``vfix_v``
-     - open: settled ``vctl`` 0.912 V at ss_cold, din 55, 39 mV inside the 0.951 V edge
-       against the 50 mV target, 22 mV in the worst mismatch sample (clean-clone CI run of d3882a8); duty met
-       in every sample; pending ``vctl_window``
+     - open: settled ``vctl`` 0.927 V at ss_cold, din 55, 24 mV inside the 0.951 V edge
+       against the 50 mV target, past it in the worst mismatch sample (0.967 V) with the duty
+       met (signoff sim at 97aee90); pending ``vctl_window``
    * - R6
      - K_d varies about 3 times across the window.
      - removes margin
@@ -80,8 +80,8 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
      - blocks ``startup``
      - Degenerated OTA tail of 20 uA on about 3 pF; ``startup`` writes ``vctl``.
      - ``startup`` at every corner in CI
-     - covered: 482.9 ns at ss_cold on the extracted core (clean-clone CI run of d3882a8), over the 450 ns of
-       the Architecture's start-up budget, pending ``budget_startup``
+     - covered: 393.6 ns at ss_cold on the redrawn core (clean-clone CI run of 23c6ea0), inside
+       the 450 ns of the Architecture's start-up budget
    * - R9
      - Rising edges slow about 1.95 times at ss_cold.
      - blocks ``edges``
@@ -93,9 +93,8 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
      - blocks ``delay``
      - ``delay``, ``edges`` and ``function`` run at 45, 50 and 55 %.
      - ``clock`` in CI
-     - open: the row runs at 45, 50 and 55 % and is missed on the extracted core, 704 ps
-       at ss_cold, din 55 (clean-clone CI run of d3882a8); 540 ps on the schematic; three layout attempts in
-       Design failures; pending ``delay``
+     - covered: 523.6 ps at ss_cold, input duty 55 %, on the redrawn core (clean-clone CI run of
+       23c6ea0); 528.2 ps at ss_hot (``make crossings`` at edf680e)
    * - R11
      - CI time.
      - margin
