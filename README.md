@@ -117,8 +117,11 @@ empty HOME, 2026-12-23 from 11:48 UTC). In `signoff/dcc.toml` the core (`dcc_buf
 `dcc_outbuf` and `dcc_err` are transistor netlists with estimated wire loads, so signoff
 words every row "on the schematic". Each figure is the worst over the corners and input
 duties that the row runs at; tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C, high passives;
-ff_hot is 1.98 V, 105 C, low passives. Every row of `signoff/dcc.toml` was met in that
-run (spec 19 of 19).
+ff_hot is 1.98 V, 105 C, low passives. That run ended **SIGNOFF PASS** for `dcc` (spec 19 of
+19, faults 3 of 3) and for `dcc_core` (DRC, LVS, extraction, `core_delay`, and the
+layout fault caught), in 1338 s. The sign-slip patch fails `function_tt`, the start-up
+patch `ref_startup`, the control-capacitor patch `model_pm`, and the crossed stage-1
+finger fails LVS. The Architecture budgets that are not met stand in `signoff/pending`.
 
 | Row | What | Limit | Figure | Status |
 |---|---|---|---|---|
@@ -143,7 +146,7 @@ run (spec 19 of 19).
 | `enable_tie` | With `en` low, magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 1.51 mV (ss_cold) | met |
 | `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 49.81 to 50.79 % | met |
 | `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one (project row) | at most 0 | -0.028 point (ff_hot) | met |
-| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 294.3 ps (ss_cold); 238.3 at tt, 217.1 at ff_hot | met in `signoff sim` at 97aee90 |
+| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 294.3 ps (ss_cold); 238.3 at tt, 217.1 at ff_hot | met |
 
 The core is 51.3 x 60.0 um (3105.9 um2), DRC clean in KLayout and Magic with an LVS
 match (`signoff run --only drc,lvs` at 97aee90). `make crossings` at edf680e (outside
@@ -206,6 +209,7 @@ Wall time on this machine (8 cores):
 | `signoff run signoff/dcc.toml`, faults | 310 s | the CI run of d3882a8 |
 | `signoff run signoff/dcc_core.toml` | about 40 s | the CI run of d3882a8 |
 | `make` (one `clock` run at tt, one condition) | 92 s | cc98585 with the present Makefile |
+| whole CI run (`.ci/run`, empty HOME, clean clone), redrawn core | 1338 s | the CI run of 23c6ea0, 2026-12-23 11:48 to 12:11 UTC |
 | whole CI run (`.ci/run`, empty HOME, clean clone) | 1346 s | the CI run of d3882a8, 2026-12-23 04:37 to 05:00 UTC |
 | whole CI run before the model bench | 1202 s | the CI run of 9c746f6, 2026-12-23 03:05 to 03:25 UTC |
 | whole CI run, 5 ps steps | 3069 s | commit ccb48eb, 2026-12-22 |
