@@ -1,22 +1,25 @@
-Step bench: input duty 45 to 55 % at 400.6 ns and back at 700.6 ns
-.param fin=500e6
+Step bench: input duty stepped up and back with the loop closed
+.param fin=500e6 low=1.0 high=1.4 first=1n enable=100n
+.param from_duty=45 to_duty=55 step_at=400.6n back_at=700.6n
+.param start=340n stop=1000n
 .param period={1/fin} edge={0.3e-9/0.8}
-.param low_width={0.45*period-edge} high_width={0.55*period-edge}
+.param low_width={from_duty/100*period-edge} high_width={to_duty/100*period-edge}
+.csparam start={start} stop={stop}
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * the input switches between two clocks where both sit low, so no edge is cut
-vp45 p45 0 pulse(1.0 1.4 1n {edge} {edge} {low_width} {period})
-vn45 n45 0 pulse(1.4 1.0 1n {edge} {edge} {low_width} {period})
-vp55 p55 0 pulse(1.0 1.4 1n {edge} {edge} {high_width} {period})
-vn55 n55 0 pulse(1.4 1.0 1n {edge} {edge} {high_width} {period})
-bsp sp 0 v = time < 400.6n ? v(p45) : (time < 700.6n ? v(p55) : v(p45))
-bsn sn 0 v = time < 400.6n ? v(n45) : (time < 700.6n ? v(n55) : v(n45))
+vp45 p45 0 pulse({low} {high} {first} {edge} {edge} {low_width} {period})
+vn45 n45 0 pulse({high} {low} {first} {edge} {edge} {low_width} {period})
+vp55 p55 0 pulse({low} {high} {first} {edge} {edge} {high_width} {period})
+vn55 n55 0 pulse({high} {low} {first} {edge} {edge} {high_width} {period})
+bsp sp 0 v = time < step_at ? v(p45) : (time < back_at ? v(p55) : v(p45))
+bsn sn 0 v = time < step_at ? v(n45) : (time < back_at ? v(n55) : v(n45))
 rsp sp inp 50
 rsn sn inn 50
 
-ven en 0 pwl(0 0 100n 0 100.2n {vdd})
+ven en 0 pwl(0 0 {enable} 0 {enable+0.2n} {vdd})
 
 .include cells/dcc.spice
 xdut vdd 0 inp inn en outp outn dcc
@@ -37,7 +40,7 @@ xln4 outn 0 0 vload vload yn4 sky130_fd_sc_hd__inv_4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 1000n 340n 20p
+tran 5p $&stop $&start 20p
 let vsup = v(vdd)
 let vctl = v(xdut.vctl)
 wrdata step.dat inp inn outp outn vsup vctl

@@ -57,6 +57,44 @@ if (have_model) {
 }
 
 # ---------------------------------------------------------------------------
+# model against transistors: settled duty, and the step
+
+if (have_model) {
+    set output "doc/model_duty.png"
+    set title "Settled duty, model against transistors, step bench\n".model_label
+    set xlabel "Input duty (%)"
+    set ylabel "Output duty (%)"
+    set xrange [44:56]
+    set xtics 45, 5, 55
+    set yrange [49:51]
+    set ytics 0.25
+    plot for [i = 1:3] file("agree_".word(corners, i)) using 1:4 \
+            with linespoints lw 1.5 pt 7 ps 1.2 lc rgb word(colours, i) title word(corners, i)." transistors, outp", \
+         for [i = 1:3] file("agree_".word(corners, i)) using 1:2 \
+            with linespoints lw 1.5 dt 2 pt 6 ps 1.6 lc rgb word(colours, i) title word(corners, i)." model, outp", \
+         for [i = 1:3] file("agree_".word(corners, i)) using 1:5 \
+            with linespoints lw 1.5 pt 9 ps 1.2 lc rgb word(colours, i) title word(corners, i)." transistors, outn", \
+         for [i = 1:3] file("agree_".word(corners, i)) using 1:3 \
+            with linespoints lw 1.5 dt 2 pt 8 ps 1.6 lc rgb word(colours, i) title word(corners, i)." model, outn"
+
+    set output "doc/model_step.png"
+    set title "Duty of each cycle of outp, input duty 45 -> 55 -> 45 %, model against transistors\n".model_label
+    set xlabel "Time (ns)"
+    set ylabel "Cycle duty (%)"
+    set xrange [350:1000]
+    set xtics 50
+    set yrange [46:62]
+    set ytics 2
+    eval "set arrow 1 from graph 0, first duty_low to graph 1, first duty_low ".limit_style
+    eval "set arrow 2 from graph 0, first duty_high to graph 1, first duty_high ".limit_style
+    plot for [i = 1:3] file("step_transistor_".word(corners, i)) using 1:2 \
+            with lines lw 1.5 lc rgb word(colours, i) title word(corners, i)." transistors", \
+         for [i = 1:3] file("step_model_".word(corners, i)) using 1:2 \
+            with lines lw 1.5 dt 2 lc rgb word(colours, i) title word(corners, i)." model"
+    unset arrow
+}
+
+# ---------------------------------------------------------------------------
 # duty of each cycle after the supply ramp
 
 set output "doc/startup.png"

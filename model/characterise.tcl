@@ -1,16 +1,23 @@
-# Duty-loop model of one corner: block runs, parameter file, model runs against the clock bench
+# Duty-loop model of one corner: block runs, parameter file, model runs against the step bench
 package require Tcl 8.6
-source [file join [file dirname [file dirname [file normalize [info script]]]] measure wave.tcl]
+set measure [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+source [file join $measure wave.tcl]
+source [file join $measure deck.tcl]
+source [file join $measure step.tcl]
 
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # input clock of the clock bench
-    variable frequency 500e6
-    variable edge [expr {0.3e-9 / 0.8}]
-    variable input_low 1.0
-    variable input_high 1.4
-    variable first_edge 1e-9
+    # Stimulus of the step bench, which the model runs against: its clock also drives the
+    # core sweep. The pulse sources' rise time is the edge.
+    variable step_deck [file join $root benches step.sp]
+    variable stimulus [deck::values $step_deck \
+        {fin edge low high first enable from_duty to_duty step_at back_at stop}]
+    variable frequency [dict get $stimulus fin]
+    variable edge [dict get $stimulus edge]
+    variable input_low [dict get $stimulus low]
+    variable input_high [dict get $stimulus high]
+    variable first_edge [dict get $stimulus first]
 
     # core sweep, lengths in input cycles: vctl rows cover the whole range, closer
     # within fine_span of vfix where the duty moves
@@ -29,7 +36,6 @@ namespace eval characterise {
 
     variable model_names {duty_p_pct duty_n_pct settle_ns vctl_v kd_per_v a0 pole_hz l0 fc_hz pm_deg}
     variable model_duties {45 50 55}
-    variable clock_duties {45 55}
 
     # ngspice log lines that void a run
     variable failures {
@@ -401,7 +407,12 @@ proc characterise::model_figures {text} {
 }
 
 proc characterise::run_model {program params din} {
-    if {[catch {exec vvp -n $program +params=$params +din=$din 2>@1} output]} {
+    variable stimulus
+    set arguments [list +params=$params +din=$din]
+    foreach {plusarg name} {first_edge first edge edge low low high high en_at enable} {
+        lappend arguments [format +%s=%.9g $plusarg [dict get $stimulus $name]]
+    }
+    if {[catch {exec vvp -n $program {*}$arguments 2>@1} output]} {
         error "model at input duty $din % failed: $output"
     }
     return [model_figures $output]
@@ -483,19 +494,19 @@ proc characterise::simulate {args} {
     }
 }
 
-# ---- clock bench ----
+# ---- step bench ----
 
-# benches/clock.sp as the sign-off runs it: the corner's models and cells ahead, the
-# top level from cells/, and the supply and input duty set again at the end
-proc characterise::clock_deck {folder vdd din} {
+# benches/step.sp as the sign-off runs it: the corner's models and cells ahead, the
+# top level from cells/, and the supply set again at the end
+proc characterise::step_deck {folder vdd} {
+    variable step_deck
     variable root
-    set lines [split [string trimright [read_text [file join $root benches clock.sp]]] \n]
+    set lines [split [string trimright [read_text $step_deck]] \n]
     if {[string trim [lindex $lines end]] ne ".end"} {
-        error "benches/clock.sp does not end with .end"
+        error "benches/step.sp does not end with .end"
     }
     set composed [list [lindex $lines 0] \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
-        ".param din=$din" \
         ".include \"$::env(SIGNOFF_NETLIST)\""]
     foreach line [lrange $lines 1 end-1] {
         if {[regexp {^\.include\s+cells/(\S+)} $line -> name]} {
@@ -503,31 +514,57 @@ proc characterise::clock_deck {folder vdd din} {
         }
         lappend composed $line
     }
-    lappend composed ".param vdd=$vdd" ".param din=$din" ".end"
-    set path [file join $folder clock.sp]
+    lappend composed ".param vdd=$vdd" ".end"
+    set path [file join $folder step.sp]
     write_text $path [join $composed \n]
     return $path
 }
 
-# settled duty of outp and outn from measure/clock.tcl, after checking the input's duty
-proc characterise::measured_duties {folder din} {
-    variable root
-    set data [wave::read [file join $folder clock.dat]]
-    set times [wave::column $data time]
-    set input [wave::duty $times [wave::difference $data inp inn] 0.0 \
-        [expr {[lindex $times end] - 50e-9}] [lindex $times end]]
-    if {abs($input - $din) > 0.1} {
-        error "clock bench ran at input duty [format %.3f $input] %, not $din %"
+# the model's step run, with the deck's stimulus, recorded as the bench records it
+proc characterise::run_step_model {program params record} {
+    variable stimulus
+    set arguments [list +params=$params +record=$record]
+    foreach {plusarg name} {din from_duty din_step to_duty first_edge first edge edge low low
+            high high en_at enable step_at step_at back_at back_at stop stop} {
+        lappend arguments [format +%s=%.9g $plusarg [dict get $stimulus $name]]
     }
+    if {[catch {exec vvp -n $program {*}$arguments 2>@1} output]} {
+        error "model step run failed: $output"
+    }
+    return [model_figures $output]
+}
 
-    if {[catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root measure clock.tcl] 2>@1} output]} {
-        error "measure/clock.tcl failed at input duty $din %: $output"
+# step figures of a record: measure/step.tcl with the deck's step times
+proc characterise::step_record {path} {
+    variable step_deck
+    return [step_figures $path [step_times $step_deck] 50e-9 30e-9]
+}
+
+# largest difference between paired lists, by magnitude, sign kept
+proc characterise::largest_gap {first second} {
+    if {[llength $first] != [llength $second] || ![llength $first]} {
+        error "cannot pair [llength $first] figures with [llength $second]"
     }
-    set duties [regexp -all -inline -line {^duty_pct = (\S+)$} $output]
-    if {[llength $duties] != 4} {
-        error "measure/clock.tcl gave [expr {[llength $duties] / 2}] duties at input duty $din %"
+    set gap 0.0
+    foreach a $first b $second {
+        if {abs($a - $b) > abs($gap)} {
+            set gap [expr {$a - $b}]
+        }
     }
-    return [list [lindex $duties 1] [lindex $duties 3]]
+    return $gap
+}
+
+# model's settle times against the transistors', in percent of the transistors'
+proc characterise::settle_errors {model transistor} {
+    if {[llength $model] != [llength $transistor] || ![llength $model]} {
+        error "cannot pair [llength $model] settle times with [llength $transistor]"
+    }
+    lmap a $model b $transistor {
+        if {$b <= 0.0} {
+            error "a transistor settle time of $b ns leaves nothing to compare"
+        }
+        expr {100.0 * ($a - $b) / $b}
+    }
 }
 
 # ---- the corner ----
@@ -538,13 +575,15 @@ proc characterise::main {} {
     variable wide_points
     variable fine_points
     variable model_duties
-    variable clock_duties
 
     set corner $::env(SIGNOFF_CORNER)
     set vdd $::env(SIGNOFF_VDD)
     set run $::env(SIGNOFF_DIR)
     file mkdir $run
     file delete [file join $run model.params] [file join $run model.vvp]
+
+    # the transistor step bench runs beside everything else
+    set step_job [start [step_deck [folder $run step] $vdd]]
 
     # OTA on its load first, since vfix and the vfix point place both sweeps
     set dynamic [compose [file join $root model ota_dynamic.sp] [folder $run ota] {}]
@@ -599,36 +638,36 @@ proc characterise::main {} {
         set model($din) [run_model $program $parameter_file $din]
     }
 
-    # transistors at the outer two
-    set decks {}
-    foreach din $clock_duties {
-        lappend decks [clock_deck [folder $run clock_$din] $vdd $din]
-    }
-    simulate {*}$decks
-    set agreement 0.0
-    set transistor_duties {}
-    foreach din $clock_duties {
-        lassign [measured_duties [file join $run clock_$din] $din] clock_p clock_n
-        set agreement [expr {max($agreement,
-            abs([dict get $model($din) duty_p_pct] - $clock_p),
-            abs([dict get $model($din) duty_n_pct] - $clock_n))}]
-        lappend transistor_duties $clock_p $clock_n
-    }
+    # The transistor step bench and the model's step: settled duties before and after each
+    # step for the agreement, then overshoot and settle time
+    finish $step_job
+    set transistor [step_record [file join $run step step.dat]]
+    run_step_model $program $parameter_file [file join $run model_step.dat]
+    set modelled [step_record [file join $run model_step.dat]]
 
     set margins [lmap din $model_duties {dict get $model($din) pm_deg}]
     wave::emit pm_deg [tcl::mathfunc::min {*}$margins]
-    wave::emit agree_pts $agreement
+    wave::emit agree_pts [expr {abs([largest_gap [dict get $modelled settled_pct] [dict get $transistor settled_pct]])}]
+    foreach a [dict get $modelled overshoot_pct] b [dict get $transistor overshoot_pct] {
+        wave::emit step_overshoot_pts [expr {$a - $b}]
+    }
+    foreach error [settle_errors [dict get $modelled settle_ns] [dict get $transistor settle_ns]] {
+        wave::emit step_settle_pct $error
+    }
     foreach name {settle_ns fc_hz l0} {
         foreach din $model_duties {
             wave::emit $name [dict get $model($din) $name]
         }
     }
-    foreach din $clock_duties {
-        wave::emit model_duty_pct [dict get $model($din) duty_p_pct]
-        wave::emit model_duty_pct [dict get $model($din) duty_n_pct]
+    foreach {name key} {model_duty_pct settled_pct model_overshoot_pct overshoot_pct model_settle_ns settle_ns} {
+        foreach value [dict get $modelled $key] {
+            wave::emit $name $value
+        }
     }
-    foreach duty $transistor_duties {
-        wave::emit clock_duty_pct $duty
+    foreach {name key} {step_duty_pct settled_pct step_overshoot_pct overshoot_pct step_settle_ns settle_ns} {
+        foreach value [dict get $transistor $key] {
+            wave::emit $name $value
+        }
     }
     wave::emit vfix_v [dict get $core vfix]
     wave::emit core_delay_ps [expr {1e12 * [dict get $core core_delay]}]

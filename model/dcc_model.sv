@@ -194,16 +194,20 @@ module dcc_core_model (input logic inp, input real vctl, output logic op = 0,
   real rise = -1.0, fall = -1.0, period, din, duty_p, duty_n, advance_p, advance_n;
   bit running = 0;
 
+  function automatic real clamp(input real advance);
+    return $max(-core_delay, $min(core_delay, advance));
+  endfunction
+
   always @(posedge inp) begin
     if (rise >= 0.0 && fall > rise) begin
       period = $realtime - rise;
       din = 100.0 * (fall - rise) / period;
       duty_p = lookup(OPEN, 1, din) + lookup(SHIFT, 1, vctl) - lookup(SHIFT, 1, vfix);
       duty_n = lookup(OPEN, 2, din) + lookup(SHIFT, 2, vctl) - lookup(SHIFT, 2, vfix);
-      advance_p = (duty_p - din) / 100.0 * period / 2.0;
-      advance_n = (duty_n - (100.0 - din)) / 100.0 * period / 2.0;
-      if ($max($abs(advance_p), $abs(advance_n)) >= core_delay)
-        fail($sformatf("duty shift at %g s needs more than core_delay_s", $realtime));
+      // A shift that would move an edge ahead of its cause is held at zero delay, so a
+      // loop run past the table's reach reads a pinned duty instead of stopping.
+      advance_p = clamp((duty_p - din) / 100.0 * period / 2.0);
+      advance_n = clamp((duty_n - (100.0 - din)) / 100.0 * period / 2.0);
       op <= #(core_delay - advance_p) 1'b1;
       on <= #(core_delay + advance_n) 1'b0;
       running = 1;
@@ -280,8 +284,8 @@ endmodule
 
 // Cycle duties of one output at vdd/2: settled duty over the window, start of the final
 // run of cycles inside 48.5-51.5 % (-1 if the last cycle lies outside)
-module dcc_duty_watch #(parameter real SETTLE_FROM = 0.0, parameter real WINDOW_FROM = 0.0)
-                       (input logic tick, input real v);
+module dcc_duty_watch (input logic tick, input real v, input real settle_from,
+                       input real window_from);
   import dcc_params::*;
 
   real last_time = 0.0, last_v = 0.0, level, crossing, duty;
@@ -294,13 +298,13 @@ module dcc_duty_watch #(parameter real SETTLE_FROM = 0.0, parameter real WINDOW_
       crossing = last_time + (level - last_v) * ($realtime - last_time) / (v - last_v);
       if (rise >= 0.0 && fall > rise) begin
         duty = 100.0 * (fall - rise) / (crossing - rise);
-        if (rise >= SETTLE_FROM) begin
+        if (rise >= settle_from) begin
           if (duty < 48.5 || duty > 51.5)
             settled_at = -1.0;
           else if (settled_at < 0.0)
             settled_at = rise;
         end
-        if (rise >= WINDOW_FROM) begin
+        if (rise >= window_from) begin
           high += fall - rise;
           total += crossing - rise;
         end
@@ -309,7 +313,7 @@ module dcc_duty_watch #(parameter real SETTLE_FROM = 0.0, parameter real WINDOW_
     end else if (last_v >= level && v < level)
       fall = last_time + (last_v - level) * ($realtime - last_time) / (last_v - v);
 
-    if ($realtime >= WINDOW_FROM) begin
+    if ($realtime >= window_from) begin
       above += v >= level;
       samples += 1.0;
     end
@@ -324,16 +328,85 @@ module dcc_duty_watch #(parameter real SETTLE_FROM = 0.0, parameter real WINDOW_
 endmodule
 
 
-// Clock bench of the model: as the transistor clock bench, en low for 100 ns, stop at 600 ns.
-// Prints the settled duties, the settle time, the settled vctl and the linear loop there.
+// Record of a run in the columns of the transistor benches' wrdata files. A row is written
+// where the input or an output changes slope, so straight segments between rows are exact.
+module dcc_record (input logic tick, input real inp, input real inn, input real outp,
+                   input real outn, input real vctl);
+  import dcc_params::*;
+
+  string path;
+  int fd = 0;
+  bit started = 0;
+  real last_p, last_n, last_outp, last_outn;
+  real slope_p, slope_n, slope_outp, slope_outn;
+  real held_time = -1.0, held_p, held_n, held_outp, held_outn, held_vctl;
+
+  function automatic bit bends(input real value, input real last, input real slope);
+    return $abs(value - last - slope) > 1e-9;
+  endfunction
+
+  task automatic write_held;
+    $fdisplay(fd, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e", held_time, held_p, held_n, held_outp,
+              held_outn, vdd, held_vctl);
+  endtask
+
+  initial
+    if ($value$plusargs("record=%s", path)) begin
+      fd = $fopen(path, "w");
+      if (fd == 0)
+        fail($sformatf("cannot write %s", path));
+      $fdisplay(fd, "time inp inn outp outn vsup vctl");
+    end
+
+  always @(posedge tick)
+    if (fd != 0) begin
+      if (!started || bends(inp, last_p, slope_p) || bends(inn, last_n, slope_n)
+          || bends(outp, last_outp, slope_outp) || bends(outn, last_outn, slope_outn))
+        if (held_time >= 0.0)
+          write_held();
+      if (started) begin
+        slope_p = inp - last_p;
+        slope_n = inn - last_n;
+        slope_outp = outp - last_outp;
+        slope_outn = outn - last_outn;
+      end
+      last_p = inp;
+      last_n = inn;
+      last_outp = outp;
+      last_outn = outn;
+      held_time = $realtime;
+      held_p = inp;
+      held_n = inn;
+      held_outp = outp;
+      held_outn = outn;
+      held_vctl = vctl;
+      started = 1;
+    end
+
+  task automatic finish;
+    if (fd != 0) begin
+      write_held();
+      $fclose(fd);
+    end
+  endtask
+endmodule
+
+
+// Bench of the model, as the transistor clock and step benches: en low until en_at, the
+// input duty din until step_at, din_step until back_at, din again until stop. Prints the
+// settled duties, the settle time, the settled vctl and the linear loop there.
 module dcc_model;
   import dcc_params::*;
 
-  localparam real EN_TIME = 100e-9, STOP = 600e-9, WINDOW = 50e-9;
+  localparam real WINDOW = 50e-9;
 
   logic tick = 0, inp = 0, en = 0, op, on;
-  real din = 50.0, outp, outn, vp, vn, vctl, vctl_sum = 0.0, vctl_samples = 0.0;
-  string path, text, rest;
+  real din = 50.0, din_step = -1.0, duty;
+  real first_edge = 1e-9, input_edge = 0.375e-9, low = 1.0, high = 1.4;
+  real en_at = 100e-9, step_at = -1.0, back_at = -1.0, stop = 600e-9;
+  real outp, outn, vp, vn, vctl, vctl_sum = 0.0, vctl_samples = 0.0;
+  real cycle_start = -1.0, cycle_duty = 0.5, difference, in_p, in_n;
+  real settle_from, window_from;
 
   dcc_core_model core (.inp, .vctl, .op, .on);
   dcc_outbuf_model buffer_p (.tick, .phase(op), .out(outp));
@@ -341,40 +414,84 @@ module dcc_model;
   dcc_averager_model average_p (.tick, .in(outp), .out(vp));
   dcc_averager_model average_n (.tick, .in(outn), .out(vn));
   dcc_ota_model ota (.tick, .en, .vp, .vn, .vctl);
-  dcc_duty_watch #(EN_TIME, STOP - WINDOW) watch_p (.tick, .v(outp));
-  dcc_duty_watch #(EN_TIME, STOP - WINDOW) watch_n (.tick, .v(outn));
+  dcc_duty_watch watch_p (.tick, .v(outp), .settle_from, .window_from);
+  dcc_duty_watch watch_n (.tick, .v(outn), .settle_from, .window_from);
+  dcc_record record (.tick, .inp(in_p), .inn(in_n), .outp, .outn, .vctl);
 
   always #(STEP / 2.0) tick = ~tick;
 
+  // input levels: straight edges of the given 10-90 % time stretched to the full swing,
+  // as the benches' pulse sources draw them
+  always @(posedge tick) begin
+    difference = -1.0;
+    if (cycle_start >= 0.0) begin
+      if ($realtime < cycle_start + input_edge)
+        difference = -1.0 + 2.0 * ($realtime - cycle_start) / input_edge;
+      else if ($realtime < cycle_start + cycle_duty / fin)
+        difference = 1.0;
+      else if ($realtime < cycle_start + cycle_duty / fin + input_edge)
+        difference = 1.0 - 2.0 * ($realtime - cycle_start - cycle_duty / fin) / input_edge;
+    end
+    in_p = (low + high) / 2.0 + difference * (high - low) / 2.0;
+    in_n = (low + high) / 2.0 - difference * (high - low) / 2.0;
+  end
+
   always @(posedge tick)
-    if ($realtime >= STOP - WINDOW) begin
+    if ($realtime >= stop - WINDOW) begin
       vctl_sum += vctl;
       vctl_samples += 1.0;
     end
 
+  // a real-valued plusarg, refused unless it is a plain number
+  task automatic plusarg(input string name, inout real value);
+    string text, rest;
+    if ($value$plusargs({name, "=%s"}, text) && $sscanf(text, "%g%s", value, rest) != 1)
+      fail($sformatf("+%s=%s is not a number", name, text));
+  endtask
+
   initial begin
+    string path;
     if (!$value$plusargs("params=%s", path))
       fail("no parameter file: give +params=PATH");
-    if ($value$plusargs("din=%s", text) && ($sscanf(text, "%g%s", din, rest) != 1
-                                             || din <= 0.0 || din >= 100.0))
-      fail($sformatf("+din=%s is not an input duty in percent", text));
+    plusarg("din", din);
+    din_step = din;
+    plusarg("din_step", din_step);
+    plusarg("first_edge", first_edge);
+    plusarg("edge", input_edge);
+    plusarg("low", low);
+    plusarg("high", high);
+    plusarg("en_at", en_at);
+    plusarg("step_at", step_at);
+    plusarg("back_at", back_at);
+    plusarg("stop", stop);
+    if ($min(din, din_step) <= 0.0 || $max(din, din_step) >= 100.0)
+      fail("input duties must lie between 0 and 100 %");
+    if (input_edge <= 0.0 || high <= low || en_at < 0.0 || stop <= en_at + WINDOW)
+      fail("the input edge, levels, enable time or stop time do not make a run");
     read_params(path);
+    settle_from = en_at;
+    window_from = stop - WINDOW;
 
-    // input clock: first crossing at 1 ns plus half of the 375 ps input edge
+    // Each cycle starts with the input's rising edge, whose zero crossing lies half an
+    // edge later. A cycle takes the step's duty when it starts inside the step.
     fork
-      #(EN_TIME) en = 1;
+      #(en_at) en = 1;
       begin
-        #(1.1875e-9);
+        #(first_edge);
         forever begin
-          inp = 1;
-          #(din / 100.0 / fin);
-          inp = 0;
-          #((1.0 - din / 100.0) / fin);
+          cycle_start = $realtime;
+          duty = step_at >= 0.0 && cycle_start >= step_at
+                 && (back_at < 0.0 || cycle_start < back_at) ? din_step : din;
+          cycle_duty = duty / 100.0;
+          #(input_edge / 2.0) inp = 1;
+          #(cycle_duty / fin) inp = 0;
+          #((1.0 - cycle_duty) / fin - input_edge / 2.0);
         end
       end
     join_none
 
-    #(STOP);
+    #(stop);
+    record.finish();
     report();
     $finish(0);
   end
@@ -384,11 +501,12 @@ module dcc_model;
   endfunction
 
   task automatic report;
-    real settle, vctl_settled, kd, a0, pole, l0, low, high, wc, pm;
+    real settle, vctl_settled, kd, a0, pole, l0, low_w, high_w, wc, pm;
+    int sign;
 
     // closed loop
     settle = watch_p.settled_at < 0.0 || watch_n.settled_at < 0.0 ? -1.0
-             : ($max(watch_p.settled_at, watch_n.settled_at) - EN_TIME) * 1e9;
+             : ($max(watch_p.settled_at, watch_n.settled_at) - en_at) * 1e9;
     vctl_settled = vctl_sum / vctl_samples;
     $display("duty_p_pct = %.6g", watch_p.settled_duty());
     $display("duty_n_pct = %.6g", watch_n.settled_duty());
@@ -400,24 +518,28 @@ module dcc_model;
     a0 = ota_gain(vctl_settled);
     pole = gbw / $abs(a0);
     l0 = 2.0 * vdd * $abs(kd) * $abs(a0);
+    sign = kd * a0 < 0.0 ? -1 : kd * a0 > 0.0 ? 1 : 0;
     wc = 0.0;
-    pm = 180.0;
+    pm = -180.0;
     if (l0 > 1.0) begin
       // |L| falls with w and is at most l0 / (w tau_a)
-      low = 0.0;
-      high = l0 / tau_a;
+      low_w = 0.0;
+      high_w = l0 / tau_a;
       repeat (200) begin
-        wc = (low + high) / 2.0;
+        wc = (low_w + high_w) / 2.0;
         if (loop_gain(l0, pole, wc) > 1.0)
-          low = wc;
+          low_w = wc;
         else
-          high = wc;
+          high_w = wc;
       end
       pm = 180.0 - ($atan(wc * tau_a) + $atan(wc / pole) + wc / fin / 2.0) * 180.0 / PI;
     end
-    // L0 takes magnitudes, so the sign is printed apart: negative feedback needs K_d and A0
-    // of opposite signs.
-    $display("loop_sign = %0d", kd * a0 < 0.0 ? -1 : kd * a0 > 0.0 ? 1 : 0);
+    // A positive loop has no margin: its phase at crossover already lies 180 degrees past
+    // the negative loop's, so it prints the margin less 180. A loop without gain above one
+    // cannot hold the duty and prints -180.
+    if (sign >= 0 && l0 > 1.0)
+      pm -= 180.0;
+    $display("loop_sign = %0d", sign);
     $display("kd_per_v = %.6g", kd);
     $display("a0 = %.6g", a0);
     $display("pole_hz = %.6g", pole / (2.0 * PI));

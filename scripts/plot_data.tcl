@@ -1,5 +1,6 @@
 # Records of a signoff run folder to the small tables that doc/plots.gp draws
 source [file join [file dirname [info script]] .. measure wave.tcl]
+source [file join [file dirname [info script]] .. measure step.tcl]
 
 set corners {tt ss_cold ff_hot}
 set input_duties {45 50 55}
@@ -125,6 +126,19 @@ proc startup_duties {path ramp_end} {
     return $result
 }
 
+# cycle duty of outp against time in ns, from a step record
+proc step_cycles {path} {
+    set data [wave::read $path]
+    set times [wave::column $data time]
+    set half [expr {[lindex [wave::column $data vsup] end] / 2.0}]
+    set rows {}
+    foreach entry [wave::cycle_duties $times [wave::column $data outp] $half 350e-9 [lindex $times end]] {
+        lassign $entry start duty
+        lappend rows [list [format %.3f [expr {$start * 1e9}]] [format %.4f $duty]]
+    }
+    return $rows
+}
+
 # last cycles of the clock record: time in ns, outp, outn; and half the supply
 proc clock_wave {path window} {
     set data [wave::read $path]
@@ -198,8 +212,33 @@ if {[catch {
             set high [tcl::mathfunc::max {*}$duties]
             write_table [file join $out vfix_$corner.dat] [list [list $vfix $low] [list $vfix $high]]
         }
+
+        # model against transistors: settled duty at the step bench's two input duties, and
+        # the duty of each cycle through the step
+        set deck [file join [file dirname [info script]] .. benches step.sp]
+        set steps [step_times $deck]
+        set levels [deck::values $deck {from_duty to_duty}]
+        foreach corner $corners {
+            set folder [file join $model spec model $corner]
+            set settled {}
+            foreach record [list [file join $folder model_step.dat] [file join $folder step step.dat]] name {model transistor} {
+                set figures [step_figures $record $steps 50e-9 30e-9]
+                dict set settled $name [dict get $figures settled_pct]
+                write_table [file join $out step_${name}_$corner.dat] [step_cycles $record]
+            }
+            # settled_pct: outp, outn before the step, at the end of the step, at the end
+            set rows {}
+            foreach din [list [dict get $levels from_duty] [dict get $levels to_duty]] first {0 2} {
+                set row [list $din]
+                foreach name {model transistor} {
+                    lappend row {*}[lrange [dict get $settled $name] $first [expr {$first + 1}]]
+                }
+                lappend rows $row
+            }
+            write_table [file join $out agree_$corner.dat] $rows
+        }
     } else {
-        puts stderr "plot_data: no model bench in $model (spec/model): duty against vctl is not drawn"
+        puts stderr "plot_data: no model bench in $model (spec/model): the model plots are not drawn"
     }
 
     # start-up, duty of each cycle

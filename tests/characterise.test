@@ -236,19 +236,49 @@ test compose-order {title, the corner's models and cells, then the given lines a
     removeDirectory char_compose
 } -result {{Model: duty-error OTA, DC transfer from rail to rail} {.include "/run/header.spice"} {.include "/run/cells.spice"} {.param vfix=1.2} {}}
 
-test clock-deck {the clock bench with the corner ahead, the top level by path, din set last} -setup {
+test step-deck {the step bench with the corner ahead, the top level by path, vdd set last} -setup {
     set saved [array get ::env SIGNOFF_*]
 } -body {
     set ::env(SIGNOFF_HEADER) /run/header.spice
     set ::env(SIGNOFF_NETLIST) /run/cells.spice
-    set folder [makeDirectory char_clock]
-    set lines [split [string trim [slurp [characterise::clock_deck $folder 1.62 45]]] \n]
-    list [lrange $lines 1 3] [lsearch -inline -all $lines {.include*}] [lrange $lines end-2 end]
+    set folder [makeDirectory char_step]
+    set lines [split [string trim [slurp [characterise::step_deck $folder 1.62]]] \n]
+    list [lrange $lines 1 2] [lsearch -inline -all $lines {.include*}] [lrange $lines end-1 end]
 } -cleanup {
     restore_environment $saved
-    removeDirectory char_clock
-} -result [list {{.include "/run/header.spice"} {.param din=45} {.include "/run/cells.spice"}} \
+    removeDirectory char_step
+} -result [list {{.include "/run/header.spice"} {.include "/run/cells.spice"}} \
     [list {.include "/run/header.spice"} {.include "/run/cells.spice"} ".include \"[file join $root cells dcc.spice]\""] \
-    {{.param vdd=1.62} {.param din=45} .end}]
+    {{.param vdd=1.62} .end}]
+
+# stimulus from the step bench, not typed again here
+test stimulus-from-deck {the clock of the core sweep and the model is the step bench's} -body {
+    list [format %.4g $characterise::frequency] [format %.4g $characterise::edge] \
+        $characterise::input_low $characterise::input_high [format %.4g $characterise::first_edge] \
+        [lmap name {enable from_duty to_duty step_at back_at stop} {
+            format %.4g [dict get $characterise::stimulus $name]}]
+} -result {5e+08 3.75e-10 1.0 1.4 1e-09 {1e-07 45 55 4.006e-07 7.006e-07 1e-06}}
+
+# worst-case picking
+test gap-both-orders {the largest gap keeps its sign, whichever pair holds it} -body {
+    lmap pair {
+        {{50.1 49.2 50.0} {50.0 50.0 50.3}}
+        {{50.0 50.0 50.3} {50.1 49.2 50.0}}
+        {{50.0 49.6 50.9} {50.0 50.0 50.0}}
+        {{50.9 49.6 50.0} {50.0 50.0 50.0}}
+    } {format %.3f [characterise::largest_gap {*}$pair]}
+} -result {-0.800 0.800 0.900 0.900}
+
+test gap-unpaired {lists of different lengths fail} -body {
+    characterise::largest_gap {1 2} {1}
+} -returnCodes error -result {cannot pair 2 figures with 1}
+
+test settle-errors {model settle times against the transistors', in percent} -body {
+    lmap value [characterise::settle_errors {150 80 100} {100 100 100}] {format %.4g $value}
+} -result {50 -20 0}
+
+test settle-errors-zero {a transistor settle time of zero fails} -body {
+    characterise::settle_errors {150 80} {100 0}
+} -returnCodes error -match glob -result {*leaves nothing to compare}
 
 cleanupTests

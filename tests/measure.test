@@ -522,10 +522,24 @@ proc step_record {path} {
 test step-late-output {a pre-step output cycle that starts after the step is not counted} -setup {
     step_record step_late.dat
 } -body {
-    figures_capture step_figures step_late.dat 10e-9 10e-9
+    set figures [step_figures step_late.dat 10e-9 10e-9 10e-9]
+    dict map {name values} $figures {lmap value $values {format %.4g $value}}
 } -cleanup {
     file delete step_late.dat
-} -result {{overshoot_pct = 10} {overshoot_pct = 10}}
+} -result {overshoot_pct {10 10} settle_ns {3.03 3.03} settled_pct {49.5 49.5 50 50}}
+
+# the 49 % cycle from 14.03 ns settles the record; held in band for 26 ns, not 30
+test step-settle-hold {a record in band for less than the hold time at its end fails} -setup {
+    step_record step_late.dat
+} -body {
+    step_figures step_late.dat 10e-9 10e-9 30e-9
+} -cleanup {
+    file delete step_late.dat
+} -returnCodes error -match glob -result {*in band for only*}
+
+test step-times {step times come from the deck's parameters} -body {
+    lmap value [step_times [file join $root benches step.sp]] {format %.4g $value}
+} -result {4.006e-07 7.006e-07}
 
 # duty-error OTA offset from a swept record
 test err-offset-known {the balance zero gives the offset, split into degeneration and pair} -body {

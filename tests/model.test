@@ -6,6 +6,7 @@ set cases [file join $root tests cases]
 set build [file join $root build model_test]
 file mkdir $build
 set image [file join $build model.vvp]
+source [file join $root model characterise.tcl]
 
 # Compile once. When iverilog is missing or warns, every run below fails with its message
 # instead of reading a stale image.
@@ -15,13 +16,13 @@ set compile_failed [catch {
 } compile_message]
 
 # exit status and stderr of one model run, and its figures as a dict
-proc run_model {params din} {
+proc run_model {params din args} {
     if {$::compile_failed} {
         error "iverilog: $::compile_message"
     }
     set errors [file join $::build stderr.txt]
     set status 0
-    if {[catch {exec vvp -n $::image +params=$params +din=$din 2> $errors} output options]} {
+    if {[catch {exec vvp -n $::image +params=$params +din=$din {*}$args 2> $errors} output options]} {
         lassign [dict get $options -errorcode] kind pid code
         if {$kind ne "CHILDSTATUS"} {
             return -options $options $output
@@ -86,10 +87,51 @@ test model-typical-settles {typical case at input duty 45 %: 50.11 % after 44.6 
         [expr {$settle >= 0 && $settle < 400}] [dict get $printed loop_sign]
 } -result {1 1 1 -1}
 
-test model-sign-slip {OTA inputs swapped: the model keeps the sign and the duty runs off} -body {
+test model-sign-slip {OTA inputs swapped: the duty runs off and the margin fails} -body {
     set printed [figures model_sign_slip.params]
-    list [dict get $printed loop_sign] [dict get $printed duty_p_pct] [dict get $printed settle_ns]
-} -result {1 75 -1}
+    list [dict get $printed loop_sign] [dict get $printed duty_p_pct] [dict get $printed settle_ns] \
+        [expr {[dict get $printed pm_deg] < 0}]
+} -result {1 75 -1 1}
+
+# The first-order case: the loop's equations integrated apart, with the averagers free of
+# ripple and 10 ps steps, settle from input duty 45 % in 109.7 ns, and after a step from
+# 45 to 55 % in 179.7 ns; the mean duty over the 50 ns before the step, before the step
+# back and at the end is 49.71, 50.56 and 49.45 %. Twice either time, or half, fails.
+test model-first-order-settles {settle time of a known loop, within 5 %} -body {
+    set printed [figures model_first_order.params 45]
+    list [near [dict get $printed settle_ns] 109.7 5.5] [format %.1f [dict get $printed duty_p_pct]] \
+        [dict get $printed loop_sign] [expr {[dict get $printed pm_deg] > 80}]
+} -result {1 49.9 -1 1}
+
+test model-step-settles {the model's step, recorded and measured as the transistor step is} -body {
+    set record [file join $build step_first_order.dat]
+    file delete $record
+    characterise::run_step_model $image [file join $cases model_first_order.params] $record
+    set measured [characterise::step_record $record]
+    # The loop is still closing in on 50 % when the final windows are taken, so its tail
+    # dips about 0.12 point past their mean: about 1.2 % of the step, never 0 or 10 %.
+    lassign [dict get $measured settled_pct] before_p before_n up_p up_n down_p down_n
+    list [lmap value [dict get $measured settle_ns] {near $value 179.7 9.0}] \
+        [lmap value [dict get $measured overshoot_pct] {expr {$value > 0.5 && $value < 2.0}}] \
+        [near $before_p 49.71 0.05] [near $up_p 50.56 0.05] [near $down_p 49.45 0.05] \
+        [near [expr {$before_p + $before_n}] 100 0.05] [near [expr {$up_p + $up_n}] 100 0.05]
+} -result {{1 1 1 1} {1 1 1 1} 1 1 1 1 1}
+
+# At 0.25 V/us vctl moves 25 mV in the first 100 ns after en rises at 100 ns, where the
+# loop asks for ten times that; without the limit it would move about 170 mV.
+test model-slew-limit {vctl moves at the slew limit while the loop asks for more} -body {
+    set record [file join $build slewing.dat]
+    lassign [run_model [file join $cases model_slewing.params] 45 +record=$record +stop=1.2e-6] status message printed
+    set data [wave::read $record]
+    set vctl [wave::value_at [wave::column $data time] [wave::column $data vctl] 200e-9]
+    list $status [format %.4f $vctl] [expr {[dict get $printed settle_ns] > 700}]
+} -result {0 0.8750 1}
+
+test model-mirrored-ota {a mirrored OTA table runs vctl to the rail, clamps the duty and fails the margin} -body {
+    lassign [run_model [file join $cases model_mirrored.params] 45] status message printed
+    list $status [dict get $printed loop_sign] [expr {[dict get $printed pm_deg] < 0}] \
+        [dict get $printed vctl_v] [dict get $printed duty_p_pct]
+} -result {0 1 1 1.8 15}
 
 # parameter files that must stop the run
 test model-missing-file {a missing parameter file} -body {
