@@ -37,11 +37,14 @@ clean:
 design_run:
 	signoff sim $(CORE) core_delay --corner ss_cold,tt,ff_hot --schematic --at wiring=0,1 --out build/design_run -j $(J)
 
-# drawn core: build/layout/dcc_core.gds, Magic's output in build/layout.log
+# drawn core and output buffer: build/layout/dcc_core.gds and dcc_outbuf.gds, Magic's
+# output in build/layout.log and build/layout_outbuf.log
 layout:
 	@mkdir -p build
 	@$(MAGIC) layout/dcc_core.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
 	@echo "layout: build/layout/dcc_core.gds (log in build/layout.log)"
+	@$(MAGIC) layout/dcc_outbuf.tcl > build/layout_outbuf.log 2>&1 || { tail -n 20 build/layout_outbuf.log; exit 1; }
+	@echo "layout: build/layout/dcc_outbuf.gds (log in build/layout_outbuf.log)"
 
 # wiring of the core's critical nets against their budgets (prints only)
 wires: layout
