@@ -280,26 +280,26 @@ foreach side {p n} other {n p} {
     }
 
     # input: gates of stage 1, pin at the bottom edge
-    wire 5.5 n1_$side.g0
-    wire 11.18 p1_$side.g0
-    set x [at $column_1]
+    set x [at [expr {$column_1 - 0.55}]]
+    wire 5.5 n1_$side.g0 $x
+    wire 11.18 p1_$side.g0 $x
     riser $x 5.5 11.18
     rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 5.5
 
     # first-stage output: drains of stage 1 and the latch, gates of stage 2
     # and of the other chain's latch
-    set x [at [expr {$column_latch + 0.55}]]
-    wire 4.5 [list n1_$side.$inner nl_$side.$outer] $x
-    wire 12.5 [list p1_$side.$inner pl_$side.$outer] $x
+    set x [at [expr {$column_1 + 0.55}]]
+    wire 4.8 [list n1_$side.$inner nl_$side.$outer] $x
+    wire 11.7 [list p1_$side.$inner pl_$side.$outer] $x
     wire [dict get $input_track $side] [list n2_$side.g0 nl_$other.g0] $x
     wire [dict get $pmos_input_track $side] [list p2a_$side.g0 p2b_$side.g0 pl_$other.g0] $x
-    riser $x 4.5 [dict get $input_track $side] [dict get $pmos_input_track $side] 12.5
+    riser $x 4.8 [dict get $input_track $side] [dict get $pmos_input_track $side] 11.7
 
     # output, pin at the side edge
     set x [at [expr {$column_a + 0.55}]]
-    wire 3.3 n2_$side.$inner $x
-    wire 13.0 [list p2a_$side.$inner p2b_$side.$outer] [expr {$sign > 0 ? 0 : $right}]
-    riser $x 3.3 13.0
+    wire 4.8 n2_$side.$inner $x
+    wire 11.7 [list p2a_$side.$inner p2b_$side.$outer] [expr {$sign > 0 ? 0 : $right}]
+    riser $x 4.8 11.7
 }
 
 # ---------------------------------------------------------------------------
@@ -307,8 +307,8 @@ foreach side {p n} other {n p} {
 
 foreach {text x y layer} [list \
     vdd $axis 16.65 metal1  vss $axis 0.45 metal1 \
-    ip $column_1 0.3 metal3  in [mirror $column_1] 0.3 metal3 \
-    outp 0.2 13.0 metal2  outn [expr {$right - 0.2}] 13.0 metal2 \
+    ip [expr {$column_1 - 0.55}] 0.3 metal3  in [mirror [expr {$column_1 - 0.55}]] 0.3 metal3 \
+    outp 0.2 11.7 metal2  outn [expr {$right - 0.2}] 11.7 metal2 \
     ipb 3.6 6.05 metal2  inb [mirror 3.6] 6.6 metal2] {
     label_at $text $x $y $layer
 }
