@@ -7,7 +7,7 @@ vload vload 0 {vdd}
 
 * Complementary phases from two kit inverters on the block supply, each with the top
 * level's 4 fF of wire between the blocks. We drive through clkinv_2 because its rise and
-* fall are alike, 49 to 51 ps at tt and 62 to 83 ps at ss_cold (printed as input_trf_ps),
+* fall are alike, 50 to 53 ps at tt and 63 to 86 ps at ss_cold (printed as input_trf_ps),
 * a little slower than the converter's output, 37 to 59 ps over both corners in core_delay.
 vdp dp 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
 vdn dn 0 pulse({vdd} 0 1n {edge} {edge} {period/2-edge} {period})

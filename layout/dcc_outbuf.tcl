@@ -239,6 +239,7 @@ foreach side {p n} {
         n2 XMN2$X $column_a \
         n1 XMN1$X $column_1 \
         nl XMNL$X $column_latch] {
+        # cell height: the finger and its gate contact
         set height [expr {[finger $device] + 0.57}]
         place ${name}_$side [expr {[at $column] - 0.365}] [expr {$nmos_top - $height}] $device
     }
@@ -261,7 +262,7 @@ rect nwell 0 8.47 $right $top
 # ---------------------------------------------------------------------------
 # Wiring, one chain at a time: on the p side (left) the outer strip of each
 # cell is s0, on the n side s1. The first-stage output of each chain crosses
-# the axis to the other chain's latch gates, ipb on the lower tracks.
+# the axis to the other chain's latch gates, ipb on the tracks nearer the devices.
 
 set input_track [dict create p 6.05 n 6.6]
 set pmos_input_track [dict create p 10.55 n 10.0]
