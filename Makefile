@@ -1,6 +1,7 @@
 # Duty-corrected CML-to-CMOS clock converter
 CONFIG := signoff/dcc.toml
 CORE := signoff/dcc_core.toml
+OUTBUF := signoff/dcc_outbuf.toml
 SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # cores for signoff sim
@@ -20,10 +21,12 @@ unit:
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run $(CORE)
+	signoff run $(OUTBUF)
 
 test: unit layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	signoff run $(CORE) || status=$$?; \
+	signoff run $(OUTBUF) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
