@@ -1,6 +1,7 @@
 # Duty-corrected CML-to-CMOS clock converter
 CONFIG := signoff/dcc.toml
 CORE := signoff/dcc_core.toml
+OUTBUF := signoff/dcc_outbuf.toml
 SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # cores for signoff sim
@@ -20,10 +21,12 @@ unit:
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run $(CORE)
+	signoff run $(OUTBUF)
 
 test: unit layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	signoff run $(CORE) || status=$$?; \
+	signoff run $(OUTBUF) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
@@ -37,11 +40,14 @@ clean:
 design_run:
 	signoff sim $(CORE) core_delay --corner ss_cold,tt,ff_hot --schematic --at wiring=0,1 --out build/design_run -j $(J)
 
-# drawn core: build/layout/dcc_core.gds, Magic's output in build/layout.log
+# drawn core and output buffer: build/layout/dcc_core.gds and dcc_outbuf.gds, Magic's
+# output in build/layout.log and build/layout_outbuf.log
 layout:
 	@mkdir -p build
 	@$(MAGIC) layout/dcc_core.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
 	@echo "layout: build/layout/dcc_core.gds (log in build/layout.log)"
+	@$(MAGIC) layout/dcc_outbuf.tcl > build/layout_outbuf.log 2>&1 || { tail -n 20 build/layout_outbuf.log; exit 1; }
+	@echo "layout: build/layout/dcc_outbuf.gds (log in build/layout_outbuf.log)"
 
 # wiring of the core's critical nets against their budgets (prints only)
 wires: layout
