@@ -6,7 +6,9 @@ working concrete cases through it. The table keeps each finding that held, what 
 about it, and the test or run that covers it. "CI" means a row of ``signoff run
 signoff/dcc.toml``. Rows D1 and D2 come from a review of the first whole circuit, rows
 C1 to C4 from a review of the centring change, rows D3 to D8 from a review of the drawn
-core and the model, and rows E1 to E5 from a review of the delay change. A status of *open* means the case is not closed yet and stands in
+core and the model, rows E1 to E5 from a review of the delay change, rows F1 to F8 from a
+review of the redrawn core, and rows G1 to G6 from a review of the reserve, disturbance
+and quadrature plan. A status of *open* means the case is not closed yet and stands in
 ``signoff/pending`` or below.
 
 .. list-table::
@@ -280,3 +282,106 @@ core and the model, and rows E1 to E5 from a review of the delay change. A statu
      - not built yet
      - none yet
      - open: pending ``model_step``
+   * - F1
+     - The correction window has no reserve at 1.62 V: settled ``vctl`` at ss_cold, input
+       duty 55 %, is 24 mV inside the phase load's cut-off edge, and a little past 55 %
+       the loop pins there.
+     - mismatch and range margin
+     - ``vfix`` centred on ``vctl``'s window, load A sized to hold K_d near its edge, a
+       project row ``reach`` at input duty 40 and 60 % (Architecture, Reserve).
+     - ``clock`` settled ``vctl`` at tt and ss_cold in mismatch; ``reach`` (not built)
+     - open: pending ``vctl_window``, ``reach``
+   * - F2
+     - The converter pair has 9 mV of V_DS - V_dsat at sf, 1.62 V, -40 C, where
+       ``core_delay`` reads 307.5 ps.
+     - ``core_delay`` and ``delay`` at a skewed corner
+     - At least 50 mV at sf and fs, cold and hot, run by ``make crossings``.
+     - ``core_delay`` and ``clock`` at sf/fs in ``make crossings`` (not built)
+     - open: pending ``crossing_skewed``
+   * - F3
+     - The converter's rise-fall skew (+24 / +4 / -19 ps at ss_cold / tt / ff_hot) is
+       cancelled by the inverters' ratio at three corners only; ``common_duty`` reads
+       0.79 to 0.87 point at 800 MHz, ff_hot.
+     - common duty error at 800 MHz
+     - Both edges through paths of the same kind; at most 10 ps at the three corners and
+       20 ps at the skewed ones.
+     - ``core_delay`` skew; ``clock`` ``common_pct`` at 500 and 800 MHz
+     - open: pending ``budget_conv_skew``
+   * - F4
+     - Device comments and ``make``'s printed labels give figures that the circuit or the
+       run does not have.
+     - a reader is misled
+     - Comments give the figure with its corner; ``make`` names only its own run's figures.
+     - reading; ``make`` output
+     - open: pending ``comments_figures``
+   * - F5
+     - A stopped input makes the outputs toggle at about 12 MHz as the loop oscillates
+       through the converter's threshold.
+     - false clock edges on loss of signal
+     - Loss-of-clock detector ``dcc_los`` on the CML input; the loop and the outputs held
+       while ``clk_ok`` is low (Architecture, Disturbances and clock loss).
+     - ``clock_loss`` at three corners (not built)
+     - open: pending ``dcc_los``, ``clock_loss``
+   * - F6
+     - A stopped input winds ``vctl`` to the supply in about 150 ns; recovery takes 567 to
+       588 ns.
+     - slow recovery, idle current
+     - ``vctl`` held from a low-passed copy while ``clk_ok`` is low.
+     - ``clock_loss`` (not built)
+     - open: pending ``clock_loss``
+   * - F7
+     - A supply step of -180 mV throws the duty to 46.4 % for about 300 ns, since the
+       ``vctl`` capacitor is to ``vss``.
+     - supply noise becomes duty error
+     - Loop capacitors of ``vctl`` and ``vfix`` to ``vdd``.
+     - ``supply_step`` at three corners (not built)
+     - open: pending ``supply_step``
+   * - F8
+     - The core's supply is fed from one corner, and the converter's n-well ring through a
+       2.8 um bridge.
+     - IR drop between stages, invisible to every bench
+     - Supply pins on two opposite edges, straps over each row, rings tied on every side.
+     - layout plot; a hand estimate of the drop
+     - open: pending ``layout_ring_ties``
+   * - G1
+     - Shorting the OTA's inputs at detection cannot hold ``vctl``: it has moved 20 to
+       75 mV before an 8 to 20 ns timeout fires.
+     - ``clock_loss`` rows
+     - A low-passed copy of ``vctl`` opened when ``clk_ok`` falls feeds the OTA instead of
+       the averagers.
+     - ``clock_loss`` (not built)
+     - open: pending ``clock_loss``
+   * - G2
+     - A detector behind the correction can lock itself out for ever.
+     - outputs dead after a loss or at power-up
+     - ``dcc_los`` watches the CML input with about 20 mV of hysteresis.
+     - ``clock_loss``; ``clock`` at 100 mV a side (not built)
+     - open: pending ``dcc_los``
+   * - G3
+     - Moving one load moves the pulse's centre: 12 to 19 ps between input duty 45 and
+       55 %.
+     - quadrature coupling and range
+     - Load A working as a current over as much of the window as 1.62 V allows; the delay
+       stage's range sized from the measured shift.
+     - ``clock`` mean edge delay at input duty 45 and 55 % (not built)
+     - open: pending ``reach``, ``dcc_quad``
+   * - G4
+     - A MOS loop capacitor to ``vdd`` stops being a capacitor in the window.
+     - loop stability after the supply fix
+     - The ``vctl`` capacitor from cap_mim_m3_1 or an accumulation device, C within
+       +-20 % over the window.
+     - ``model_pm``, ``overshoot``, the model's step rows after that change (not built)
+     - open: pending ``supply_step``
+   * - G5
+     - The quadrature settling and CI budgets do not fit as written.
+     - ``quad_settle``, CI time
+     - Phase crossover at least 0.8 MHz, controls tied to the centre until ``clk_ok``; one
+       combined quadrature case a corner in CI, the rest in ``make quad``.
+     - ``quad`` (not built)
+     - open: pending ``dcc_quad``
+   * - G6
+     - XOR pin delays do not cancel when both gates take I on the same pins.
+     - ``quad_phase`` margin
+     - The second gate takes the Q phases on the first gate's I pins.
+     - ``quad_phase`` (not built)
+     - open: pending ``dcc_quad``
