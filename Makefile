@@ -60,5 +60,7 @@ RUN ?= build/signoff/dcc
 MODEL ?= $(RUN)
 plot: layout
 	tclsh scripts/plot_data.tcl run $(RUN) model $(MODEL) label "$(LABEL)" model_label "$(MODEL_LABEL)"
-	$(MAGIC) layout/boxes.tcl > build/boxes.log 2>&1 || { tail -n 20 build/boxes.log; exit 1; }
+	for cell in dcc_core dcc_outbuf; do \
+	    CELL=$$cell $(MAGIC) layout/boxes.tcl > build/boxes_$$cell.log 2>&1 || { tail -n 20 build/boxes_$$cell.log; exit 1; }; \
+	done
 	gnuplot doc/plots.gp

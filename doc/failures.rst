@@ -709,3 +709,32 @@ of ten mismatch samples, where the duty is 49.31 to 50.67 %; the ``mismatch`` ro
 output at ss_cold, 24 ps behind the falling one: the ``p`` step (100 to 106 ps against 85)
 and the output step (74 to 96 ps against 53) carry the wiring that ``p``, ``p_bar`` and
 the mirror nets hold over their budgets.
+
+Drawn output buffer slower than its schematic
+---------------------------------------------
+The first drawing of ``dcc_outbuf`` (12.60 x 17.28 um, DRC clean, LVS match) carries
+6.69 / 7.13 fF of wiring on ``ipb`` / ``inb``, 2.80 / 2.72 fF on ``ip`` / ``in`` and 4.45 /
+4.44 fF on ``outp`` / ``outn``. In a copy of ``outbuf_edges`` at ss_cold the block took
+213 to 247 ps against 166 to 190 ps on its schematic, and with the wiring capacitors
+removed from the extracted netlist 169 to 192 ps, so the devices as drawn cost little and
+the wiring almost all of it. In the whole circuit (``signoff sim`` of ``clock`` at ss_cold,
+input duty 55 %, with the drawn buffer) the delay went from 523.6 to 578.3 ps against the
+600 ps row, and the edges from 86.5 to 96.7 ps. A second floor plan put the first stage at
+the outer edge, to take the ``ip`` riser off the ``ipb`` tracks, and shared the drain of
+the last stage's two PMOS fingers. It cut ``ip`` to 2.51 fF but raised ``ipb`` / ``inb`` to
+7.41 / 7.42 fF, because the generator's second gate contact and a poly bar sat beside the
+``vdd`` ring and the ``ipb`` drain tracks now crossed the last stage, and the delay moved
+only to 576.96 ps. It was not kept. The first stage's sizes, not its wires, are what is
+left to trade (pending ``budget_outbuf``).
+
+Model's step against a loop with a tenth of its control capacitor
+-----------------------------------------------------------------
+With the ``ctl_cap_short`` patch applied to a copy (control capacitor at L = 0.4 um), the
+model bench at tt gave a phase margin of 50.2 deg, just inside its row, while the
+transistor step rang with 21.0 to 42.7 % overshoot against 6.9 to 18.0 % on the model, and
+settled in 76 to 115 ns against the model's 23 to 48 ns. The model's OTA is one pole with
+its gain-bandwidth held from the operating point, and a fast loop on a small capacitor
+leaves that description (the cause was not isolated further). The step rows
+``model_step_overshoot`` and ``model_step_settle`` catch the difference (-24.8 points and
+-71 %). The fault itself still aims at ``model_pm``: in the sign-off run of e6b8fe6 it
+fails at ss_cold (45.7 deg), and the other two corners read up to 55.0 deg.

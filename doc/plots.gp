@@ -66,7 +66,7 @@ if (have_model) {
     set ylabel "Output duty (%)"
     set xrange [44:56]
     set xtics 45, 5, 55
-    set yrange [49:51]
+    set yrange [49:51.5]
     set ytics 0.25
     plot for [i = 1:3] file("agree_".word(corners, i)) using 1:4 \
             with linespoints lw 1.5 pt 7 ps 1.2 lc rgb word(colours, i) title word(corners, i)." transistors, outp", \
@@ -78,12 +78,12 @@ if (have_model) {
             with linespoints lw 1.5 dt 2 pt 8 ps 1.6 lc rgb word(colours, i) title word(corners, i)." model, outn"
 
     set output "doc/model_step.png"
-    set title "Duty of each cycle of outp, input duty 45 -> 55 -> 45 %, model against transistors\n".model_label
+    set title "Cycle duty of outp, input duty 45 -> 55 -> 45 %\n".model_label
     set xlabel "Time (ns)"
     set ylabel "Cycle duty (%)"
     set xrange [350:1000]
-    set xtics 50
-    set yrange [46:62]
+    set xtics 100
+    set yrange [38:62]
     set ytics 2
     eval "set arrow 1 from graph 0, first duty_low to graph 1, first duty_low ".limit_style
     eval "set arrow 2 from graph 0, first duty_high to graph 1, first duty_high ".limit_style
@@ -132,27 +132,29 @@ plot file("wave_".wave_corner) using 1:2 with lines lw 1.5 lc rgb "#1f5fbf" titl
      wave_half with lines dt 2 lw 1 lc rgb "#888888" title "vdd/2"
 
 # ---------------------------------------------------------------------------
-# drawn core, one colour a layer
+# drawn cells, one colour a layer
 
 layers = "nwell diff poly li met1 met2 met3 met4"
 layer_colours = "#e8e0a0 #40b040 #d03030 #9070d0 #3070e0 #d040c0 #20b0c0 #e08020"
 layer_opacity = "0.45 0.7 0.7 0.25 0.25 0.45 0.5 0.7"
 
-set output "doc/dcc_core.png"
-set title "Drawn core dcc_core, from build/layout/dcc_core.gds"
-set xlabel "x (um)"
-set ylabel "y (um)"
+unset grid
 set size ratio -1
-set xrange [*:*]
-set yrange [*:*]
 set autoscale fix
 set offsets 1, 1, 1, 1
-set xtics 10
-set ytics 10
-unset grid
 set rmargin at screen 0.84
 set key at screen 0.99, screen 0.88 nobox reverse Left
-plot for [i = 1:words(layers)] file("layout_".word(layers, i)) \
-        using (($1 + $3) / 2):(($2 + $4) / 2):(($3 - $1) / 2):(($4 - $2) / 2) \
-        with boxxyerror fill transparent solid real(word(layer_opacity, i)) noborder \
-        lc rgb word(layer_colours, i) title word(layers, i)
+
+do for [cell in "dcc_core dcc_outbuf"] {
+    set output "doc/".cell.".png"
+    set title "Drawn cell ".cell.", from build/layout/".cell.".gds"
+    set xlabel "x (um)"
+    set ylabel "y (um)"
+    set xrange [*:*]
+    set yrange [*:*]
+    if (cell eq "dcc_core") { set xtics 10; set ytics 10 } else { set xtics 2; set ytics 2 }
+    plot for [i = 1:words(layers)] file("layout_".cell."_".word(layers, i)) \
+            using (($1 + $3) / 2):(($2 + $4) / 2):(($3 - $1) / 2):(($4 - $2) / 2) \
+            with boxxyerror fill transparent solid real(word(layer_opacity, i)) noborder \
+            lc rgb word(layer_colours, i) title word(layers, i)
+}

@@ -1,6 +1,11 @@
-# Boxes of the drawn core's main layers, in um, for the layout plot (build/plots/layout_*.dat)
+# Boxes of a drawn cell's main layers, in um, for the layout plot (build/plots/layout_CELL_*.dat)
 
-set gds [file normalize build/layout/dcc_core.gds]
+if {![info exists env(CELL)]} {
+    puts stderr "boxes: name the cell in CELL"
+    exit 1
+}
+set cell $env(CELL)
+set gds [file normalize build/layout/$cell.gds]
 set out [file normalize build/plots]
 if {![file readable $gds]} {
     puts stderr "boxes: no $gds (make layout)"
@@ -19,14 +24,14 @@ set groups {
     met4   {metal4 via3}
 }
 
-proc write_boxes {gds out groups} {
+proc write_boxes {cell gds out groups} {
     # work in a folder of its own: gds read would pick up the .mag files of make layout
-    set work [file join $out cells]
+    set work [file join $out cells_$cell]
     file delete -force $work
     file mkdir $work
     cd $work
     gds read $gds
-    load dcc_core
+    load $cell
     flatten dcc_flat
     load dcc_flat
 
@@ -54,7 +59,7 @@ proc write_boxes {gds out groups} {
     }
 
     foreach {group types} $groups {
-        set channel [open [file join $out layout_$group.dat] w]
+        set channel [open [file join $out layout_${cell}_$group.dat] w]
         set count 0
         foreach type $types {
             if {[info exists tiles($type)]} {
@@ -65,11 +70,11 @@ proc write_boxes {gds out groups} {
             }
         }
         close $channel
-        puts "boxes: $group $count"
+        puts "boxes: $cell $group $count"
     }
 }
 
-if {[catch {write_boxes $gds $out $groups} message]} {
+if {[catch {write_boxes $cell $gds $out $groups} message]} {
     puts stderr "boxes: $message"
     exit 1
 }

@@ -10,8 +10,9 @@ centring loop inside the buffer holds at the middle of the first phase's span, s
 loop can pull equally far each way. With `en` low the OTA's inputs are shorted and `vctl`
 is tied to `vfix` (open loop).
 
-The duty-adjust buffer and the converter are drawn as one layout, `dcc_core`, and every
-whole-circuit bench runs on its extracted netlist.
+The duty-adjust buffer and the converter are drawn as one layout, `dcc_core`, and the
+output buffer as another, `dcc_outbuf`. Every whole-circuit bench runs on their extracted
+netlists.
 
 ```
           ┌────────────────────────── dcc_core (drawn) ───────────────────────────┐
@@ -95,9 +96,10 @@ print duty
 .end
 ```
 
-`cells/dcc_core.spice` is the schematic of the core. For the drawn core, run `make
-layout` and `signoff extract signoff/dcc_core.toml dcc_core`, and include
-`build/extracted/dcc_core.spice` in its place. The example loads one inv_4 a side; the
+`cells/dcc_core.spice` is the schematic of the core. For the drawn blocks, run `make
+layout`, `signoff extract signoff/dcc_core.toml dcc_core` and `signoff extract
+signoff/dcc_outbuf.toml dcc_outbuf`, and include `build/extracted/dcc_core.spice` and
+`build/extracted/dcc_outbuf.spice` in place of the schematics. The example loads one inv_4 a side; the
 benches load four, on their own supply.
 
 One bench at one corner runs through `signoff sim`, which writes the kit's corner
@@ -160,16 +162,17 @@ budgets, which with the other unmet budgets stands in `signoff/pending`, printed
 
     make          # one clock run of the whole circuit at tt, input duty 50 %, no
                   # mismatch samples, figures printed; J=4 sets the cores (default 8)
-    make layout   # the drawn core, build/layout/dcc_core.gds, from layout/dcc_core.tcl;
-                  # Magic's output goes to build/layout.log
+    make layout   # the drawn core and output buffer, build/layout/dcc_core.gds and
+                  # dcc_outbuf.gds, from layout/dcc_core.tcl and dcc_outbuf.tcl;
+                  # Magic's output goes to build/layout.log and layout_outbuf.log
     make wires    # extracts the core and prints the wiring of its critical nets beside
                   # the delay table's budgets and their partners' (a design aid)
     make design_run
                   # core_delay on the schematic core at the three corners, with and
                   # without the wiring budgets of the Architecture's delay table
-    make test     # tcltest cases of the measurements, the layout, then signoff run on
-                  # signoff/dcc.toml and signoff/dcc_core.toml, then signoff/pending;
-                  # this is the test command that CI runs
+    make test     # tcltest cases of the measurements and the model, the layout, then
+                  # signoff run on signoff/dcc.toml, dcc_core.toml and dcc_outbuf.toml,
+                  # then signoff/pending; this is the test command that CI runs
     make plot RUN=build/signoff/dcc LABEL="..."
                   # the datasheet's plots in doc/ from a sign-off run folder and the
                   # built layout; MODEL= names the run that holds the model bench
@@ -184,7 +187,9 @@ its own folder side by side, from `scripts/crossings.toml`, and writes
 - `signoff`, the sign-off command of this machine: `signoff run signoff/dcc.toml` judges
   every row of the specification from the project's benches, and `signoff run
   signoff/dcc_core.toml` judges the drawn core (DRC in KLayout and Magic, LVS in Magic and
-  netgen, C-only extraction, the core's own delay row and the layout fault). Only
+  netgen, C-only extraction, the core's own delay row and the layout fault), and
+  `signoff run signoff/dcc_outbuf.toml` the drawn output buffer in the same way, with
+  its edge row. Only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
   `signoff/pending`.
 - ngspice (45 here), Magic, netgen and KLayout, `tclsh` 8.6 with tcltest, GNU make, `patch`.
@@ -225,20 +230,25 @@ third of the time (runs at b5ee85e, see Design failures).
 - `cells/`: one subcircuit a file (`dcc_ref`, `dcc_buf`, `dcc_conv`, `dcc_outbuf`,
   `dcc_err`), the drawn core `dcc_core` (buffer and converter) and the top `dcc`; the
   reasons for the sizes stand beside the devices.
-- `layout/`: `dcc_core.tcl`, the Magic script that places each of the kit's generated
-  devices at written coordinates and draws each wire of the core, reading the sizes from
-  the cell files, and `boxes.tcl`, which writes its layer boxes for the plot.
-- `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`, `err_offset`,
-  `ref_start`, `ref_loop` and `core_delay`.
-- `measure/`: Tcl procedures (`wave.tcl`) and the post script of each bench.
+- `layout/`: `dcc_core.tcl` and `dcc_outbuf.tcl`, the Magic scripts that place each of
+  the kit's generated devices at written coordinates and draw each wire of the core and
+  of the output buffer, reading the sizes from the cell files, and `boxes.tcl`, which
+  writes the core's layer boxes for the plot.
+- `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`,
+  `err_offset`, `jitter`, `ref_start`, `ref_loop`, `core_delay` and `outbuf_edges`.
+- `measure/`: Tcl procedures (`wave.tcl`, and `deck.tcl`, which reads a deck's
+  parameters so that the model and the step measurement take the stimulus from the deck)
+  and the post script of each bench.
 - `model/`: `dcc_model.sv`, the timed real-number SystemVerilog model of the loop, and
   `characterise.tcl`, the command bench `model` that measures its parameters at each
   corner from the block decks beside it (`core_sweep.sp`, `ota_dc.sp`, `ota_dynamic.sp`),
-  runs it and compares it with the transistor clock bench.
+  runs it and compares it with the transistor step bench: settled duty, overshoot and
+  settle time, each measured alike on both records.
 - `tests/`: tcltest cases of the measurements (`tests/cases/` holds their inputs) and the
   planted faults (`tests/faults/`), each a patch that the sign-off applies to a copy.
 - `signoff/`: `dcc.toml` (the benches, faults and the project's own rows), the locked
-  limits `dcc.limits.toml`, `dcc_core.toml` (the drawn core) and `pending`.
+  limits `dcc.limits.toml`, `dcc_core.toml` (the drawn core), `dcc_outbuf.toml` (the
+  drawn output buffer) and `pending`.
 - `scripts/`: `crossings.tcl` and its configuration `crossings.toml`; `plot_data.tcl`;
   `wires.tcl`, the wiring table of the extracted core.
 - `doc/`: `datasheet.md`, `design_review.rst` (findings of the reviews and what covers
