@@ -228,11 +228,14 @@ and quadrature plan. A status of *open* means the case is not closed yet and sta
        (pending ``layout_ring_ties``, ``layout_load_interleave``)
    * - D7
      - The model passes a positive-feedback loop and is checked against the transistors
-       on settled duty only.
+       on settled duty only: with the OTA table mirrored it printed 180 deg, and a duty
+       shift past its table stopped the run.
      - check can pass a broken loop
-     - not built yet
-     - none yet
-     - open: pending ``model_loop_sign``
+     - A measured positive loop sign, or a loop gain of one or less at the settled point,
+       prints a negative margin; a duty shift past the table is clamped at zero delay.
+     - tcltests ``model-mirrored-ota`` (vctl at the rail, duty clamped at 15 %, margin
+       negative) and ``model-sign-slip``; ``model_pm`` in CI
+     - covered: ``model_pm`` 79.6 to 83.2 deg at the three corners (sign-off run of e6b8fe6)
    * - D8
      - Closing the loop threw the duty the wrong way: 58.1 % against 55.0 % loop-open at
        ss_cold. The cause was ``en`` switching the duty OTA's tail gates onto ``nb``,
@@ -277,11 +280,21 @@ and quadrature plan. A status of *open* means the case is not closed yet and sta
      - open: skew 22 to 26 ps at ss_cold, -17 to -21 ps at ff_hot and 2 to 7 ps at tt against 3 ps; ``common_duty`` met, -0.05 to 0.56 point (clean-clone CI run of 23c6ea0), outside the
        +-0.4 aim at ff_hot (pending ``budget_conv_skew``)
    * - E5
-     - The model's dynamics are not checked against the transistors.
+     - The model's dynamics are not checked against the transistors: an averager 10x too
+       slow passed ``model_agree``, the model tests passed with the slew limit removed and
+       accepted a settling time twice too long, and the characteriser retyped the clock
+       deck's stimulus.
      - check can pass a wrong model
-     - not built yet
-     - none yet
-     - open: pending ``model_step``
+     - The model bench runs one transistor step (45 to 55 to 45 %) and the model's own step
+       with the stimulus read from the step deck, both measured by ``measure/step.tcl``;
+       project rows compare overshoot (within 3 points) and settle time (within 25 %).
+     - rows ``model_step_overshoot`` and ``model_step_settle`` at three corners in CI;
+       tcltests ``model-first-order-settles`` and ``model-step-settles`` (settle times
+       against the loop's equations integrated apart, within 5 %), ``model-slew-limit``,
+       ``gap-both-orders``, ``stimulus-from-deck``
+     - covered: overshoot within 0.12 to 0.36 point and settle time 3.3 to 21.7 % of the
+       transistors' (sign-off run of e6b8fe6); with ``ctl_cap_short`` applied the step rows
+       read -24.8 points and -71 % at tt (Design failures)
    * - F1
      - The correction window has no reserve at 1.62 V: settled ``vctl`` at ss_cold, input
        duty 55 %, is 24 mV inside the phase load's cut-off edge, and a little past 55 %

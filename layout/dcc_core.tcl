@@ -1,6 +1,7 @@
 # Drawn core: the duty-adjust buffer and the converter (cells/dcc_core.spice)
 
 set cells [file normalize cells]
+source [file normalize layout/draw.tcl]
 set out build/layout
 file delete -force $out
 file mkdir $out
@@ -67,21 +68,6 @@ proc folded {leg} {
 }
 
 # Drawing
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 # Each placed cell keeps its terminals in um: strips s0.. {x y1 y2}, gate
 # contacts g0.. {x y}, resistor heads h0.. and feet f0.. {x y}.
@@ -205,15 +191,6 @@ proc place {name x y owners args} {
     }
 }
 
-proc term {spec} {
-    global placed
-    lassign [split $spec .] name pin
-    if {![dict exists $placed $name $pin]} {
-        error "no terminal $spec"
-    }
-    return [dict get $placed $name $pin]
-}
-
 # A metal2 wire at height y joining terminals: a via on each strip that the
 # wire crosses, a metal1 riser from any other terminal; `reach` lists further
 # x (vias to metal3) that the wire runs to.
@@ -247,23 +224,9 @@ proc via3 {x y} {
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# metal3 at x joining metal2 wires at each y
-proc riser {x args} {
-    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$args] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$args] + 0.2}]
-    foreach y $args {
-        via2 $x $y
-    }
-}
-
 # metal3 from a riser straight down to a pin at the bottom edge
 proc pin_down {x y} {
     rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $y
-}
-
-proc label_at {text x y layer} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
 }
 
 # metal1 along a row of gate contacts
@@ -275,13 +238,6 @@ proc bar {terminals {reach {}}} {
     }
     rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.115}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.115}]
-}
-
-# metal1 from a strip's end to y (a supply rail or ring)
-proc drop {spec y} {
-    lassign [term $spec] x y1 y2
-    set end [expr {$y < $y1 ? $y1 + 0.1 : $y2 - 0.1}]
-    rect metal1 [expr {$x - 0.1}] [expr {min($y, $end)}] [expr {$x + 0.1}] [expr {max($y, $end)}]
 }
 
 # local interconnect from a strip's end to a tap line at y
@@ -329,14 +285,6 @@ proc tap {kind x1 y1 x2 y2 {strap 1}} {
     if {$strap} {
         rect metal1 $x1 $y1 $x2 $y2
     }
-}
-
-# ring of four strapped sides, each 0.9 um wide, outer edges given
-proc ring {kind x1 y1 x2 y2} {
-    tap $kind $x1 $y1 $x2 [expr {$y1 + 0.9}]
-    tap $kind $x1 [expr {$y2 - 0.9}] $x2 $y2
-    tap $kind $x1 $y1 [expr {$x1 + 0.9}] $y2
-    tap $kind [expr {$x2 - 0.9}] $y1 $x2 $y2
 }
 
 # ---------------------------------------------------------------------------
@@ -621,7 +569,6 @@ foreach side {x y} sign {-1 1} {
     foreach {cell strip} [list kill $outer down_1 $inner ndiode $inner down_2 $inner inverter_n_1 $inner inverter_n_2 $outer] {
         lappend vss_strips conv_${cell}_$side.$strip
     }
-
 
     # p (p_bar): pull-downs and pull-ups, the inverter's gates
     wire 16.2 [list conv_down_1_$side.$outer conv_down_2_$side.$outer] [at 3.3]

@@ -1,6 +1,7 @@
 # Drawn output buffer (cells/dcc_outbuf.spice)
 
 set cells [file normalize cells]
+source [file normalize layout/draw.tcl]
 set out build/layout/outbuf
 file delete -force $out
 file mkdir $out
@@ -44,21 +45,6 @@ proc finger {device} {
 }
 
 # Drawing
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 # Each placed cell keeps its terminals in um: strips s0 s1 {x y1 y2}, gate
 # contact g0 {x y}.
@@ -127,15 +113,6 @@ proc place {name x y device args} {
     dict lappend drawn $device [dict get $params w]
 }
 
-proc term {spec} {
-    global placed
-    lassign [split $spec .] name pin
-    if {![dict exists $placed $name $pin]} {
-        error "no terminal $spec"
-    }
-    return [dict get $placed $name $pin]
-}
-
 # A metal2 wire at height y joining terminals: a via on each strip that the
 # wire crosses, a metal1 riser from a gate contact; `reach` lists further x
 # that the wire runs to.
@@ -161,27 +138,6 @@ proc wire {y terminals {reach {}}} {
     rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
 }
 
-# metal3 at x joining metal2 wires at each y
-proc riser {x args} {
-    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$args] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$args] + 0.2}]
-    foreach y $args {
-        via2 $x $y
-    }
-}
-
-proc label_at {text x y layer} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
-}
-
-# metal1 from a strip's end to y (a ring side)
-proc drop {spec y} {
-    lassign [term $spec] x y1 y2
-    set end [expr {$y < $y1 ? $y1 + 0.1 : $y2 - 0.1}]
-    rect metal1 [expr {$x - 0.1}] [expr {min($y, $end)}] [expr {$x + 0.1}] [expr {max($y, $end)}]
-}
-
 # Ring side: diffusion with a row of contacts, li over it, a second row of
 # contacts up to a metal1 strap. kind p: p+ tap on vss, n+ tap on vdd.
 proc tap {kind x1 y1 x2 y2} {
@@ -199,13 +155,6 @@ proc tap {kind x1 y1 x2 y2} {
         rect viali [expr {$xm + 0.115}] [expr {$y1 + 0.6}] [expr {$xm + 0.285}] [expr {$y2 - 0.6}]
     }
     rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc ring {kind x1 y1 x2 y2} {
-    tap $kind $x1 $y1 $x2 [expr {$y1 + 0.9}]
-    tap $kind $x1 [expr {$y2 - 0.9}] $x2 $y2
-    tap $kind $x1 $y1 [expr {$x1 + 0.9}] $y2
-    tap $kind [expr {$x2 - 0.9}] $y1 $x2 $y2
 }
 
 # ---------------------------------------------------------------------------

@@ -113,50 +113,62 @@ folder under `--out`.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 23c6ea0 (`bash .ci/run`,
-empty HOME, 2026-12-23 from 11:48 UTC). In `signoff/dcc.toml` the core (`dcc_buf` and
-`dcc_conv`) is the **extracted** layout (C only) of the core redrawn by hand; `dcc_ref`,
-`dcc_outbuf` and `dcc_err` are transistor netlists with estimated wire loads, so signoff
+The figures below come from the sign-off runs of commit e6b8fe6 (`signoff run
+signoff/dcc.toml`, 2026-12-23 from 16:30 UTC) and, for the two drawn blocks alone, of
+8e61aeb (`signoff/dcc_core.toml` and `signoff/dcc_outbuf.toml`), whose circuits and
+layouts are e6b8fe6's. In `signoff/dcc.toml` the core (`dcc_buf` and `dcc_conv`) and the
+output buffer are the **extracted** layouts (C only) of the blocks drawn by hand;
+`dcc_ref` and `dcc_err` are transistor netlists with estimated wire loads, so signoff
 words every row "on the schematic". Each figure is the worst over the corners and input
 duties that the row runs at; tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C, high passives;
-ff_hot is 1.98 V, 105 C, low passives. That run ended **SIGNOFF PASS** for `dcc` (spec 19 of
-19, faults 3 of 3) and for `dcc_core` (DRC, LVS, extraction, `core_delay`, and the
-layout fault caught), in 1338 s. The sign-slip patch fails `function_tt`, the start-up
-patch `ref_startup`, the control-capacitor patch `model_pm`, and the crossed stage-1
-finger fails LVS. The Architecture budgets that are not met stand in `signoff/pending`.
+ff_hot is 1.98 V, 105 C, low passives. The runs ended **SIGNOFF PASS** for `dcc` (spec
+21 of 21, faults 3 of 3), `dcc_core` (DRC, LVS, extraction, `core_delay`, and the layout
+fault caught) and `dcc_outbuf` (DRC, LVS, extraction, `outbuf_edges`). The sign-slip
+patch fails `function_tt`, the start-up patch `ref_startup`, the control-capacitor patch
+`model_pm` (45.7 deg at ss_cold), and the crossed stage-1 finger fails LVS. The
+Architecture budgets that are not met stand in `signoff/pending`.
 
 | Row | What | Limit | Figure | Status |
 |---|---|---|---|---|
-| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.01 to 50.25 % | met |
-| `function` | Output swing, share of the supply | at least 90 % | 101.3 % (ff_hot) | met |
-| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 49.81 to 50.79 % | met |
-| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 49.15 to 50.78 % | met |
-| `delay` | Input-to-output delay, both edges | at most 600 ps | 523.6 ps (ss_cold, din 55) | met |
-| `edges` | 20-80 % rise and fall, four inv_4 loads | at most 150 ps | 86.5 ps (ss_cold) | met |
-| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 393.6 ns (ss_cold, din 45) | met |
+| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.14 to 50.37 % | met |
+| `function` | Output swing, share of the supply | at least 90 % | 100.9 % (ff_hot) | met |
+| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.10 to 50.87 % | met |
+| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 49.40 to 51.02 % | met |
+| `delay` | Input-to-output delay, both edges | at most 600 ps | 578.3 ps (ss_cold, din 55) | met |
+| `edges` | 20-80 % rise and fall, four inv_4 loads | at most 150 ps | 96.7 ps (ss_cold) | met |
+| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 400.6 ns (ss_cold, din 45) | met |
 | `overshoot` | Duty overshoot after a 45 to 55 % step and back | at most 15 % | 0.82 % (ss_cold) | met |
-| `current` | Supply current at tt, 500 MHz, loads excluded | at most 3.6 mA | 2.24 mA | met |
+| `current` | Supply current at tt, 500 MHz, loads excluded | at most 3.6 mA | 2.27 mA | met |
 | `shift_range` | DC shift of phase A each way | at least 190 mV | 222.9 mV (ss_cold) | met |
 | `ref_startup` | Reference start, 50 ns and 10 us ramps | at most 200 ns | 52.5 ns (ss_cold) | met |
 | `ref_pm` | Reference OTA loop phase margin | at least 45 deg | 62.4 deg (tt) | met |
 | `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 78.6 deg (tt) | met |
 | `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 79.6 deg (ss_cold) | met |
-| `model_agree` | Model against transistors, settled duty | at most 1 point | 0.047 point (ss_cold) | met |
-| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 49.95 to 50.99 % | met |
-| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.56 to 50.63 % | printed |
-| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.56 point (ff_hot, din 45) | met |
-| `enable_tie` | With `en` low, magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 1.51 mV (ss_cold) | met |
-| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 49.81 to 50.79 % | met |
-| `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one (project row) | at most 0 | -0.028 point (ff_hot) | met |
+| `model_agree` | Model against transistors, settled duty before and after each step | at most 1 point | 0.180 point (tt) | met |
+| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 50.33 to 51.13 % | met |
+| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.85 to 50.71 % | printed |
+| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.64 point (ff_hot, din 45) | met |
+| `enable_tie` | With `en` low, magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 1.56 mV (ss_cold) | met |
+| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 50.10 to 50.87 % | met |
+| `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one (project row) | at most 0 | -0.019 point (ff_hot) | met |
+| `model_step_overshoot` | Model's step overshoot less the transistors', each step and output (project row) | within +-3 points | 0.36 point (ff_hot) | met |
+| `model_step_settle` | Model's settle time after each step against the transistors' (project row) | within +-25 % | 21.7 % (ff_hot) | met |
 | `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 294.3 ps (ss_cold); 238.3 at tt, 217.1 at ff_hot | met |
+| `outbuf_edges` | Output buffer alone, 20-80 % edges into four inv_4 (`dcc_outbuf.toml`) | at most 130 ps | 103.6 ps (ss_cold); 73.2 at tt, 62.8 at ff_hot | met |
 
-The core is 51.3 x 60.0 um (3105.9 um2), DRC clean in KLayout and Magic with an LVS
-match (`signoff run --only drc,lvs` at 97aee90). `make crossings` at edf680e (outside
-CI) met every crossing row; `clock`'s delay there reads at most 528.2 ps (ss_hot, din
-55), shift at least 205.7 mV (ff_hot_low), common error at most 0.49 point. The design
-run (`make design_run` at 97aee90) gives the schematic core 202.5 to 220.7 ps at
-ss_cold with the delay table's wiring budgets; the drawn core's wiring is over those
-budgets, which with the other unmet budgets stands in `signoff/pending`, printed by CI.
+JITTER_ROW
+
+The core is 51.3 x 60.0 um (3105.9 um2) and the output buffer 12.6 x 17.3 um (223.7 um2),
+each DRC clean in KLayout and Magic with an LVS match. Drawing the output buffer cost
+delay: `delay` went from 523.6 ps with its schematic to 578.3 ps, `edges` from 86.5 to
+96.7 ps and `common_duty` from 0.56 to 0.64 point, since its first-stage outputs carry
+about 7 fF of wiring each (Design failures). `make crossings` was last run at edf680e,
+before the output buffer was drawn, and met every crossing row there; `clock`'s delay
+read at most 528.2 ps (ss_hot, din 55), shift at least 205.7 mV (ff_hot_low), common
+error at most 0.49 point. It has not been run on the drawn output buffer. The design run
+(`make design_run` at 97aee90) gives the schematic core 202.5 to 220.7 ps at ss_cold
+with the delay table's wiring budgets; the drawn core's wiring is over those budgets,
+which with the other unmet budgets stands in `signoff/pending`, printed by CI.
 
 ## Commands
 
