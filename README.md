@@ -162,10 +162,10 @@ The core is 51.3 x 60.0 um (3105.9 um2) and the output buffer 12.6 x 17.3 um (22
 each DRC clean in KLayout and Magic with an LVS match. Drawing the output buffer cost
 delay: `delay` went from 523.6 ps with its schematic to 578.3 ps, `edges` from 86.5 to
 96.7 ps and `common_duty` from 0.56 to 0.64 point, since its first-stage outputs carry
-about 7 fF of wiring each (Design failures). `make crossings` was last run at edf680e,
-before the output buffer was drawn, and met every crossing row there; `clock`'s delay
-read at most 528.2 ps (ss_hot, din 55), shift at least 205.7 mV (ff_hot_low), common
-error at most 0.49 point. It has not been run on the drawn output buffer. The design run
+about 7 fF of wiring each (Design failures). `make crossings` at 18c8cbb (outside CI, with
+both drawn blocks) met every crossing row: `clock`'s delay reads at most 578.1 ps (ss_hot,
+din 55), duty 49.98 to 51.10 % (ff_hot_low, din 55), shift at least 205.7 mV
+(ff_hot_low), common error at most 0.58 point (ff_hot_rhigh). The design run
 (`make design_run` at 97aee90) gives the schematic core 202.5 to 220.7 ps at ss_cold
 with the delay table's wiring budgets; the drawn core's wiring is over those budgets,
 which with the other unmet budgets stands in `signoff/pending`, printed by CI.
@@ -221,16 +221,18 @@ Wall time on this machine (8 cores):
 | What | Wall time | Run |
 |---|---|---|
 | one `clock` run on the extracted core (one ngspice thread, 0.6 us of the whole circuit, steps up to 20 ps) | about 107 s, eight side by side | the CI run of 9c746f6 |
-| one corner of the `model` bench (core sweep, OTA runs, three model runs, two clock runs) | about 170 s | the CI run of d3882a8 |
-| `signoff run signoff/dcc.toml`, rows | 978 s | the CI run of d3882a8 |
-| `signoff run signoff/dcc.toml`, faults | 310 s | the CI run of d3882a8 |
-| `signoff run signoff/dcc_core.toml` | about 40 s | the CI run of d3882a8 |
+| one corner of the `model` bench (core sweep, OTA runs, one transistor step run beside them, four model runs) | 167 to 186 s | the sign-off run of e6b8fe6 |
+| `signoff run signoff/dcc.toml`, rows | 1058 s | the sign-off run of e6b8fe6, beside two other jobs |
+| `signoff run signoff/dcc.toml`, faults | 280 s | the sign-off run of e6b8fe6 |
+| `signoff run signoff/dcc.toml`, simulator time of its 93 deck runs and 6 model benches, summed | about 9,300 s (2.6 CPU-hours) | the sign-off run of e6b8fe6, from each run folder's file times |
+| `signoff run signoff/dcc_core.toml` | about 75 s | 8e61aeb |
+| `signoff run signoff/dcc_outbuf.toml` | about 15 s | 8e61aeb |
 | `make` (one `clock` run at tt, one condition) | 92 s | cc98585 with the present Makefile |
 | whole CI run (`.ci/run`, empty HOME, clean clone), redrawn core | 1338 s | the CI run of 23c6ea0, 2026-12-23 11:48 to 12:11 UTC |
 | whole CI run (`.ci/run`, empty HOME, clean clone) | 1346 s | the CI run of d3882a8, 2026-12-23 04:37 to 05:00 UTC |
 | whole CI run before the model bench | 1202 s | the CI run of 9c746f6, 2026-12-23 03:05 to 03:25 UTC |
 | whole CI run, 5 ps steps | 3069 s | commit ccb48eb, 2026-12-22 |
-| `make crossings` (18 runs, six corners side by side) | 381 s | 9c746f6, 2026-12-23 02:58 UTC |
+| `make crossings` (18 runs, six corners side by side) | 313 s | 18c8cbb, 2026-12-23 16:57 UTC |
 
 The whole-circuit transients take steps of up to 20 ps between edges with
 `.option trtol=1`; against a 5 ps cap this moved duty by under 0.05 point, delay by
