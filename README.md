@@ -212,7 +212,7 @@ its own folder side by side, from `scripts/crossings.toml`, and writes
 
 `.ci/run` installs `tcl`, `make` and `patch` from Debian where they are missing and fails
 with a message when ngspice, Magic, netgen, KLayout, Icarus (`iverilog`, `vvp`),
-`signoff` or the kit is missing. `make plot` has Magic write the core's layer boxes
+`signoff` or the kit is missing. `make plot` has Magic write each drawn cell's layer boxes
 (`layout/boxes.tcl`) and `scripts/plot_data.tcl` turn a run's records into small tables,
 which `doc/plots.gp` draws; CI does not run it, so it does not install gnuplot.
 
@@ -246,8 +246,9 @@ third of the time (runs at b5ee85e, see Design failures).
   reasons for the sizes stand beside the devices.
 - `layout/`: `dcc_core.tcl` and `dcc_outbuf.tcl`, the Magic scripts that place each of
   the kit's generated devices at written coordinates and draw each wire of the core and
-  of the output buffer, reading the sizes from the cell files, and `boxes.tcl`, which
-  writes the core's layer boxes for the plot.
+  of the output buffer, reading the sizes from the cell files; `draw.tcl`, the drawing
+  primitives (boxes, vias, wires to terminals, rings) that both scripts source; and
+  `boxes.tcl`, which writes a drawn cell's layer boxes for the plots.
 - `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`,
   `err_offset`, `jitter`, `ref_start`, `ref_loop`, `core_delay` and `outbuf_edges`.
 - `measure/`: Tcl procedures (`wave.tcl`, and `deck.tcl`, which reads a deck's
