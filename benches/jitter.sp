@@ -1,4 +1,4 @@
-Jitter bench: each stage's noise at its crossing from .noise, its slope from a transient of the clock
+Jitter bench: each stage's own noise and gain at its crossing from .noise, its input's slope from a transient of the clock
 .param fin=500e6
 .param period={1/fin} edge={0.3e-9/0.8} width={period/2-edge}
 
@@ -22,9 +22,16 @@ rsn sn inn 50
 
 * en low: the duty-error block ties vctl to vfix, the balance the loop holds
 xref vdd 0 nb dcc_ref
-xdut vdd 0 inp inn vctl vfix nb cp cn dcc_core
+xdut vdd 0 inp inn held vfix nb cp cn dcc_core
 xout vdd 0 cp cn outp outn dcc_outbuf
 xerr vdd 0 outp outn 0 nb vctl vfix dcc_err
+
+* The core's vctl is held at vfix below 1 Hz and follows the duty-error block above it.
+* With en low the averagers still reach the OTA through the input short, so the loop stays
+* closed at DC, and near an output's crossing at ss_cold it wanders by several mV and has no
+* operating point. Above 1 MHz the coupling passes vctl's noise to stage 1 unchanged.
+rhold vfix held 1g
+chold held vctl 1u
 
 * four inv_4 on each output
 xlp1 outp 0 0 vload vload yp1 sky130_fd_sc_hd__inv_4
@@ -38,11 +45,9 @@ xln4 outn 0 0 vload vload yn4 sky130_fd_sc_hd__inv_4
 
 * Each stage's node less its crossing level: zero for the differential ones, half the
 * supply for the rest. The copies are noiseless, so .noise reads them as the nodes.
+binput input 0 v=v(inp)-v(inn)
 bstage1 stage1 0 v=v(xdut.xbuf.s1p)-v(xdut.xbuf.s1n)
 bstage2 stage2 0 v=v(xdut.bp)-v(xdut.bn)
-bbranch branch 0 v=v(xdut.xconv.y)-v(xdut.xconv.x)
-bp p 0 v=v(xdut.xconv.p)-v(vdd)/2
-bp_bar p_bar 0 v=v(xdut.xconv.p_bar)-v(vdd)/2
 bcore_p core_p 0 v=v(cp)-v(vdd)/2
 bcore_n core_n 0 v=v(cn)-v(vdd)/2
 bout_p out_p 0 v=v(outp)-v(vdd)/2
@@ -56,7 +61,7 @@ set wr_vecnames
 
 * balance point, which the post compares with the transient held there
 op
-wrdata balance.dat stage1 stage2 branch p p_bar core_p core_n out_p out_n vctl vfix nb
+wrdata balance.dat input stage1 stage2 core_p core_n out_p out_n vctl vfix nb
 
 * Bias of each node's .noise. At balance p and p_bar both sit low and the outputs both
 * high, far from their crossings, so each node is biased at the input offset that puts it
@@ -67,12 +72,13 @@ wrdata balance.dat stage1 stage2 branch p p_bar core_p core_n out_p out_n vctl v
 setplot const
 let span = 60m
 let tolerance = 2m
+let step = 50m
 
 * bracket ends
 alter voffset dc = -60m
 op
 set last = $curplot
-foreach node stage1 stage2 branch p p_bar core_p core_n out_p out_n
+foreach node stage1 stage2 core_p core_n out_p out_n
   setplot const
   let low_$node = {$last}.v($node)
 end
@@ -81,7 +87,7 @@ destroy all
 alter voffset dc = 0
 op
 set last = $curplot
-foreach node stage1 stage2 branch p p_bar core_p core_n out_p out_n
+foreach node stage1 stage2 core_p core_n out_p out_n
   setplot const
   let mid_$node = {$last}.v($node)
 end
@@ -90,18 +96,19 @@ destroy all
 alter voffset dc = 60m
 op
 set last = $curplot
-foreach node stage1 stage2 branch p p_bar core_p core_n out_p out_n
+foreach node stage1 stage2 core_p core_n out_p out_n
   setplot const
   let high_$node = {$last}.v($node)
 end
 destroy all
 
-* search, then the noise of the node and of the node before it at the same bias
-* from 1 MHz, below which noise is wander, to 100 GHz, past every node's roll-off
-set nodes = ( stage1 stage2 branch p p_bar core_p core_n out_p out_n )
-set previous = ( none stage1 stage2 branch branch p p_bar core_p core_n )
+* search, then the noise of the stage's output and the spectra of its output and input
+* at the same bias, from 1 MHz, below which noise is wander, to 100 GHz, past every
+* node's roll-off
+set nodes = ( stage1 stage2 core_p core_n out_p out_n )
+set inputs = ( input stage1 stage2 stage2 core_p core_n )
 let index = 0
-while index < 9
+while index < 6
   setplot const
   let index = index + 1
   set position = "$&index"
@@ -130,7 +137,10 @@ while index < 9
   let f_trial = f_lower
   let side = 0
   let steps = 0
-  while found > 0 & abs(f_trial) >= tolerance
+  * The search stops once the bracket is under 1 uV of offset. A node still more than 50 mV
+  * off there steps through its crossing (the output buffer's latch regenerating) and has
+  * no bias with a finite gain, so it writes no noise file.
+  while found > 0 & abs(f_trial) >= tolerance & upper - lower > 1u
     let steps = steps + 1
     if steps > 40
       let found = 0
@@ -161,24 +171,30 @@ while index < 9
     end
   end
 
+  if found > 0 & abs(f_trial) >= step
+    let found = 0
+    echo "jitter: $node steps through its crossing at $&trial V of input offset, $&f_trial V off"
+  end
+
   if found > 0
     echo "jitter: $node at its crossing with $&trial V of input offset, $&steps steps"
     alter voffset dc = $&trial
     noise v($node) vsp dec 10 1e6 1e11 1
     wrdata noise_{$node}.dat all
+    setplot previous
+    wrdata spectrum_{$node}.dat onoise_spectrum inoise_spectrum
     destroy all
-    if index > 1
-      noise v($previous[$position]) vsp dec 10 1e6 1e11 1
-      wrdata previous_{$node}.dat all
-      destroy all
-    end
+    noise v($inputs[$position]) vsp dec 10 1e6 1e11 1
+    setplot previous
+    wrdata input_{$node}.dat onoise_spectrum inoise_spectrum
+    destroy all
   end
 end
 
 * slopes: the clock from the balance point, steps capped at 5 ps
 alter voffset dc = 0
-save stage1 stage2 branch p p_bar core_p core_n out_p out_n
+save input stage1 stage2 core_p core_n out_p out_n
 tran 5p 14n 0 5p
-wrdata slopes.dat stage1 stage2 branch p p_bar core_p core_n out_p out_n
+wrdata slopes.dat input stage1 stage2 core_p core_n out_p out_n
 .endc
 .end

@@ -2,16 +2,19 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval jitter {
-    # The stages of each output in path order: the bench's probe and the sense of its
+    # The nodes of each output in path order: the bench's probe and the sense of its
     # edge when that output rises
     variable paths {
-        outp {stage1 1 stage2 1 branch 1 p -1 core_p 1 out_p 1}
-        outn {stage1 -1 stage2 -1 branch -1 p_bar -1 core_n 1 out_n 1}
+        outp {input 1 stage1 1 stage2 1 core_p 1 out_p 1}
+        outn {input -1 stage1 -1 stage2 -1 core_n 1 out_n 1}
     }
-    variable terms {stage1_fs stage2_fs conv_xy_fs conv_p_fs conv_out_fs outbuf_fs}
 
-    # the 50 ohm source resistors, whose noise is the driver's
-    variable source {rsp rsn}
+    # Stages in path order, each between two nodes of the path, with the group of devices
+    # that it owns
+    variable stages {stage1_fs stage1 stage2_fs stage2 conv_fs converter outbuf_fs outbuf}
+
+    # instances of the bench by group; the core is split by its own nets
+    variable instances {rsp source rsn source xout outbuf xdut core}
 }
 
 # Integrated noise of one .noise run (ngspice's noise2 plot written with wrdata):
@@ -65,29 +68,202 @@ proc jitter::read_noise {path} {
     return [dict create total $total devices $devices]
 }
 
-# Noise that one node adds, from read_noise dicts of the node and of the node before it
-# at the same bias (none for the first node): {own total outside}, rms voltages. A
-# device's input-referred noise is the same at both nodes when it enters before the
-# node before, and next to nothing there when it enters at this stage, so a device
-# counts here when it reads less than half as much at the node before. The excluded
-# devices' share goes to outside.
-proc jitter::own_noise {noise previous excluded} {
-    set own 0.0
-    set outside 0.0
-    dict for {device values} [dict get $noise devices] {
-        lassign $values input output
-        if {[llength $previous] && [dict exists $previous devices $device]} {
-            if {[lindex [dict get $previous devices $device] 0] >= 0.5 * $input} {
-                continue
+# Low-frequency gain of a stage from wrdata files of the noise spectra at its output and
+# its input, both taken at the same bias against the bench input. A spectrum over the
+# input-referred one is the gain from the bench input, so their ratio at the first
+# frequency (1 MHz) is the stage's DC gain.
+proc jitter::stage_gain {output input} {
+    set gains {}
+    foreach path [list $output $input] {
+        set data [wave::read $path]
+        foreach name {onoise_spectrum inoise_spectrum} {
+            if {![dict exists $data $name]} {
+                error "jitter: $path has no $name"
             }
         }
-        if {$device in $excluded} {
-            set outside [expr {$outside + $output ** 2}]
-        } else {
-            set own [expr {$own + $output ** 2}]
+        set onoise [lindex [dict get $data onoise_spectrum] 0]
+        set inoise [lindex [dict get $data inoise_spectrum] 0]
+        if {!($onoise > 0 && $inoise > 0 && $onoise < Inf && $inoise < Inf)} {
+            error "jitter: $path gives a spectrum of $onoise over $inoise"
+        }
+        lappend gains [expr {$onoise / $inoise}]
+    }
+    return [expr {[lindex $gains 0] / [lindex $gains 1]}]
+}
+
+# Group of each device of the core from a netlist that holds dcc_core, extracted (flat,
+# nets named after the schematic's instances) or schematic (dcc_buf and dcc_conv below
+# it): a dict of the device's path under the core instance -> stage1, stage2 or
+# converter. Stage 2 owns the devices on its tail and load nets (t2, top2).
+proc jitter::core_groups {path} {
+    if {![file readable $path]} {
+        error "jitter: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # subcircuits: name -> list of {device nets model}
+    set subcircuit {}
+    foreach line [split [string tolower $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        set first [lindex $fields 0]
+        if {$first eq ".subckt"} {
+            set subcircuit [lindex $fields 1]
+            set devices($subcircuit) {}
+        } elseif {$first eq ".ends"} {
+            set subcircuit {}
+        } elseif {$subcircuit ne {} && [string index $first 0] eq "x"} {
+            set nets {}
+            set model {}
+            foreach field [lrange $fields 1 end] {
+                if {[string first = $field] >= 0} {
+                    break
+                }
+                lappend nets $field
+            }
+            set model [lindex $nets end]
+            lappend devices($subcircuit) [list $first [lrange $nets 0 end-1] $model]
         }
     }
-    return [list [expr {sqrt($own)}] [dict get $noise total] [expr {sqrt($outside)}]]
+    if {![info exists devices(dcc_core)]} {
+        error "jitter: $path holds no dcc_core"
+    }
+
+    set groups [dict create]
+    set pending {}
+    foreach device $devices(dcc_core) {
+        lassign $device name nets model
+        if {$model eq "dcc_conv" || $model eq "dcc_buf"} {
+            foreach inner $devices($model) {
+                lassign $inner inner_name inner_nets
+                set group converter
+                if {$model eq "dcc_buf"} {
+                    set group [expr {[llength [lsearch -all -inline -regexp $inner_nets {^(t2|top2)$}]] ? "stage2" : "stage1"}]
+                }
+                dict set groups $name.$inner_name $group
+            }
+            continue
+        }
+        if {[llength [lsearch -all -inline -glob $nets xconv_*]]} {
+            dict set groups $name converter
+        } elseif {[llength [lsearch -all -inline -regexp $nets {^xbuf_(t2|top2)$}]]} {
+            dict set groups $name stage2
+        } elseif {[llength [lsearch -all -inline -regexp $nets {^(xbuf_|inp$|inn$)}]]} {
+            dict set groups $name stage1
+        } else {
+            lappend pending $device
+        }
+    }
+
+    # Segments of a long resistor touch only their own nets: each takes the group of a
+    # device that shares one of them.
+    while {[llength $pending]} {
+        set left {}
+        foreach device $pending {
+            lassign $device name nets
+            set found {}
+            foreach other $devices(dcc_core) {
+                lassign $other other_name other_nets
+                if {![dict exists $groups $other_name]} {
+                    continue
+                }
+                foreach net $nets {
+                    if {[string match net_* $net] && $net in $other_nets} {
+                        set found [dict get $groups $other_name]
+                    }
+                }
+            }
+            if {$found eq {}} {
+                lappend left $device
+            } else {
+                dict set groups $name $found
+            }
+        }
+        if {[llength $left] == [llength $pending]} {
+            break
+        }
+        set pending $left
+    }
+
+    # Devices on the core's ports alone (vfix's compensation, dummies) sit in stage 1.
+    foreach device $pending {
+        dict set groups [lindex $device 0] stage1
+    }
+    return $groups
+}
+
+# Group of one device as the noise summary names it (m.xdut.x1.msky130..., r.xdut.x0.x0.rbody,
+# rsp): source, outbuf, stage1, stage2, converter, or shared for the reference's and the
+# duty-error block's devices and the bench's vctl hold
+proc jitter::group_of {device core} {
+    variable instances
+    set parts [split $device .]
+    if {[llength $parts] == 1} {
+        set top $device
+    } else {
+        set top [lindex $parts 1]
+    }
+    if {[string match xl* $top]} {
+        return outbuf
+    }
+    if {![dict exists $instances $top]} {
+        return shared
+    }
+    set group [dict get $instances $top]
+    if {$group ne "core"} {
+        return $group
+    }
+    foreach key [list [lindex $parts 2] [join [lrange $parts 2 3] .]] {
+        if {[dict exists $core $key]} {
+            return [dict get $core $key]
+        }
+    }
+    error "jitter: $device is not in the core's netlist"
+}
+
+# Stage of each shared device along one path, from read_noise dicts at each stage's
+# output in path order: the first stage whose output carries at least half of the
+# device's largest input-referred noise, the stage whose input or load it moves
+proc jitter::assign_shared {noises groups} {
+    set result [dict create]
+    dict for {device group} $groups {
+        if {$group ne "shared"} {
+            continue
+        }
+        set values [lmap noise $noises {
+            expr {[dict exists $noise devices $device] ? [lindex [dict get $noise devices $device] 0] : 0.0}
+        }]
+        set largest [tcl::mathfunc::max {*}$values]
+        set index 0
+        foreach value $values {
+            if {$value >= 0.5 * $largest} {
+                break
+            }
+            incr index
+        }
+        dict set result $device $index
+    }
+    return $result
+}
+
+# Own rms output noise of one stage from its read_noise dict: the devices of its group and
+# the shared devices assigned to its index
+proc jitter::own_noise {noise groups shared group index} {
+    set sum 0.0
+    dict for {device values} [dict get $noise devices] {
+        set mine [expr {[dict exists $groups $device] && [dict get $groups $device] eq $group}]
+        if {[dict exists $shared $device] && [dict get $shared $device] == $index} {
+            set mine 1
+        }
+        if {$mine} {
+            set sum [expr {$sum + [lindex $values 1] ** 2}]
+        }
+    }
+    return [expr {sqrt($sum)}]
 }
 
 # crossings of a level with the slope between the two samples around each: {time direction slope}
@@ -170,27 +346,27 @@ proc jitter::path_slopes {data path from to} {
     return $result
 }
 
-# Jitter in s of each edge from the noise of its nodes and their slopes: a list of
-# {total terms bound}. The terms are each node's own noise over its slope, the total
-# their root sum of squares, and the bound the same sum taken with the whole noise at
-# each node, which counts the noise from before a node again.
-proc jitter::edge_jitter {noise slopes} {
+# Jitter in s of each edge: each stage's own noise referred to its input (output noise
+# over DC gain) and divided by the slope of that input at its crossing, and the root sum
+# of squares of the terms: {total terms}
+proc jitter::edge_jitter {noise gains slopes} {
     set terms {}
-    set own 0.0
-    set whole 0.0
-    foreach pair $noise slope $slopes {
-        lassign $pair mine total
+    set sum 0.0
+    foreach own $noise gain $gains slope $slopes {
         if {!($slope > 0)} {
             error "jitter: a node crosses with slope $slope"
         }
-        lappend terms [expr {$mine / $slope}]
-        set own [expr {$own + ($mine / $slope) ** 2}]
-        set whole [expr {$whole + ($total / $slope) ** 2}]
+        if {!($gain > 0)} {
+            error "jitter: a stage has gain $gain"
+        }
+        set term [expr {$own / $gain / $slope}]
+        lappend terms $term
+        set sum [expr {$sum + $term ** 2}]
     }
-    return [list [expr {sqrt($own)}] $terms [expr {sqrt($whole)}]]
+    return [list [expr {sqrt($sum)}] $terms]
 }
 
-# the worst of a dict of edge name -> {total terms bound}: {name total terms bound}
+# the worst of a dict of edge name -> {total terms}: {name total terms}
 proc jitter::worst {edges} {
     set name {}
     set largest -Inf
@@ -224,7 +400,7 @@ proc jitter::check_balance {balance slopes log} {
     set start [wave::read $balance]
     set times [wave::column $slopes [lindex [dict keys $slopes] 0]]
     set drift 0.0
-    foreach node {stage1 stage2 branch p p_bar core_p core_n out_p out_n} {
+    foreach node {input stage1 stage2 core_p core_n out_p out_n} {
         set held [wave::value_at $times [wave::column $slopes $node] 1.9e-9]
         set drift [expr {max($drift, abs($held - [lindex [wave::column $start $node] 0]))}]
     }
@@ -237,36 +413,50 @@ proc jitter::check_balance {balance slopes log} {
 # every figure of a run folder: a dict of name -> value in fs
 proc jitter::figures {folder from to} {
     variable paths
-    variable terms
-    variable source
+    variable stages
 
     set slopes [wave::read [file join $folder slopes.dat]]
     check_balance [file join $folder balance.dat] $slopes [file join $folder run.log]
+    set core [core_groups [file join $folder cells.spice]]
 
     set edges [dict create]
     set sources [dict create]
     dict for {output path} $paths {
-        set noise {}
-        foreach {node sense} $path {
-            set previous {}
-            if {[llength $noise]} {
-                set previous [read_noise [file join $folder previous_$node.dat]]
-            }
-            lappend noise [own_noise [read_noise [file join $folder noise_$node.dat]] $previous $source]
+        set nodes [lmap {node sense} $path {set node}]
+        set noises {}
+        set gains {}
+        foreach node [lrange $nodes 1 end] {
+            lappend noises [read_noise [file join $folder noise_$node.dat]]
+            lappend gains [stage_gain [file join $folder spectrum_$node.dat] [file join $folder input_$node.dat]]
         }
-        set outside [lindex $noise 0 2]
+        set groups [dict create]
+        foreach noise $noises {
+            foreach device [dict keys [dict get $noise devices]] {
+                dict set groups $device [group_of $device $core]
+            }
+        }
+        set shared [assign_shared $noises $groups]
+
+        set own {}
+        set index 0
+        foreach {term group} $stages noise $noises {
+            lappend own [own_noise $noise $groups $shared $group $index]
+            incr index
+        }
+        set source [own_noise [lindex $noises 0] $groups {} source -1]
+
         dict for {edge edge_slopes} [path_slopes $slopes $path $from $to] {
-            dict set edges "$output $edge" [edge_jitter $noise $edge_slopes]
-            dict set sources "$output $edge" [expr {$outside / [lindex $edge_slopes 0]}]
+            set inputs [lrange $edge_slopes 0 end-1]
+            dict set edges "$output $edge" [edge_jitter $own $gains $inputs]
+            dict set sources "$output $edge" [expr {$source / [lindex $gains 0] / [lindex $inputs 0]}]
         }
     }
 
-    lassign [worst $edges] name total parts bound
+    lassign [worst $edges] name total parts
     set result [dict create jitter_fs [expr {$total * 1e15}]]
-    foreach term $terms part $parts {
+    foreach {term group} $stages part $parts {
         dict set result $term [expr {$part * 1e15}]
     }
-    dict set result bound_fs [expr {$bound * 1e15}]
     dict set result source_fs [expr {[dict get $sources $name] * 1e15}]
     return $result
 }

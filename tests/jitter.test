@@ -56,17 +56,53 @@ test noise-nan {a device noise that is not a number fails} -body {
     jitter::read_noise [file join $cases jitter_noise_nan.dat]
 } -returnCodes error -match glob -result {*as nan*}
 
-# the noise that a node adds
-test own-known {upstream devices left out, the source set apart} -body {
-    set noise [dict create total 0.05 devices {up {1e-3 0.03} here {2e-3 0.04} rsp {1e-3 0.01}}]
-    set previous [dict create total 0.01 devices {up {0.9e-3 0.001} here {1e-6 0.0001} rsp {0.1e-3 0.001}}]
-    lmap value [jitter::own_noise $noise $previous {rsp}] {format %.4f $value}
-} -result {0.0400 0.0500 0.0100}
+# stage gain and device groups
+test gain-known {20x at the output over 4x at the input, read at the first frequency} -body {
+    format %.3f [jitter::stage_gain [file join $cases jitter_spectrum_output.dat] [file join $cases jitter_spectrum_input.dat]]
+} -result 500.000
 
-test own-first {at the first node every device counts} -body {
-    set noise [dict create total 0.05 devices {up {1e-3 0.03} here {2e-3 0.04}}]
-    lmap value [jitter::own_noise $noise {} {}] {format %.4f $value}
-} -result {0.0500 0.0500 0.0000}
+test gain-missing {a spectrum file without its spectra fails} -body {
+    jitter::stage_gain [file join $cases jitter_noise_known.dat] [file join $cases jitter_spectrum_input.dat]
+} -returnCodes error -match glob -result {*no onoise_spectrum*}
+
+test groups-extracted {stages of a flat core from its nets, resistor segments and port devices too} -body {
+    set core [jitter::core_groups [file join $cases jitter_core_extracted.spice]]
+    lmap name {x0 x1 x2 x3 x4 x5 x6 x7} {dict get $core $name}
+} -result {stage1 stage1 converter stage2 stage2 stage1 stage1 converter}
+
+test groups-schematic {stages of a schematic core from its instances} -body {
+    set core [jitter::core_groups [file join $cases jitter_core_schematic.spice]]
+    lmap name {xbuf.xm1 xbuf.xm14 xbuf.xrl3 xconv.xmtail} {dict get $core $name}
+} -result {stage1 stage2 stage2 converter}
+
+test group-names {devices as the noise summary names them} -body {
+    set core [dict create x3 stage2 xbuf.xm1 stage1]
+    lmap device {m.xdut.x3.msky130_fd_pr__nfet_01v8 m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt
+        r.xout.xr1.x0.rbody m.xlp1.x7.msky130_fd_pr__pfet_01v8_hvt m.xerr.xm1.msky130_fd_pr__nfet_01v8_lvt
+        r.xref.xrb.x0.rbody rsp rhold} {jitter::group_of $device $core}
+} -result {stage2 stage1 outbuf outbuf shared shared source shared}
+
+test group-unknown {a core device missing from the netlist fails} -body {
+    jitter::group_of m.xdut.x99.msky130_fd_pr__nfet_01v8 [dict create x3 stage2]
+} -returnCodes error -match glob -result {*not in the core*}
+
+# own noise of a stage
+set noises [list \
+    [dict create total 0.02 devices {a {1e-3 0.010} tie {1e-6 0.001} avg {1e-7 0.0001}}] \
+    [dict create total 0.03 devices {a {1e-3 0.020} b {2e-3 0.020} tie {1.1e-6 0.002} avg {1e-7 0.0002}}] \
+    [dict create total 0.04 devices {a {1e-3 0.030} b {2e-3 0.030} tie {1.2e-6 0.003} avg {3e-6 0.03}}]]
+set groups [dict create a stage1 b stage2 tie shared avg shared]
+
+test assign-first {a shared device counts at the first stage that carries half its largest noise} -body {
+    jitter::assign_shared $noises $groups
+} -result {tie 0 avg 2}
+
+test own-known {the group's devices and the shared ones assigned to the stage, root sum of squares} -body {
+    set shared [jitter::assign_shared $noises $groups]
+    list [format %.5f [jitter::own_noise [lindex $noises 0] $groups $shared stage1 0]] \
+        [format %.5f [jitter::own_noise [lindex $noises 1] $groups $shared stage2 1]] \
+        [format %.5f [jitter::own_noise [lindex $noises 2] $groups $shared outbuf 2]]
+} -result {0.01005 0.02000 0.03000}
 
 # slopes along a path
 set record [clock_record 14e-9 {
@@ -91,26 +127,29 @@ test slopes-still {an output that does not switch fails} -body {
 } -returnCodes error -match glob -result {*does not switch*}
 
 # jitter of an edge and the worst edge
-test edge-known {own noise over slope, root sum of squares, and the bound} -body {
-    lassign [jitter::edge_jitter {{1e-3 2e-3} {2e-3 2e-3}} {1e9 1e9}] total terms bound
-    list [format %.4f [expr {$total * 1e12}]] [lmap t $terms {format %.1f [expr {$t * 1e12}]}] \
-        [format %.4f [expr {$bound * 1e12}]]
-} -result {2.2361 {1.0 2.0} 2.8284}
+test edge-known {own noise over gain over the input slope, root sum of squares} -body {
+    lassign [jitter::edge_jitter {2e-3 8e-3} {2.0 4.0} {1e9 2e9}] total terms
+    list [format %.4f [expr {$total * 1e12}]] [lmap t $terms {format %.1f [expr {$t * 1e12}]}]
+} -result {1.4142 {1.0 1.0}}
 
 test edge-flat {a node with no slope fails} -body {
-    jitter::edge_jitter {{1e-3 2e-3}} {0.0}
+    jitter::edge_jitter {1e-3} {1.0} {0.0}
 } -returnCodes error -match glob -result {*slope*}
 
+test edge-no-gain {a stage with no gain fails} -body {
+    jitter::edge_jitter {1e-3} {0.0} {1e9}
+} -returnCodes error -match glob -result {*gain*}
+
 test worst-first {the larger edge wins when it comes first} -body {
-    lindex [jitter::worst {{outp rise} {3e-12 {} 4e-12} {outp fall} {2e-12 {} 5e-12}}] 0
+    lindex [jitter::worst {{outp rise} {3e-12 {}} {outp fall} {2e-12 {}}}] 0
 } -result {outp rise}
 
 test worst-second {the larger edge wins when it comes second} -body {
-    lindex [jitter::worst {{outp rise} {2e-12 {} 5e-12} {outp fall} {3e-12 {} 4e-12}}] 0
+    lindex [jitter::worst {{outp rise} {2e-12 {}} {outp fall} {3e-12 {}}}] 0
 } -result {outp fall}
 
 # balance point
-set nodes {stage1 stage2 branch p p_bar core_p core_n out_p out_n}
+set nodes {input stage1 stage2 core_p core_n out_p out_n}
 proc held_record {nodes shift} {
     set start [wave::read [file join $::cases jitter_balance.dat]]
     set data [dict create time {0 1e-9 2e-9}]
