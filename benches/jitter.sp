@@ -7,12 +7,12 @@ vload vload 0 {vdd}
 
 * CML input, 1.2 V common mode, 400 mV p-p a side, through 50 ohm
 * Both sides sit at 1.2 V at time zero, so the operating point is the balance point, and
-* the clock starts at 3 ns. voffset moves inp alone for the bias search below.
+* the clock starts at 3 ns. The bias servo below moves inp alone.
 vsp sp spb dc 1.0 ac 1 pulse(1.0 1.4 3n {edge} {edge} {width} {period})
 vsn sn snb pulse(1.4 1.0 3n {edge} {edge} {width} {period})
 vspb spb offset pwl(0 0.2 2n 0.2 2.1n 0)
 vsnb snb 0 pwl(0 -0.2 2n -0.2 2.1n 0)
-voffset offset 0 0
+eoffset offset 0 servo 0 1
 rsp sp inp 50
 rsn sn inn 50
 
@@ -53,6 +53,24 @@ bcore_n core_n 0 v=v(cn)-v(vdd)/2
 bout_p out_p 0 v=v(outp)-v(vdd)/2
 bout_n out_n 0 v=v(outn)-v(vdd)/2
 
+* Bias servo for each node's .noise. The output buffer's latch folds the outputs' DC
+* transfer at ss_cold, so a search over a fixed input offset finds no point of finite gain
+* there. Instead the offset is 100 times the selected node against its sense, within
+* +-60 mV, and the operating point solves for both, which puts the node within 1 mV of its
+* crossing, on the fold's middle branch if need be. With the sense wrong it settles at
+* either limit. rservo and cservo hold the offset through .noise, so the servo adds no
+* gain or noise from 1 MHz up.
+vselect_stage1 select_stage1 0 0
+vselect_stage2 select_stage2 0 0
+vselect_core_p select_core_p 0 0
+vselect_core_n select_core_n 0 0
+vselect_out_p select_out_p 0 0
+vselect_out_n select_out_n 0 0
+bdrive drive 0 v=-60m*tanh(100/60m*(v(select_stage1)*v(stage1)+v(select_stage2)*v(stage2)
++ +v(select_core_p)*v(core_p)+v(select_core_n)*v(core_n)+v(select_out_p)*v(out_p)+v(select_out_n)*v(out_n)))
+rservo drive servo 1g noisy=0
+cservo servo 0 1
+
 .option interp
 
 .control
@@ -63,122 +81,28 @@ set wr_vecnames
 op
 wrdata balance.dat input stage1 stage2 core_p core_n out_p out_n vctl vfix nb
 
-* Bias of each node's .noise. At balance p and p_bar both sit low and the outputs both
-* high, far from their crossings, so each node is biased at the input offset that puts it
-* at its own crossing (regula falsi, Illinois, within +-60 mV). One side moves at a time,
-* so the output buffer's latch never sits at its metastable point. A node with no
-* crossing there writes no noise file, and the post fails.
-* The search keeps its numbers in the const plot, the only one that every plot can read.
-setplot const
-let span = 60m
-let tolerance = 2m
-let step = 50m
-
-* bracket ends
-alter voffset dc = -60m
-op
-set last = $curplot
-foreach node stage1 stage2 core_p core_n out_p out_n
-  setplot const
-  let low_$node = {$last}.v($node)
-end
-destroy all
-
-alter voffset dc = 0
-op
-set last = $curplot
-foreach node stage1 stage2 core_p core_n out_p out_n
-  setplot const
-  let mid_$node = {$last}.v($node)
-end
-destroy all
-
-alter voffset dc = 60m
-op
-set last = $curplot
-foreach node stage1 stage2 core_p core_n out_p out_n
-  setplot const
-  let high_$node = {$last}.v($node)
-end
-destroy all
-
-* search, then the noise of the stage's output and the spectra of its output and input
-* at the same bias, from 1 MHz, below which noise is wander, to 100 GHz, past every
-* node's roll-off
+* Each node's .noise at its crossing, from the servo, then the spectra of its output and
+* input at the same bias, from 1 MHz, below which noise is wander, to 100 GHz, past every
+* node's roll-off. A node the servo leaves off its crossing writes no noise file, and the
+* post fails.
 set nodes = ( stage1 stage2 core_p core_n out_p out_n )
 set inputs = ( input stage1 stage2 stage2 core_p core_n )
+* each node's sense against inp
+set senses = ( 1 1 1 -1 1 -1 )
+setplot const
 let index = 0
 while index < 6
   setplot const
   let index = index + 1
   set position = "$&index"
   set node = $nodes[$position]
-  let found = 1
-  let lower = 0
-  let f_lower = mid_$node
-  let upper = 0
-  let f_upper = mid_$node
-  if abs(f_lower) >= tolerance
-    if low_$node * mid_$node < 0
-      let lower = -span
-      let f_lower = low_$node
-    else
-      if high_$node * mid_$node < 0
-        let upper = span
-        let f_upper = high_$node
-      else
-        let found = 0
-        echo "jitter: $node does not cross between -60 and 60 mV of input offset"
-      end
-    end
-  end
-
-  let trial = lower
-  let f_trial = f_lower
-  let side = 0
-  let steps = 0
-  * The search stops once the bracket is under 1 uV of offset. A node still more than 50 mV
-  * off there steps through its crossing (the output buffer's latch regenerating) and has
-  * no bias with a finite gain, so it writes no noise file.
-  while found > 0 & abs(f_trial) >= tolerance & upper - lower > 1u
-    let steps = steps + 1
-    if steps > 40
-      let found = 0
-      echo "jitter: no bias found for $node"
-      break
-    end
-    let trial = (lower * f_upper - upper * f_lower) / (f_upper - f_lower)
-    alter voffset dc = $&trial
-    op
-    set last = $curplot
-    setplot const
-    let f_trial = {$last}.v($node)
+  alter vselect_{$node} dc = $senses[$position]
+  op
+  let bias = v($node)
+  let trial = v(offset)
+  if abs(bias) < 2m
+    echo "jitter: $node at its crossing with $&trial V of input offset, $&bias V off"
     destroy all
-    if f_trial * f_upper > 0
-      let upper = trial
-      let f_upper = f_trial
-      if side < 0
-        let f_lower = f_lower / 2
-      end
-      let side = -1
-    else
-      let lower = trial
-      let f_lower = f_trial
-      if side > 0
-        let f_upper = f_upper / 2
-      end
-      let side = 1
-    end
-  end
-
-  if found > 0 & abs(f_trial) >= step
-    let found = 0
-    echo "jitter: $node steps through its crossing at $&trial V of input offset, $&f_trial V off"
-  end
-
-  if found > 0
-    echo "jitter: $node at its crossing with $&trial V of input offset, $&steps steps"
-    alter voffset dc = $&trial
     noise v($node) vsp dec 10 1e6 1e11 1
     wrdata noise_{$node}.dat all
     setplot previous
@@ -187,12 +111,14 @@ while index < 6
     noise v($inputs[$position]) vsp dec 10 1e6 1e11 1
     setplot previous
     wrdata input_{$node}.dat onoise_spectrum inoise_spectrum
-    destroy all
+  else
+    echo "jitter: no bias found for $node, $&bias V off its crossing at $&trial V of input offset"
   end
+  destroy all
+  alter vselect_{$node} dc = 0
 end
 
 * slopes: the clock from the balance point, steps capped at 5 ps
-alter voffset dc = 0
 save input stage1 stage2 core_p core_n out_p out_n
 tran 5p 14n 0 5p
 wrdata slopes.dat input stage1 stage2 core_p core_n out_p out_n
