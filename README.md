@@ -156,7 +156,10 @@ Architecture budgets that are not met stand in `signoff/pending`.
 | `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 294.3 ps (ss_cold); 238.3 at tt, 217.1 at ff_hot | met |
 | `outbuf_edges` | Output buffer alone, 20-80 % edges into four inv_4 (`dcc_outbuf.toml`) | at most 130 ps | 103.6 ps (ss_cold); 73.2 at tt, 62.8 at ff_hot | met |
 
-JITTER_ROW
+The `jitter` row prints a random-jitter estimate from `.noise` at tt and ss_cold (each
+stage's own noise at its crossing, referred to its input, over the input's slope, summed
+in quadrature): 719.7 fs rms at tt and 636.0 fs at ss_cold, worst output edge, from
+`signoff sim signoff/dcc.toml jitter` at 4fbde4d. It gates nothing.
 
 The core is 51.3 x 60.0 um (3105.9 um2) and the output buffer 12.6 x 17.3 um (223.7 um2),
 each DRC clean in KLayout and Magic with an LVS match. Drawing the output buffer cost
@@ -225,6 +228,7 @@ Wall time on this machine (8 cores):
 | `signoff run signoff/dcc.toml`, rows | 1058 s | the sign-off run of e6b8fe6, beside two other jobs |
 | `signoff run signoff/dcc.toml`, faults | 280 s | the sign-off run of e6b8fe6 |
 | `signoff run signoff/dcc.toml`, simulator time of its 93 deck runs and 6 model benches, summed | about 9,300 s (2.6 CPU-hours) | the sign-off run of e6b8fe6, from each run folder's file times |
+| one corner of the `jitter` bench (a 14 ns transient and seven `.noise` runs) | 22 to 25 s | `signoff sim` at 4fbde4d's bench |
 | `signoff run signoff/dcc_core.toml` | about 75 s | 8e61aeb |
 | `signoff run signoff/dcc_outbuf.toml` | about 15 s | 8e61aeb |
 | `make` (one `clock` run at tt, one condition) | 92 s | cc98585 with the present Makefile |

@@ -104,6 +104,7 @@ the worst case. Duty figures cover both outputs.
 | `model_agree` | Model against transistors, settled duty before and after each step of the step bench | at most 1 point | 0.176 to 0.180 point (tt) | model against extracted | met |
 | `model_step_overshoot` | Model's step overshoot less the transistors', each step and output | -3 to 3 points | 0.12 to 0.36 point (ff_hot) | model against extracted | met |
 | `model_step_settle` | Model's settle time after each step against the transistors', share of theirs | -25 to 25 % | 3.3 to 21.7 % (ff_hot) | model against extracted | met |
+| `jitter` | Random jitter at the outputs, an estimate from `.noise` (printed only) | none | 636.0 to 719.7 fs rms (tt) | estimate, extracted core, run of 4fbde4d | printed |
 | `core_delay` | Drawn core alone, CML input zero crossing to converter output, both edges, input duty 50 % | at most 300 ps | 196.1 to 294.3 ps (ss_cold) | extracted core alone | met |
 | `outbuf_edges` | Drawn output buffer alone, 20 to 80 % rise and fall into four inv_4 and 20 fF | at most 130 ps | 54.2 to 103.6 ps (ss_cold, rising) | extracted buffer alone | met |
 
@@ -181,7 +182,27 @@ The settled duties before and after each step agree within 0.18 point.
 
 ## Random jitter
 
-JITTER_SECTION
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+random jitter is an estimate from `.noise`, made by the `jitter` bench at commit 4fbde4d
+(`signoff sim signoff/dcc.toml jitter`, extracted core, loop held open). Each stage is
+biased at its crossing: stage 1 and stage 2 with both inputs at 1.2 V, and the converter
+and output buffer with an input offset that a DC servo sets so that the node sits within
+1 mV of half the supply. The noise of each stage's own devices, integrated from 1 MHz to
+100 GHz, is referred to the stage's input by its DC gain and divided by the slope of that
+input at its crossing in a transient of the real clock. The reference's and the
+duty-error block's devices count at the first stage that they move. The stage terms are
+summed in quadrature, and the worst of the four output edges is given.
+
+| Corner | Stage 1 | Stage 2 | Converter | Output buffer | Total, worst edge | 50 ohm sources (not in the total) |
+|---|---|---|---|---|---|---|
+| tt | 656.5 fs | 283.0 fs | 72.4 fs | 39.7 fs | 719.7 fs rms (`outp` falling) | 61.0 fs |
+| ss_cold | 588.1 fs | 235.8 fs | 45.9 fs | 30.0 fs | 636.0 fs rms (`outp` falling) | 54.1 fs |
+
+Stage 1 sets the figure, mostly through its degeneration resistor and tail devices, and
+its term scales with the input edge (about 2.1 V/ns differential here). The converter and
+output buffer terms lean low, because their DC gain limits the noise to their small-signal
+bandwidth at the trip point, which is narrower than that of a real edge. Supply noise and
+noise below 1 MHz, where the duty loop acts, are not included.
 
 ## Plots
 
