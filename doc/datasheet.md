@@ -64,7 +64,8 @@ The whole-circuit figures come from the sign-off run of commit e6b8fe6 (`signoff
 signoff/dcc.toml`, 2026-12-23 from 16:30 UTC, SIGNOFF PASS, faults 3 of 3). The rows of
 the drawn blocks alone come from the sign-off runs of `signoff/dcc_core.toml` and
 `signoff/dcc_outbuf.toml` at 8e61aeb, whose circuits and layouts equal e6b8fe6's (both
-SIGNOFF PASS). The basis column says what was simulated:
+SIGNOFF PASS). The clean-clone CI run of 862bb57 gave every one of these figures again,
+and the jitter estimate below as well. The basis column says what was simulated:
 
 - **extracted**: the drawn core (`dcc_buf` and `dcc_conv`) and the drawn output buffer
   from their extracted netlists with capacitance only, and `dcc_ref` and `dcc_err` from
@@ -184,7 +185,8 @@ The settled duties before and after each step agree within 0.18 point.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 random jitter is an estimate from `.noise`, made by the `jitter` bench at commit 4fbde4d
-(`signoff sim signoff/dcc.toml jitter`, extracted core, loop held open). Each stage is
+(`signoff sim signoff/dcc.toml jitter`, extracted core, loop held open) and again in the
+clean-clone CI run of 862bb57. Each stage is
 biased at its crossing: stage 1 and stage 2 with both inputs at 1.2 V, and the converter
 and output buffer with an input offset that a DC servo sets so that the node sits within
 1 mV of half the supply. The noise of each stage's own devices, integrated from 1 MHz to
