@@ -1,9 +1,8 @@
 # Duty-loop model of one corner: block runs, parameter file, model runs against the step bench
 package require Tcl 8.6
-set measure [file join [file dirname [file dirname [file normalize [info script]]]] measure]
-source [file join $measure wave.tcl]
-source [file join $measure deck.tcl]
-source [file join $measure step.tcl]
+foreach script {wave deck step} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] measure $script.tcl]
+}
 
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
