@@ -11,45 +11,8 @@ units microns
 drc off
 snap internal
 
-# Device sizes from the cell files
-proc read_sizes {files} {
-    set sizes [dict create]
-    foreach file $files {
-        set channel [open $file r]
-        foreach line [split [read $channel] \n] {
-            if {![regexp {^(X\S+)\s} $line -> name]} continue
-            set words [split [regsub -all {\s+} [string trim $line] " "] " "]
-            set entry [dict create]
-            foreach word $words {
-                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                    dict set entry [string tolower $key] $value
-                } elseif {[string match sky130_* $word]} {
-                    dict set entry model $word
-                }
-            }
-            dict set sizes $name $entry
-        }
-        close $channel
-    }
-    return $sizes
-}
+# device sizes from the cell files
 set sizes [read_sizes [list $cells/dcc_buf.spice $cells/dcc_conv.spice]]
-
-proc size {device key} {
-    global sizes
-    if {![dict exists $sizes $device $key]} {
-        error "no $key for $device in the cell files"
-    }
-    return [dict get $sizes $device $key]
-}
-
-# finger width of a device drawn in `parts` equal fingers
-proc finger {device {parts {}}} {
-    if {$parts eq {}} {
-        set parts [size $device nf]
-    }
-    return [expr {[size $device w] / double($parts)}]
-}
 
 # segment length of a resistor drawn in `parts` equal segments
 proc segment {device parts} {
@@ -73,26 +36,6 @@ proc folded {leg} {
 # contacts g0.. {x y}, resistor heads h0.. and feet f0.. {x y}.
 set placed [dict create]
 set drawn [dict create]
-
-proc shapes_of {def} {
-    writeall force $def
-    set channel [open $def.mag r]
-    set layer {}
-    set shapes [dict create]
-    # Magic writes a cell without the magscale line when its grid allows
-    set unit 0.01
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
-            set unit [expr {0.01 * $a / $b}]
-        }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $unit}}]
-        }
-    }
-    close $channel
-    return $shapes
-}
 
 # Place a generated cell with the lower left corner of its box at (x, y).
 # owners: the schematic device of each finger or resistor segment, ~DEVICE for a
@@ -778,16 +721,7 @@ foreach {text x y layer} {
 # ---------------------------------------------------------------------------
 # Every schematic device drawn in full: finger widths (resistor lengths) add up
 
-dict for {device entry} $sizes {
-    if {![dict exists $drawn $device]} {
-        error "$device is not drawn"
-    }
-    set total [tcl::mathop::+ {*}[dict get $drawn $device]]
-    set want [expr {[dict exists $entry w] ? [dict get $entry w] : [dict get $entry l]}]
-    if {abs($total - $want) > 0.002 * $want} {
-        error "$device drawn at $total, cell file says $want"
-    }
-}
+drawn_in_full
 
 select top cell
 lassign [box values] x1 y1 x2 y2

@@ -11,38 +11,8 @@ units microns
 drc off
 snap internal
 
-# Device sizes from the cell file
-proc read_sizes {file} {
-    set sizes [dict create]
-    set channel [open $file r]
-    foreach line [split [read $channel] \n] {
-        if {![regexp {^(X\S+)\s} $line -> name]} continue
-        set entry [dict create]
-        foreach word [split [regsub -all {\s+} [string trim $line] " "] " "] {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set entry [string tolower $key] $value
-            } elseif {[string match sky130_* $word]} {
-                dict set entry model $word
-            }
-        }
-        dict set sizes $name $entry
-    }
-    close $channel
-    return $sizes
-}
-set sizes [read_sizes $cells/dcc_outbuf.spice]
-
-proc size {device key} {
-    global sizes
-    if {![dict exists $sizes $device $key]} {
-        error "no $key for $device in the cell file"
-    }
-    return [dict get $sizes $device $key]
-}
-
-proc finger {device} {
-    return [expr {[size $device w] / double([size $device nf])}]
-}
+# device sizes from the cell file
+set sizes [read_sizes [list $cells/dcc_outbuf.spice]]
 
 # Drawing
 
@@ -50,25 +20,6 @@ proc finger {device} {
 # contact g0 {x y}.
 set placed [dict create]
 set drawn [dict create]
-
-proc shapes_of {def} {
-    writeall force $def
-    set channel [open $def.mag r]
-    set layer {}
-    set shapes [dict create]
-    set unit 0.01
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
-            set unit [expr {0.01 * $a / $b}]
-        }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $unit}}]
-        }
-    }
-    close $channel
-    return $shapes
-}
 
 # One finger of DEVICE with the lower left corner of its box at (x, y)
 proc place {name x y device args} {
@@ -266,16 +217,7 @@ foreach {text x y layer} [list \
 # ---------------------------------------------------------------------------
 # Every schematic device drawn in full: finger widths add up
 
-dict for {device entry} $sizes {
-    if {![dict exists $drawn $device]} {
-        error "$device is not drawn"
-    }
-    set total [tcl::mathop::+ {*}[dict get $drawn $device]]
-    set want [dict get $entry w]
-    if {abs($total - $want) > 0.002 * $want} {
-        error "$device drawn at $total, cell file says $want"
-    }
-}
+drawn_in_full
 
 select top cell
 lassign [box values] x1 y1 x2 y2

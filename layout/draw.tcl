@@ -1,4 +1,64 @@
-# Drawing primitives of the layout scripts: boxes, vias, wires to terminals, rings
+# Drawing primitives of the layout scripts: sizes, boxes, vias, wires, rings
+
+# Device sizes from cell files: a dict of each X line's parameters and model
+proc read_sizes {files} {
+    set sizes [dict create]
+    foreach file $files {
+        set channel [open $file r]
+        foreach line [split [read $channel] \n] {
+            if {![regexp {^(X\S+)\s} $line -> name]} continue
+            set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+            set entry [dict create]
+            foreach word $words {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set entry [string tolower $key] $value
+                } elseif {[string match sky130_* $word]} {
+                    dict set entry model $word
+                }
+            }
+            dict set sizes $name $entry
+        }
+        close $channel
+    }
+    return $sizes
+}
+
+proc size {device key} {
+    global sizes
+    if {![dict exists $sizes $device $key]} {
+        error "no $key for $device in the cell files"
+    }
+    return [dict get $sizes $device $key]
+}
+
+# finger width of a device drawn in `parts` equal fingers
+proc finger {device {parts {}}} {
+    if {$parts eq {}} {
+        set parts [size $device nf]
+    }
+    return [expr {[size $device w] / double($parts)}]
+}
+
+# shapes of a cell written to DEF.mag, in um, by layer
+proc shapes_of {def} {
+    writeall force $def
+    set channel [open $def.mag r]
+    set layer {}
+    set shapes [dict create]
+    # Magic writes a cell without the magscale line when its grid allows
+    set unit 0.01
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / $b}]
+        }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $unit}}]
+        }
+    }
+    close $channel
+    return $shapes
+}
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -51,4 +111,19 @@ proc ring {kind x1 y1 x2 y2} {
     tap $kind $x1 [expr {$y2 - 0.9}] $x2 $y2
     tap $kind $x1 $y1 [expr {$x1 + 0.9}] $y2
     tap $kind [expr {$x2 - 0.9}] $y1 $x2 $y2
+}
+
+# every schematic device drawn in full: finger widths (resistor lengths) add up
+proc drawn_in_full {} {
+    global sizes drawn
+    dict for {device entry} $sizes {
+        if {![dict exists $drawn $device]} {
+            error "$device is not drawn"
+        }
+        set total [tcl::mathop::+ {*}[dict get $drawn $device]]
+        set want [expr {[dict exists $entry w] ? [dict get $entry w] : [dict get $entry l]}]
+        if {abs($total - $want) > 0.002 * $want} {
+            error "$device drawn at $total, cell file says $want"
+        }
+    }
 }

@@ -255,7 +255,8 @@ third of the time (runs at b5ee85e, see Design failures).
 - `layout/`: `dcc_core.tcl` and `dcc_outbuf.tcl`, the Magic scripts that place each of
   the kit's generated devices at written coordinates and draw each wire of the core and
   of the output buffer, reading the sizes from the cell files; `draw.tcl`, the drawing
-  primitives (boxes, vias, wires to terminals, rings) that both scripts source; and
+  primitives (sizes from the cell files, boxes, vias, wires to terminals, rings, the
+  drawn-in-full check) that both scripts source; and
   `boxes.tcl`, which writes a drawn cell's layer boxes for the plots.
 - `benches/`: ngspice decks `clock`, `startup`, `step`, `shift`, `enable`, `buf_loop`,
   `err_offset`, `jitter`, `ref_start`, `ref_loop`, `core_delay` and `outbuf_edges`.
