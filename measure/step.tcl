@@ -49,10 +49,16 @@ proc step_times {deck} {
     return [list [dict get $values step_at] [dict get $values back_at]]
 }
 
+# figures of a record of the step bench, or of the model run with its stimulus: 50 ns
+# settled stretches, held in band for 30 ns at their ends
+proc step_bench_figures {path deck} {
+    return [step_figures $path [step_times $deck] 50e-9 30e-9]
+}
+
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
     set deck [file join [file dirname [file dirname [file normalize [info script]]]] benches step.sp]
     if {[catch {
-        set figures [step_figures [file join $::env(SIGNOFF_DIR) step.dat] [step_times $deck] 50e-9 30e-9]
+        set figures [step_bench_figures [file join $::env(SIGNOFF_DIR) step.dat] $deck]
         foreach name {overshoot_pct settle_ns settled_pct} {
             foreach value [dict get $figures $name] {
                 wave::emit $name $value

@@ -536,7 +536,7 @@ proc characterise::run_step_model {program params record} {
 # step figures of a record: measure/step.tcl with the deck's step times
 proc characterise::step_record {path} {
     variable step_deck
-    return [step_figures $path [step_times $step_deck] 50e-9 30e-9]
+    return [step_bench_figures $path $step_deck]
 }
 
 # largest difference between paired lists, by magnitude, sign kept

@@ -216,13 +216,12 @@ if {[catch {
         # model against transistors: settled duty at the step bench's two input duties, and
         # the duty of each cycle through the step
         set deck [file join [file dirname [info script]] .. benches step.sp]
-        set steps [step_times $deck]
         set levels [deck::values $deck {from_duty to_duty}]
         foreach corner $corners {
             set folder [file join $model spec model $corner]
             set settled {}
             foreach record [list [file join $folder model_step.dat] [file join $folder step step.dat]] name {model transistor} {
-                set figures [step_figures $record $steps 50e-9 30e-9]
+                set figures [step_bench_figures $record $deck]
                 dict set settled $name [dict get $figures settled_pct]
                 write_table [file join $out step_${name}_$corner.dat] [step_cycles $record]
             }
