@@ -128,7 +128,9 @@ patch fails `function_tt`, the start-up patch `ref_startup`, the control-capacit
 `model_pm` (45.7 deg at ss_cold), and the crossed stage-1 finger fails LVS. The
 clean-clone CI run of 862bb57 (`bash .ci/run`, empty HOME, 2026-12-23 17:30 to 17:51 UTC,
 1260 s, exit 0) ended SIGNOFF PASS for all three configurations with 171 tcltest cases
-passed, and gave every figure below again to the last digit. The Architecture budgets
+passed, and gave every figure below again to the last digit; so did the clean-clone CI
+run of 8d06cb7 (18:28 to 18:50 UTC, 1317 s, exit 0) after the layout scripts and the step
+measurement were refactored. The Architecture budgets
 that are not met stand in `signoff/pending`.
 
 | Row | What | Limit | Figure | Status |
@@ -236,6 +238,7 @@ Wall time on this machine (8 cores):
 | `signoff run signoff/dcc_outbuf.toml` | about 15 s | 8e61aeb |
 | `make` (one `clock` run at tt, one condition) | 92 s | cc98585 with the present Makefile |
 | whole CI run (`.ci/run`, empty HOME, clean clone), both drawn blocks, model step, jitter | 1260 s wall, 131.5 CPU-minutes (2.2 CPU-hours) of user time | the CI run of 862bb57, 2026-12-23 17:30 to 17:51 UTC |
+| the same, after the refactoring | 1317 s wall, 138.1 CPU-minutes (2.3 CPU-hours) of user time | the CI run of 8d06cb7, 2026-12-23 18:28 to 18:50 UTC |
 | whole CI run (`.ci/run`, empty HOME, clean clone), redrawn core | 1338 s | the CI run of 23c6ea0, 2026-12-23 11:48 to 12:11 UTC |
 | whole CI run (`.ci/run`, empty HOME, clean clone) | 1346 s | the CI run of d3882a8, 2026-12-23 04:37 to 05:00 UTC |
 | whole CI run before the model bench | 1202 s | the CI run of 9c746f6, 2026-12-23 03:05 to 03:25 UTC |
