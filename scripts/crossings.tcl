@@ -1,7 +1,7 @@
 # Runs the short benches once at every crossing corner; results go to build/crossings.txt
 # Corners run side by side, each in its own output folder, its benches one after another.
-set corners {ss_hot ff_hot_low ss_cold_rlow ff_hot_rhigh sf fs}
-set benches {ref_start shift clock}
+set corners {ss_hot ff_hot_low ss_cold_rlow ff_hot_rhigh sf fs sf_cold fs_cold sf_hot fs_hot}
+set benches {ref_start shift clock core_delay}
 file mkdir build
 
 proc corner_script {corner benches} {
