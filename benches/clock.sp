@@ -7,13 +7,16 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * CML input, 1.2 V common mode, 400 mV p-p a side, through 50 ohm
-vsp sp 0 pulse(1.0 1.4 1n {edge} {edge} {width} {period})
-vsn sn 0 pulse(1.4 1.0 1n {edge} {edge} {width} {period})
+* The dc value, 1.2 V, serves only the control window's sweep: the transient starts from
+* the pulses' first level.
+vsp sp 0 dc 1.2 pulse(1.0 1.4 1n {edge} {edge} {width} {period})
+vsn sn 0 dc 1.2 pulse(1.4 1.0 1n {edge} {edge} {width} {period})
 rsp sp inp 50
 rsn sn inn 50
 
-* enable: low while the averagers charge
-ven en 0 pwl(0 0 100n 0 100.2n {en*vdd})
+* enable: low while the averagers charge; high in the control window's sweep, so that
+* the tie to vfix stays open there
+ven en 0 dc {vdd} pwl(0 0 100n 0 100.2n {en*vdd})
 
 .include cells/dcc.spice
 xdut vdd 0 inp inn en outp outn dcc
@@ -30,6 +33,16 @@ rt2_b xdut.xcore.xbuf_t2 0 1e12
 bot ot 0 v=v(xdut.xcore.xbuf.ot)+v(xdut.xcore.xbuf_ot)
 bt1a t1a 0 v=v(xdut.xcore.xbuf.t1a)+v(xdut.xcore.xbuf_t1a)
 bt2 t2 0 v=v(xdut.xcore.xbuf.t2)+v(xdut.xcore.xbuf_t2)
+rs1p_a xdut.xcore.xbuf.s1p 0 1e12
+rs1p_b xdut.xcore.xbuf_s1p 0 1e12
+rs1n_a xdut.xcore.xbuf.s1n 0 1e12
+rs1n_b xdut.xcore.xbuf_s1n 0 1e12
+bphase phase 0 v=v(xdut.xcore.xbuf.s1p)+v(xdut.xcore.xbuf_s1p)-v(xdut.xcore.xbuf.s1n)-v(xdut.xcore.xbuf_s1n)
+
+* control window: after the transient, vctl is forced through 1 mOhm, past the duty OTA,
+* and swept with the input balanced
+vforce force 0 0
+rforce force xdut.vctl 1e12
 
 * four inv_4 on each output
 xlp1 outp 0 0 vload vload yp1 sky130_fd_sc_hd__inv_4
@@ -60,5 +73,12 @@ let tail_rep_ota = v(ot)
 let tail_stage1 = v(t1a)
 let tail_stage2 = v(t2)
 wrdata clock.dat inp inn outp outn vsup isup info_vctl info_vfix tail_err_ota tail_rep_ota tail_stage1 tail_stage2
+
+let top = vsup[0]
+alter rforce = 1e-3
+dc vforce 0 $&top 5m
+let control = v(xdut.vctl)
+let shift = v(phase)
+wrdata window.dat control shift
 .endc
 .end

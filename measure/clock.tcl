@@ -33,13 +33,19 @@ proc clock_figures {path window} {
     # duty error common to both outputs, which the loop cannot see
     wave::emit common_pct [expr {[tcl::mathop::+ {*}$duties] / 2.0 - 50.0}]
 
-    # delay from the input's zero crossing, both edges of both outputs
+    # delay from the input's zero crossing, both edges of both outputs, and their mean,
+    # which moves with the pulse's centre
     set sense [dict create outp 1 outn -1]
+    set all {}
     foreach name $switching {
         set values [dict get $outputs $name]
         foreach delay [wave::delays $times $differential 0.0 $values $half [dict get $sense $name] $from $to] {
             wave::emit tpd_ps [expr {$delay * 1e12}]
+            lappend all $delay
         }
+    }
+    if {[llength $all]} {
+        wave::emit centre_ps [expr {[wave::mean $all] * 1e12}]
     }
 
     # 20-80 % edges
@@ -61,19 +67,79 @@ proc clock_figures {path window} {
     wave::emit idd_ma [expr {1e3 * [wave::average $times [wave::column $data isup] $start $stop]}]
 
     # informative: control voltages and the lowest tail voltages
+    set settled [dict create]
     foreach name [dict keys $data] {
         if {[string match info_* $name]} {
             set value [wave::average $times [dict get $data $name] $start $stop]
+            dict set settled [string range $name 5 end] $value
             wave::emit [string range $name 5 end]_v $value
         } elseif {[string match tail_* $name]} {
             lassign [wave::extremes $times [dict get $data $name] $from $to] low
             wave::emit ${name}_min_v $low
         }
     }
+    return $settled
+}
+
+# Control window: where phase A's DC shift moves at least half as fast with vctl as at its
+# steepest, from the balanced sweep in window.dat; its edges and the settled vctl's distance
+# to the nearer one
+proc window_figures {path control} {
+    set data [wave::read $path]
+    lassign [control_window [wave::column $data control] [wave::column $data shift]] low high
+    wave::emit window_low_v $low
+    wave::emit window_high_v $high
+    wave::emit reserve_mv [expr {1e3 * min($control - $low, $high - $control)}]
+}
+
+# edges of the window of a sweep of phase shift against control: slope by central
+# differences, each edge interpolated where the slope falls through half its peak
+proc control_window {controls shifts} {
+    set count [llength $controls]
+    if {$count < 5} {
+        error "window: a sweep of $count points"
+    }
+    set slopes {}
+    for {set i 1} {$i < $count - 1} {incr i} {
+        set dx [expr {[lindex $controls $i+1] - [lindex $controls $i-1]}]
+        lappend slopes [expr {abs([lindex $shifts $i+1] - [lindex $shifts $i-1]) / $dx}]
+    }
+    set inner [lrange $controls 1 end-1]
+    set peak 0.0
+    set top 0
+    foreach slope $slopes index [lsearch -all $slopes *] {
+        if {$slope > $peak} {
+            set peak $slope
+            set top $index
+        }
+    }
+    set half [expr {$peak / 2.0}]
+    set edges {}
+    foreach step {-1 1} {
+        set edge {}
+        for {set i $top} {$i + $step >= 0 && $i + $step < [llength $slopes]} {incr i $step} {
+            set a [lindex $slopes $i]
+            set b [lindex $slopes $i+$step]
+            if {$b < $half} {
+                set xa [lindex $inner $i]
+                set xb [lindex $inner $i+$step]
+                set edge [expr {$xa + ($xb - $xa) * ($a - $half) / ($a - $b)}]
+                break
+            }
+        }
+        if {$edge eq {}} {
+            error "window: the slope stays above half its peak to the sweep's end"
+        }
+        lappend edges $edge
+    }
+    return $edges
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
-    if {[catch {clock_figures [file join $::env(SIGNOFF_DIR) clock.dat] 50e-9} message]} {
+    if {[catch {
+        set settled [clock_figures [file join $::env(SIGNOFF_DIR) clock.dat] 50e-9]
+        window_figures [file join $::env(SIGNOFF_DIR) window.dat] [dict get $settled vctl]
+    } message]} {
         puts stderr "clock: $message"
         exit 1
     }

@@ -356,7 +356,7 @@ test clock-record {the clock post script reads a known record} -setup {
     lmap line $lines {regsub {(\d+\.\d{1})\d*} $line {\1}}
 } -cleanup {
     removeDirectory clock_case
-} -result {{duty_pct = 51} {swing_pct = 100} {duty_pct = 50} {swing_pct = 100} {common_pct = 0.5} {tpd_ps = 200} {tpd_ps = 220} {tpd_ps = 220} {tpd_ps = 220} {trf_ps = 60} {trf_ps = 60} {trf_ps = 60} {trf_ps = 60} {idd_ma = 2.5} {vctl_v = 1.8} {tail_s1_min_v = 1.8}}
+} -result {{duty_pct = 51} {swing_pct = 100} {duty_pct = 50} {swing_pct = 100} {common_pct = 0.5} {tpd_ps = 200} {tpd_ps = 220} {tpd_ps = 220} {tpd_ps = 220} {centre_ps = 215} {trf_ps = 60} {trf_ps = 60} {trf_ps = 60} {trf_ps = 60} {idd_ma = 2.5} {vctl_v = 1.8} {tail_s1_min_v = 1.8}}
 
 test clock-stuck {a stuck output reads 100 % and gives no delay} -setup {
     set folder [makeDirectory stuck_case]
@@ -645,5 +645,58 @@ test core-stages-lead {a stage that crosses before its cause reads a negative de
 } -cleanup {
     removeFile core_stages_lead.dat
 } -result {{-20.0 -10.0} {110.0 114.0}}
+
+# control window of the clock bench's balanced sweep
+proc tanh_sweep {centre width amplitude} {
+    set controls {}
+    set shifts {}
+    for {set i 0} {$i <= 360} {incr i} {
+        set v [expr {$i * 0.005}]
+        lappend controls $v
+        lappend shifts [expr {-$amplitude * tanh(($v - $centre) / $width)}]
+    }
+    return [list $controls $shifts]
+}
+
+test window-known {a tanh shift has its half-slope edges acosh(sqrt 2) widths from its centre} -body {
+    lassign [tanh_sweep 0.9 0.05 0.22] controls shifts
+    set spread [expr {0.05 * log(sqrt(2.0) + 1.0)}]
+    lassign [control_window $controls $shifts] low high
+    list [expr {abs($low - (0.9 - $spread)) < 1e-3}] [expr {abs($high - (0.9 + $spread)) < 1e-3}]
+} -result {1 1}
+
+test window-sign {a shift rising with vctl gives the same edges} -body {
+    lassign [tanh_sweep 0.9 0.05 -0.22] controls shifts
+    lassign [control_window $controls $shifts] low high
+    format "%.3f %.3f" $low $high
+} -result {0.856 0.944}
+
+test window-open {a shift still steep at the sweep's end fails} -body {
+    lassign [tanh_sweep 1.79 0.05 0.22] controls shifts
+    control_window $controls $shifts
+} -returnCodes error -match glob -result {window: the slope stays above half its peak*}
+
+test window-linear {a straight line has no edge} -body {
+    control_window {0 0.1 0.2 0.3 0.4 0.5} {0 0.1 0.2 0.3 0.4 0.5}
+} -returnCodes error -match glob -result {window: the slope stays above half*}
+
+test window-short {a sweep of a few points fails} -body {
+    control_window {0 0.1 0.2} {0 0.1 0.2}
+} -returnCodes error -result {window: a sweep of 3 points}
+
+test window-reserve {the settled vctl's distance to the nearer edge} -setup {
+    lassign [tanh_sweep 0.9 0.05 0.22] controls shifts
+    set path [makeFile {} window_known.dat]
+    set channel [open $path w]
+    puts $channel "v-sweep control shift"
+    foreach v $controls s $shifts {
+        puts $channel "$v $v $s"
+    }
+    close $channel
+} -body {
+    lindex [figures_capture window_figures $path 0.92] end
+} -cleanup {
+    removeFile window_known.dat
+} -result {reserve_mv = 24.2658}
 
 cleanupTests
