@@ -11,9 +11,12 @@ J ?= 8
 
 all: clock
 
-# whole circuit at the typical corner, one condition, figures printed
+# Whole circuit at the typical corner, one condition: the figures of that run alone. The
+# rows that signoff sim judges from it are left out, since some of them ask other
+# conditions (800 MHz, en low); the full log stays in build/clock.log.
 clock: layout
-	$(SIM) clock --corner tt --samples 0 --at din=50 --at fin=5e8 --at en=1 -j $(J)
+	@$(SIM) clock --corner tt --samples 0 --at din=50 --at fin=5e8 --at en=1 -j $(J) --out build/clock > build/clock.log 2>&1 || { cat build/clock.log; exit 1; }
+	@grep '^clock ' build/clock.log | sed -e 's/: /:\n  /' -e 's/, /\n  /g'
 
 unit:
 	tclsh tests/all.tcl

@@ -51,20 +51,22 @@ inputs shorted and `vctl` is tied to `vfix`, so the outputs run at the loop-open
 strays further from 50 % than the loop-open cycles did (project row `enable_closing`).
 
 To simulate the IP in a deck of your own, include the kit's models and the cells, and put
-the kit's start-up file beside the deck as `.spiceinit`
-(`cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit`), because the models need
-`ngbehavior=hsa`. ngspice reads the paths as written, so spell out `PDK_ROOT` (here
-`/opt/pdk`) and the path of this repository:
+the kit's start-up file beside the deck as `.spiceinit`, because the models need
+`ngbehavior=hsa`. ngspice reads the paths in a deck as written, so the shell below writes
+them from two variables, the kit's `PDK_ROOT` and `DCC`, the path of this clone:
 
-```spice
+```sh
+DCC=$HOME/vernier-duty    # the path of this clone: set it to yours
+cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit
+cat > dcc_tt.sp <<EOF
 * dcc at tt, plain ngspice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include vernier-duty/cells/dcc_ref.spice
-.include vernier-duty/cells/dcc_core.spice
-.include vernier-duty/cells/dcc_outbuf.spice
-.include vernier-duty/cells/dcc_err.spice
-.include vernier-duty/cells/dcc.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $DCC/cells/dcc_ref.spice
+.include $DCC/cells/dcc_core.spice
+.include $DCC/cells/dcc_outbuf.spice
+.include $DCC/cells/dcc_err.spice
+.include $DCC/cells/dcc.spice
 .temp 27
 
 vdd vdd 0 1.8
@@ -82,6 +84,7 @@ xlp outp 0 0 vload vload yp sky130_fd_sc_hd__inv_4
 xln outn 0 0 vload vload yn sky130_fd_sc_hd__inv_4
 
 .control
+set num_threads=1
 tran 10p 700n 600n 20p
 meas tran rise1 when v(outp)=0.9 rise=1 td=650n
 meas tran rise2 when v(outp)=0.9 rise=2 td=650n
@@ -94,6 +97,8 @@ let duty = 100 * (fall1 - rise1) / (rise2 - rise1)
 print duty
 .endc
 .end
+EOF
+ngspice -b dcc_tt.sp
 ```
 
 `cells/dcc_core.spice` is the schematic of the core. For the drawn blocks, run `make
