@@ -738,3 +738,26 @@ leaves that description (the cause was not isolated further). The step rows
 ``model_step_overshoot`` and ``model_step_settle`` catch the difference (-24.8 points and
 -71 %). The fault itself still aims at ``model_pm``: in the sign-off run of e6b8fe6 it
 fails at ss_cold (45.7 deg), and the other two corners read up to 55.0 deg.
+
+Correction window without reserve at 1.62 V
+-------------------------------------------
+The ``clock`` bench now sweeps ``vctl`` after its transient with the input balanced and
+gives the control window as the span where phase A's DC shift moves at least half as fast
+per volt as at its steepest. On the design before the window change (one wide lvt load on
+each phase, ``signoff sim`` of ``clock`` at acbadb0 on the extracted core) the window was
+1.133 to 1.328 V at tt, 0.785 to 0.933 V at ss_cold and 1.478 to 1.734 V at ff_hot. The
+settled ``vctl`` sat outside it at every input duty from 40 to 60 % but 50 and 55 % at tt:
+
+=========  ===========  ===========  ===========  ===========
+corner     din 40 (V)   din 45 (V)   din 55 (V)   din 60 (V)
+=========  ===========  ===========  ===========  ===========
+tt         1.111        1.162        --           1.414
+ss_cold    0.764        --           0.927        1.084
+ff_hot     1.460        --           --           1.739
+=========  ===========  ===========  ===========  ===========
+
+At ss_cold and input duty 55 % the settled ``vctl`` was 6 mV inside the upper edge. Input
+duty 60 % was not pulled in at ss_cold (48.05 to 52.51 %) or ff_hot (49.49 to 51.69 %),
+and 40 % was, at every corner. The window is narrow because the wide lvt load goes from
+cut-off to carrying most of the tail current within about 150 mV of ``vctl``, and
+``vfix``, centred on A's drop, put the settled point near its upper edge.
