@@ -85,18 +85,20 @@ XRF vfix_ota vfix vss sky130_fd_pr__res_high_po_1p41 l=1.41
 XM26 vss vfix vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * stage 2: restoring CML stage into the converter
-* W = 3 um: half the gate load on s1p/s1n of the 6 um pair, 11 ps less in stage 1 at
-* ss_cold, and the stage still steers fully at the stage-1 swing
+* W = 3 um: half the gate load of a 6 um pair on s1p/s1n, and the stage still steers fully
+* at the stage-1 swing
 XM14 on s1p t2 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM15 op s1n t2 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 30 units, 300 uA, into loads of two thirds the earlier ones: the same swing, 8 ps faster
-* into the converter's wider pair
+* 30 units on ns1, three times a stage-1 side, into loads of about a third of stage 1's: the
+* same swing on the converter's gates
 XM16 t2 ns1 vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-* Common level shift: the tail current through it lowers op/on by about 0.2 V, so the
-* converter pair keeps its V_DS at 1.62 V. The drop follows the tail current, which the
-* swing replica sets along with the swing, so it tracks supply and corner. Shorter leaves
-* the converter pair short of V_DS at ss_cold, longer its tail under 0.2 V.
-XRT vdd top2 vss sky130_fd_pr__res_high_po_1p41 l=2.6
+* Common level shift: the tail current through it puts top2 0.28, 0.31 and 0.36 V under
+* vdd at ss_cold, tt and ff_hot (core_delay deck at balance, schematic), so the converter
+* pair keeps its V_DS at 1.62 V. The drop follows the swing replica's current, not the
+* converter's V_GS and V_SG: at 2.85 um the converter's tail sits at 0.21 V at ss_cold (same
+* deck), and the pair keeps only 22 mV over V_dsat at sf, 1.62 V, -40 C (core_delay,
+* extracted).
+XRT vdd top2 vss sky130_fd_pr__res_high_po_1p41 l=2.85
 XRL3 top2 op vss sky130_fd_pr__res_high_po_0p69 l=2.8
 XRL4 top2 on vss sky130_fd_pr__res_high_po_0p69 l=2.8
 
