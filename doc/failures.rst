@@ -761,3 +761,53 @@ duty 60 % was not pulled in at ss_cold (48.05 to 52.51 %) or ff_hot (49.49 to 51
 and 40 % was, at every corner. The window is narrow because the wide lvt load goes from
 cut-off to carrying most of the tail current within about 150 mV of ``vctl``, and
 ``vfix``, centred on A's drop, put the settled point near its upper edge.
+
+Converter pair near triode at sf, 1.62 V, -40 C
+-----------------------------------------------
+At sf, 1.62 V, -40 C the converter pair kept 9 mV of V_DS - V_dsat at balance and
+``core_delay`` read 316 ps (``signoff sim`` of ``core_delay`` on the extracted core at
+15bfaa6, crossing ``sf_cold``). The stage-2 drop is the same at ss and sf, but the lvt
+pair's V_GS is 78 mV lower at sf (0.787 against 0.865 V), so the pair's tail sits at
+0.31 V there against 0.22 V at ss_cold while ``x`` stays near 0.43 V. A fixed drop above
+stage 2 cannot hold both the 0.2 V tail at ss_cold and 50 mV of headroom at sf_cold.
+Lengthening the level-shift resistor from 2.6 to 2.85 um gave 22 mV at sf_cold, with the
+converter's tail at 0.21 V at ss_cold and no change in delay (``core_delay``, extracted, at
+eabcace). Attempts recorded on the way, each on the extracted core unless marked:
+
+- Diode loads of 9.6 or 10.8 um raised ``x`` by 39 to 54 mV on the schematic, but fingers
+  over 4.2 um do not fit the converter's PMOS row inside its n-well ring.
+- Diode and feed at 8.4 um with 2.5 um cross-coupled loads and a 2.8 um level shift gave
+  57 mV at sf_cold, but ``core_delay`` read 331.6 ps at ss_cold and 348.7 ps at sf_cold:
+  wider cross-coupled loads pull current from the active diode through the clamp.
+- A 40-unit tail with 8.4 um diodes and a 2.95 um level shift gave 56 mV, 301.7 ps at
+  ss_cold (over the row), 330.3 ps at sf_cold and -45 ps of skew at ff_hot.
+- A 42-unit tail, 8.4 um diodes and feeds, 16.8 um pull-ups, 4.2/2.4 inverters and a
+  3.0 um level shift held at least 51 mV at all seven corners and 297.4 ps at ss_cold, but
+  ``common_duty`` read 0.728 point at ff_hot, input duty 55 %, over the row.
+- A 16 um pair (schematic) gains about 21 mV net, and needs the pair's cells redrawn.
+
+The fix needs a drop that follows the pair's V_GS (a servo from a replica of the
+converter's half-circuit), or ``x`` held at 0.45 V or more at sf_cold.
+
+Converter rise-fall skew across process
+---------------------------------------
+The skew at the converter output is +24 to +27 ps at ss_cold, +3 to +8 ps at tt, -21 to
+-17 ps at ff_hot, +58 to +71 ps at sf_cold and -33 to -29 ps at fs_hot (``core_delay``,
+extracted, at eabcace). It splits into the ``p`` stage (fall less rise: +1 to +6 ps at
+ss_cold, -24 at ff_hot, +14 to +20 at sf_cold, -24 at fs_hot) and the output inverter
+(rise less fall: +19 to +22, +4, +45 and -9 ps). With an NMOS pair into PMOS diodes, a
+rising output ends in a PMOS step and a falling one in an NMOS step, so sizes alone move
+the skew from one corner to another:
+
+- A 7.6 um pull-down brought sf_cold to +28 to +35 ps and ``core_delay`` there to 310 ps,
+  but gave -70 ps at ff_hot and -76 ps at fs_hot.
+- Driving ``op``/``on`` also straight from the mirrors (a PMOS on ``x`` and an NMOS on the
+  other side's mirror net beside each inverter, added to an extracted netlist by hand)
+  took 20 to 27 ps off the delay, but the skew still spread from +45 to +57 ps at sf_cold
+  to -20 to -16 ps at fs_hot.
+- The pull-up, pull-down and inverter ratios of the headroom attempts above moved the
+  common duty error at ff_hot over the row.
+
+The difference ``p - p_bar`` is symmetric, since each of its edges is one direct rise
+and one two-mirror fall. An output stage that switches where ``p`` crosses ``p_bar``,
+rather than at an inverter's threshold, is the next change to try; it was not drawn.
