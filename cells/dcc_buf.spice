@@ -8,8 +8,7 @@ XM2 s1p inn t1b vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 
 XRS t1a t1b vss sky130_fd_pr__res_high_po_0p69 l=10
 * About 17 fF across the degeneration lifts the gain at the edge, so stage 1 keeps pace with
 * the input, and the core meets its delay at ss_cold. Each fF also steepens the edge that
-* vctl shifts, so K_d falls: 25 fF moved the settled vctl at ss_cold, input duty 55 %,
-* 20 mV nearer the window edge.
+* vctl shifts, so K_d falls.
 XCS t1b t1a sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
 * 10 units each: 100 uA a side
 XM3 t1a ns1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -18,11 +17,16 @@ XM4 t1b ns1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.1
 * stage-1 loads: res_high_po, each with a parallel pfet_01v8_lvt
 XRL1 vdd s1p vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XRL2 vdd s1n vss sky130_fd_pr__res_high_po_0p69 l=9.5
-* Phase A load on vctl, phase B on vfix, same size. W/L = 68 keeps R_on under R/20, so
-* phase A's span stays above 0.43 V at 1.62 V. L = 0.5 um because the shorter device
-* leaks enough at 105 C, with vctl 60 mV under vdd, to take 40 mV off the span.
-XM5 s1p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=34 L=0.5 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
-XM6 s1n vfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=34 L=0.5 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
+* Phase loads, A on vctl and B on vfix, the same on both phases: a narrow lvt device for
+* the upper part of vctl's window and a standard-threshold one that turns on about 0.45 V
+* lower and takes the drop down for the span. The shift per volt of vctl stays above half
+* its peak from 0.38 to 0.90 V at ss_cold and from 0.62 to 1.29 V at tt (DC sweep of vctl
+* with the input balanced, drawn core). A wider lvt device narrows the window; a narrower
+* standard one shortens the span at 1.62 V.
+XM5 s1p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+XM30 s1p vctl vdd vdd sky130_fd_pr__pfet_01v8 W=22 L=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
+XM6 s1n vfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+XM31 s1n vfix vdd vdd sky130_fd_pr__pfet_01v8 W=22 L=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
 
 * Input common mode for the replicas. Each replica keeps a copy of the input device, so
 * its tail sits at the stage-1 tail voltage and carries the same current per unit.
@@ -52,20 +56,22 @@ XRN ns1_ota ns1 vss sky130_fd_pr__res_high_po_1p41 l=1.41
 * loop compensation on ns1
 XM13 vss ns1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* phase-B replica: 4R with one finger of the load on vfix, at I/4
+* phase-B replica: 4R with one finger of each phase load on vfix, at I/4
 XRB1 vdd rb1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XRB4 rb3 bfix vss sky130_fd_pr__res_high_po_0p69 l=9.5
-XM17 bfix vfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.5 L=0.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XM17 bfix vfix vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM32 bfix vfix vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=0.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XM28 bfix cm bt vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM18 bt ns1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Middle of phase A's span at I/4: 2R with two load fingers fully on, then 2R. The
+* Middle of phase A's span at I/4: 2R with two fingers of each load fully on, then 2R. The
 * drop is (I*R + I*(R || R_on))/2 without a divider loading either replica.
 XRM1 vdd rm1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XRM2 rm1 mtop vss sky130_fd_pr__res_high_po_0p69 l=9.5
-XM19 mtop vss vdd vdd sky130_fd_pr__pfet_01v8_lvt W=17 L=0.5 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
+XM19 mtop vss vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+XM33 mtop vss vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
 XRM3 mtop rm3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XRM4 rm3 mid vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XM29 mid cm mt vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

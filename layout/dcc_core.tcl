@@ -190,6 +190,13 @@ proc li_drop {spec y} {
     rect li [expr {$x - 0.085}] [expr {min($y, $end)}] [expr {$x + 0.085}] [expr {max($y, $end)}]
 }
 
+# metal1 from the top of a strip to the bottom of the strip above it
+proc join_strips {lower upper} {
+    lassign [term $lower] x - top
+    lassign [term $upper] - bottom
+    rect metal1 [expr {$x - 0.1}] [expr {$top - 0.1}] [expr {$x + 0.1}] [expr {$bottom + 0.1}]
+}
+
 # a dummy's gate contact and both strips on one piece of metal1
 proc tie_dummy {name} {
     lassign [term $name.s0] x0 y1 y2
@@ -262,9 +269,12 @@ place load_b 12.56 22.0 {XRL2 XRL2} l [leg XRL2] snake 1
 place loads2 16.0 22.0 {XRL3 XRL4} l [size XRL3 l]
 place level_shift 18.7 21.7 XRT l [size XRT l]
 
-# phase loads between dummies, ABBA by finger pairs; replica loads beside them
+# phase loads between dummies, ABBA by finger pairs; replica loads beside them; the
+# standard-threshold devices in a row above, strip over strip
 place phase_loads 7.8 34.3 {~XM5 XM5 XM5 XM6 XM6 XM6 XM6 XM5 XM5 ~XM5} w [finger XM5] topc 0 botc 1
 place replica_loads 3.8 34.3 {XM17 XM19 XM19} w [finger XM17] topc 0 botc 1
+place phase_loads_std 7.8 36.5 {~XM30 XM30 XM30 XM31 XM31 XM31 XM31 XM30 XM30 ~XM30} w [finger XM30] topc 1 botc 0
+place replica_loads_std 3.8 36.5 {XM32 XM33 XM33} w [finger XM32] topc 1 botc 0
 
 # OTA mirrors, common-centroid
 place swing_mirror 17.5 34.3 {XM10 XM11 XM11 XM10} w [finger XM10 2] topc 0 botc 1
@@ -451,14 +461,26 @@ wire 35.9 {phase_loads.s4 phase_loads.s6} 13.3
 riser 11.0 19.4 22.6 35.3
 riser 13.3 18.4 20.45 22.6 35.9
 
-# phase loads: vctl and vfix gates, supply strips up to the ring, dummies on vdd
+# phase loads: vctl and vfix gates, dummies on vdd
 wire 33.9 {phase_loads.g1 phase_loads.g2 phase_loads.g7 phase_loads.g8} 0
 wire 34.48 {replica_loads.g0 phase_loads.g3 phase_loads.g4 phase_loads.g5 phase_loads.g6} 7.2
-foreach i {0 1 3 5 7 9 10} {
-    drop phase_loads.s$i 44.3
-}
 rect metal1 8.01 34.365 8.65 35.1
 rect metal1 15.5 34.365 16.14 35.1
+
+# Standard-threshold row: every strip joins the lvt strip under it. Its gate contacts
+# on top leave no room for a supply strip up to the ring, so both rows take vdd on
+# metal2 from the ring's left side.
+for {set i 0} {$i <= 10} {incr i} {
+    join_strips phase_loads.s$i phase_loads_std.s$i
+}
+wire 39.5 {phase_loads_std.s0 phase_loads_std.s1 phase_loads_std.s3 phase_loads_std.s5 phase_loads_std.s7 \
+    phase_loads_std.s9 phase_loads_std.s10 replica_loads_std.s1 replica_loads_std.s3} 2.1
+via1 2.1 39.5
+wire 43.0 {phase_loads_std.g1 phase_loads_std.g2 phase_loads_std.g7 phase_loads_std.g8} 9.0
+riser 9.0 33.9 43.0
+wire 42.4 {replica_loads_std.g0 phase_loads_std.g3 phase_loads_std.g4 phase_loads_std.g5 phase_loads_std.g6}
+rect metal1 8.01 41.95 8.65 42.745
+rect metal1 15.5 41.95 16.14 42.745
 
 # ---------------------------------------------------------------------------
 # Stage 2
@@ -575,8 +597,8 @@ wire 21.45 {input_bfix.g0 input_mid.g0 input_swing.g0} 2.7
 wire 16.3 input_bfix.s1 3.4
 wire 16.8 input_mid.s1 4.1
 wire 17.3 input_swing.s1 5.3
-wire 38.0 replica_loads.s0 3.4
-wire 38.0 replica_loads.s2 6.2
+wire 38.0 replica_loads_std.s0 3.4
+wire 38.0 replica_loads_std.s2 6.2
 riser 1.3 20.95 46.4
 riser 2.7 21.45 45.9
 riser 3.4 16.3 38.0 47.4
@@ -585,12 +607,14 @@ riser 5.3 17.3 46.9
 riser 6.2 38.0 48.4
 riser 0.6 20.45 48.9
 
-# replica loads: vdd up to the ring, the always-on pair's gates on vss
-foreach i {1 3} {
-    drop replica_loads.s$i 44.3
-}
+# replica loads: vdd with the phase loads, the always-on pair's gates on vss
 wire 33.4 {replica_loads.g1 replica_loads.g2} 0.45
 via1 0.45 33.4
+for {set i 0} {$i <= 3} {incr i} {
+    join_strips replica_loads.s$i replica_loads_std.s$i
+}
+wire 43.0 {replica_loads_std.g1 replica_loads_std.g2} 0.45
+via1 0.45 43.0
 
 # vfix: phase-B loads, replica load, capacitor, link; pin at the left edge
 riser 7.2 34.48 42.4
