@@ -16,7 +16,7 @@ XM2 vctl vn tb vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=
 * Degeneration holds Gm at 11 to 13 uS over corners. The step records on the extracted
 * core give K_d of 0.8 to 1.7 /V, so the crossover sits at 2 to 3.5 MHz with 2.5 pF on vctl.
 * At l = 90 the largest K_d put it near 5 MHz, with 16 % duty overshoot at ss_cold.
-XRS ta tb vss sky130_fd_pr__res_high_po_0p35 l=140
+XRS ta tb vss sky130_fd_pr__res_high_po_0p35 l=70
 * long, wide mirror: output resistance sets the DC gain. W/L = 16 lowers its Vsg, which
 * lifts the gain at the top of vctl at ff_hot (1.64 V, input duty 55 %) from 4 to 6, and
 * the larger area lowers the mirror's share of the offset.
