@@ -811,3 +811,36 @@ the skew from one corner to another:
 The difference ``p - p_bar`` is symmetric, since each of its edges is one direct rise
 and one two-mirror fall. An output stage that switches where ``p`` crosses ``p_bar``,
 rather than at an inverter's threshold, is the next change to try; it was not drawn.
+
+Composite phase loads for a wider window
+----------------------------------------
+One lvt load, resized from W = 6 to 136 um at L = 0.5, 1 and 2 um (DC sweeps of the
+schematic at ss_cold), always held about +0.10 to -0.155 V of phase-A shift inside its
+window, while the settled points need +0.107 V at input duty 45 % and -0.142 V at 55 %.
+One side always kept under 30 mV of ``vctl`` and the other none; a longer L only moved the
+window down. Each phase load is now a narrow lvt device (W = 6 um) beside a
+standard-threshold one (W = 22 um), both L = 0.5 um, with the centring replicas scaled
+alike. The lvt device carries the upper part of the window and the standard one, which
+turns on about 0.45 V lower, takes the drop down for the span. The window grew to 0.38 to
+0.90 V at ss_cold, 0.62 to 1.29 V at tt and 0.90 to 1.62 V at ff_hot (``clock``, extracted,
+at 6690d54), and ``vfix`` sits within 30 mV of its middle without a change to the
+centring target.
+
+The shift per volt at the settled points fell from about 1.1 to 1.3 V/V to 0.5 to
+0.75 V/V, so K_d roughly halved. The duty loop then no longer settled inside the step
+bench's 300 ns stretches (51.96 % at 680 to 700 ns at tt, also on the schematic), and
+``step`` failed at every corner. Halving the duty OTA's degeneration (``XRS`` from l = 140
+to 70 um) doubles its Gm and brings the crossover back: overshoot 0.08 to 1.26 % and
+settling within 202.6 ns (``signoff sim`` of ``step`` at 34bf583, three corners). A
+narrower window (lvt W = 9 to 12 um) restored only about 30 % of K_d and left input duty
+45 % 18 to 26 mV from the lower edge.
+
+At fs, 1.62 V, -40 C the window reads 0.714 to 1.160 V (``make crossings`` at 11f0e07):
+with the PMOS fast the two devices' shares of the slope part, the half-peak edge stops in
+the dip between them, and ``vctl`` at input duty 45 % sits 19 mV inside it. At sf,
+1.62 V, -40 C the settled ``vctl`` at 55 % is 33 mV inside the upper edge. Input duty 60 %
+needs about -0.28 V of shift at ss_cold where load A's cut-off gives -0.21 V with phase B
+at mid-span, so ``reach`` fails there; lowering B's drop would take the positive
+``shift_range`` from 211 to about 190 mV. The centre shift between input duty 45 and 55 %
+fell at tt (15.9 to 15.1 ps) and ff_hot (11.5 to 7.4 ps) but rose at ss_cold (19.4 to
+21.1 ps), so load A does not yet act as a current into the node.
