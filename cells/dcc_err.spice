@@ -1,30 +1,33 @@
 * Duty-error amplifier: output averagers, OTA onto the phase-A load gate
 .subckt dcc_err vdd vss outp outn en nb vctl vfix
 
-* averagers: 36 kOhm into 100 fF and the pair's gates, tau 8.5 to 12 ns over corners
+* averagers: 36 kOhm into 100 fF and the pair's gates, tau 9.0 to 12.5 ns over corners
+* (model bench, sign-off run of 11f0e07)
 XRA1 outp vp vss sky130_fd_pr__res_high_po_0p35 l=33
 XRA2 outn vn vss sky130_fd_pr__res_high_po_0p35 l=33
 XCA1 vp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCA2 vn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * OTA: vctl follows vp, so a long outp high time raises vctl and weakens load A
-* lvt pair in weak inversion, W/L = 32: its sources sit 0.26 V up at ss_cold with the
-* inputs at vdd/2. W/L = 16 left 0.23 V, and each source follows the 80 mV averager
-* ripple of its own gate through the degeneration.
+* lvt pair in weak inversion, W/L = 32: its sources stay 0.226 V up or more at ss_cold
+* (clock, sign-off run of 11f0e07). Each source follows the averager ripple of its own
+* gate through the degeneration.
 XM1 od vp ta vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XM2 vctl vn tb vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-* Degeneration holds Gm at 11 to 13 uS over corners. The step records on the extracted
-* core give K_d of 0.8 to 1.7 /V, so the crossover sits at 2 to 3.5 MHz with 2.5 pF on vctl.
-* At l = 90 the largest K_d put it near 5 MHz, with 16 % duty overshoot at ss_cold.
+* Degeneration sets Gm. The composite phase loads halved K_d, so l went from 140 to 70 um,
+* and the crossover is 1.03 to 2.63 MHz over corners and input duty 45 to 55 % with a
+* phase margin of 81 deg or more (model bench, sign-off run of 11f0e07). At l = 90 with
+* the earlier, steeper loads it was near 5 MHz, with 16 % duty overshoot at ss_cold.
 XRS ta tb vss sky130_fd_pr__res_high_po_0p35 l=70
-* long, wide mirror: output resistance sets the DC gain. W/L = 16 lowers its Vsg, which
-* lifts the gain at the top of vctl at ff_hot (1.64 V, input duty 55 %) from 4 to 6, and
-* the larger area lowers the mirror's share of the offset.
+* long, wide mirror: output resistance sets the DC gain, 37.5 to 43.1 at vfix over
+* corners (model bench, sign-off run of 11f0e07). W/L = 16 lowers its Vsg for gain at the
+* top of vctl at ff_hot, and the larger area lowers the mirror's share of the offset.
 XM3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XM4 vctl od vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 * tails: six units in series by six in parallel, so each acts as one W/L = 4 unit of 36
 * times the area. Their current mismatch flows through XRS and gave most of the offset:
-* 20 mV sigma with single units, 7 mV with these (err_offset, 10 samples, tt).
+* 20 mV sigma with single units, 6.7 mV with these (err_offset, 10 samples, tt, with
+* the degeneration at l = 140 um).
 * They stay on while en is low. Switching their gates from vss to nb dumped charge onto
 * nb when en rose, and the converter tail lost its bias for a few cycles.
 XM70 ta nb ta1 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
@@ -40,7 +43,8 @@ XM83 tb3 nb tb4 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=1
 XM84 tb4 nb tb5 vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XM85 tb5 nb vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
-* control cap, lvt MOS: vctl stays above its threshold in the window
+* Control cap, lvt MOS to vss. It is inverted only above its threshold, and the window
+* now reaches below that at ss_cold; its capacitance there was not measured.
 XM9 vss vctl vss vss sky130_fd_pr__nfet_01v8_lvt W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * enable low: inputs shorted, vctl tied to vfix

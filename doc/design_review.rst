@@ -300,33 +300,49 @@ and quadrature plan. A status of *open* means the case is not closed yet and sta
        duty 55 %, is 24 mV inside the phase load's cut-off edge, and a little past 55 %
        the loop pins there.
      - mismatch and range margin
-     - ``vfix`` centred on ``vctl``'s window, load A sized to hold K_d near its edge, a
-       project row ``reach`` at input duty 40 and 60 % (Architecture, Reserve).
-     - ``clock`` settled ``vctl`` at tt and ss_cold in mismatch; ``reach`` (not built)
-     - open: pending ``vctl_window``, ``reach``
+     - Each phase load is a narrow lvt device beside a standard-threshold one, so the
+       window (where phase A's shift per volt is at least half its peak) spans 0.38 to
+       0.90 V at ss_cold; the duty OTA's Gm doubled to keep the crossover; ``vfix`` within
+       30 mV of the window's middle (Design failures, composite phase loads).
+     - ``clock`` prints the window's edges and the settled reserve after a balanced
+       ``vctl`` sweep; project rows ``vctl_window`` (10 samples, tt and ss_cold, input
+       duty 45 and 55 %) and ``reach`` (input duty 40 and 60 %, three corners);
+       ``crossing_window`` in ``make crossings``; tcltests ``window-*``
+     - partly covered: see the README's results and ``signoff/pending`` (``reach`` at
+       60 %, the window at sf and fs cold)
    * - F2
      - The converter pair has 9 mV of V_DS - V_dsat at sf, 1.62 V, -40 C, where
        ``core_delay`` reads 307.5 ps.
      - ``core_delay`` and ``delay`` at a skewed corner
-     - At least 50 mV at sf and fs, cold and hot, run by ``make crossings``.
-     - ``core_delay`` and ``clock`` at sf/fs in ``make crossings`` (not built)
-     - open: pending ``crossing_skewed``
+     - At least 50 mV at sf and fs, cold and hot, run by ``make crossings``. The level
+       shift above stage 2 went from 2.6 to 2.85 um, which gives 22 mV; the rest needs a
+       drop that follows the pair's V_GS (Design failures).
+     - ``make crossings`` at sf_cold, fs_cold, sf_hot and fs_hot with ``core_delay``
+       (rows ``crossing_core_delay``, ``crossing_headroom``,
+       ``crossing_stage2_headroom``) and ``clock``
+     - open: 22.5 mV and 312.2 ps at sf_cold (``make crossings`` at 11f0e07); pending
+       ``conv_headroom``
    * - F3
      - The converter's rise-fall skew (+24 / +4 / -19 ps at ss_cold / tt / ff_hot) is
        cancelled by the inverters' ratio at three corners only; ``common_duty`` reads
        0.79 to 0.87 point at 800 MHz, ff_hot.
      - common duty error at 800 MHz
      - Both edges through paths of the same kind; at most 10 ps at the three corners and
-       20 ps at the skewed ones.
-     - ``core_delay`` skew; ``clock`` ``common_pct`` at 500 and 800 MHz
-     - open: pending ``budget_conv_skew``
+       20 ps at the skewed ones. Sizes alone move the skew between corners; an output
+       stage switching where ``p`` crosses ``p_bar`` is the next change (Design failures).
+     - ``core_delay`` skew (row ``crossing_skew`` in ``make crossings``); project row
+       ``common_duty_800`` from the stretch row's runs
+     - open: pending ``budget_conv_skew``, ``dcc:spec:common_duty_800``
    * - F4
      - Device comments and ``make``'s printed labels give figures that the circuit or the
        run does not have.
      - a reader is misled
-     - Comments give the figure with its corner; ``make`` names only its own run's figures.
-     - reading; ``make`` output
-     - open: pending ``comments_figures``
+     - Comments give the figure with its corner and its run; ``make`` prints the figures
+       of its own run only; the README example sets one ngspice thread and takes the
+       clone's path from a variable.
+     - reading of every cell file's comments; ``make`` output; the README example run by
+       ``bash`` with ``DCC`` set (duty 50.20 % at tt, schematic cells, at 11f0e07)
+     - covered
    * - F5
      - A stopped input makes the outputs toggle at about 12 MHz as the loop oscillates
        through the converter's threshold.
@@ -376,8 +392,9 @@ and quadrature plan. A status of *open* means the case is not closed yet and sta
      - quadrature coupling and range
      - Load A working as a current over as much of the window as 1.62 V allows; the delay
        stage's range sized from the measured shift.
-     - ``clock`` mean edge delay at input duty 45 and 55 % (not built)
-     - open: pending ``reach``, ``dcc_quad``
+     - ``clock`` prints ``centre_ps``, the mean of the edge delays
+     - open: the centre shift is 22.7 ps at ss_cold, 16.0 at tt and 7.7 at ff_hot (sign-off
+       run of 11f0e07); pending ``centre_shift``, ``dcc_quad``
    * - G4
      - A MOS loop capacitor to ``vdd`` stops being a capacitor in the window.
      - loop stability after the supply fix
