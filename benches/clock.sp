@@ -7,15 +7,16 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * CML input, 1.2 V common mode, 400 mV p-p a side, through 50 ohm
-* The dc value, 1.2 V, serves only the control window's sweep: the transient starts from
-* the pulses' first level.
+* The dc value, 1.2 V, is for the control window's sweep. ngspice also takes it for the
+* transient's starting point; the settled figures came out the same as without it (clock
+* at ss_cold, input duty 55 %: delay 578.3 ps and vctl 0.927 V, as before it).
 vsp sp 0 dc 1.2 pulse(1.0 1.4 1n {edge} {edge} {width} {period})
 vsn sn 0 dc 1.2 pulse(1.4 1.0 1n {edge} {edge} {width} {period})
 rsp sp inp 50
 rsn sn inn 50
 
 * enable: low while the averagers charge; high in the control window's sweep, so that
-* the tie to vfix stays open there
+* the tie to vfix stays open there (and in the transient's starting point)
 ven en 0 dc {vdd} pwl(0 0 100n 0 100.2n {en*vdd})
 
 .include cells/dcc.spice

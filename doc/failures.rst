@@ -844,3 +844,13 @@ at mid-span, so ``reach`` fails there; lowering B's drop would take the positive
 ``shift_range`` from 211 to about 190 mV. The centre shift between input duty 45 and 55 %
 fell at tt (15.9 to 15.1 ps) and ff_hot (11.5 to 7.4 ps) but rose at ss_cold (19.4 to
 21.1 ps), so load A does not yet act as a current into the node.
+
+Control window sweep slows every clock run
+------------------------------------------
+The DC sweep of ``vctl`` that ``clock`` runs after its transient, 5 mV steps from 0 V to
+the supply on the whole circuit, takes about 90 s a run, as long as the transient. Over the
+64 clock runs of ``signoff/dcc.toml`` it added 5,349 s of simulator time, and the
+clean-clone CI run of f52e670 took 1905 s, over the 30-minute aim. The same CI run found
+both fault patches on the duty OTA no longer applying, because the comment lines they
+carry as context had been rewritten; they were moved to the new lines (25f2603). Not
+fixed yet: a 20 mV sweep, or the sweep only in the runs whose rows read it.

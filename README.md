@@ -118,70 +118,85 @@ folder under `--out`.
 
 ## Results
 
-The figures below come from the sign-off runs of commit e6b8fe6 (`signoff run
-signoff/dcc.toml`, 2026-12-23 from 16:30 UTC) and, for the two drawn blocks alone, of
-8e61aeb (`signoff/dcc_core.toml` and `signoff/dcc_outbuf.toml`), whose circuits and
-layouts are e6b8fe6's. In `signoff/dcc.toml` the core (`dcc_buf` and `dcc_conv`) and the
-output buffer are the **extracted** layouts (C only) of the blocks drawn by hand;
-`dcc_ref` and `dcc_err` are transistor netlists with estimated wire loads, so signoff
-words every row "on the schematic". Each figure is the worst over the corners and input
-duties that the row runs at; tt is 1.8 V, 27 C; ss_cold is 1.62 V, -40 C, high passives;
-ff_hot is 1.98 V, 105 C, low passives. The runs ended **SIGNOFF PASS** for `dcc` (spec
-21 of 21, faults 3 of 3), `dcc_core` (DRC, LVS, extraction, `core_delay`, and the layout
-fault caught) and `dcc_outbuf` (DRC, LVS, extraction, `outbuf_edges`). The sign-slip
-patch fails `function_tt`, the start-up patch `ref_startup`, the control-capacitor patch
-`model_pm` (45.7 deg at ss_cold), and the crossed stage-1 finger fails LVS. The
-clean-clone CI run of 862bb57 (`bash .ci/run`, empty HOME, 2026-12-23 17:30 to 17:51 UTC,
-1260 s, exit 0) ended SIGNOFF PASS for all three configurations with 171 tcltest cases
-passed, and gave every figure below again to the last digit; so did the clean-clone CI
-run of 8d06cb7 (18:28 to 18:50 UTC, 1317 s, exit 0) after the layout scripts and the step
-measurement were refactored. The Architecture budgets
-that are not met stand in `signoff/pending`.
+The figures below come from the sign-off run of commit 11f0e07 (`signoff run
+signoff/dcc.toml`, 2026-12-23 from 22:33 UTC, rows only; its faults were left to CI), and
+the clean-clone CI runs of f52e670 (`bash .ci/run`, empty HOME, from 23:10 UTC), whose
+circuits equal 11f0e07's and whose rows gave the same figures to the last digit, for the
+two drawn blocks alone (`signoff/dcc_core.toml`, `signoff/dcc_outbuf.toml`), and of
+25f2603 (from 23:44 UTC) for the faults, since f52e670's fault patches on the duty OTA no
+longer applied. In `signoff/dcc.toml` the core
+(`dcc_buf` and `dcc_conv`) and the output buffer are the **extracted** layouts (C only)
+of the blocks drawn by hand; `dcc_ref` and `dcc_err` are transistor netlists with
+estimated wire loads, so signoff words every row "on the schematic". Each figure is the
+worst over the corners and input duties that the row runs at; tt is 1.8 V, 27 C; ss_cold
+is 1.62 V, -40 C, high passives; ff_hot is 1.98 V, 105 C, low passives. `dcc` ends
+**SIGNOFF OPEN**: every row of the specification is met, and three project rows of the
+reserve work are missed and listed in `signoff/pending` (`reach` at input duty 60 % at
+ss_cold, `vctl_window` in two mismatch samples at ss_cold, `common_duty_800` at ff_hot).
+The Architecture budgets that are not met stand there too.
 
 | Row | What | Limit | Figure | Status |
 |---|---|---|---|---|
-| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.14 to 50.37 % | met |
+| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.04 to 50.52 % | met |
 | `function` | Output swing, share of the supply | at least 90 % | 100.9 % (ff_hot) | met |
-| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.10 to 50.87 % | met |
-| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 49.40 to 51.02 % | met |
-| `delay` | Input-to-output delay, both edges | at most 600 ps | 578.3 ps (ss_cold, din 55) | met |
+| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.01 to 50.97 % | met |
+| `mismatch` | Settled duty, 10 fixed-seed samples, tt and ss_cold | 47.5 to 52.5 % | 49.67 to 50.79 % | met |
+| `delay` | Input-to-output delay, both edges | at most 600 ps | 575.1 ps (ss_cold, din 55) | met |
 | `edges` | 20-80 % rise and fall, four inv_4 loads | at most 150 ps | 96.7 ps (ss_cold) | met |
-| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 400.6 ns (ss_cold, din 45) | met |
-| `overshoot` | Duty overshoot after a 45 to 55 % step and back | at most 15 % | 0.82 % (ss_cold) | met |
+| `startup` | Ramp end to duty inside 50 +- 1.5 % | at most 600 ns | 307.7 ns (ss_cold, din 55) | met |
+| `overshoot` | Duty overshoot after a 45 to 55 % step and back | at most 15 % | 1.23 % (ss_cold) | met |
 | `current` | Supply current at tt, 500 MHz, loads excluded | at most 3.6 mA | 2.27 mA | met |
-| `shift_range` | DC shift of phase A each way | at least 190 mV | 222.9 mV (ss_cold) | met |
+| `shift_range` | DC shift of phase A each way | at least 190 mV | 211.1 mV (ss_cold) | met |
 | `ref_startup` | Reference start, 50 ns and 10 us ramps | at most 200 ns | 52.5 ns (ss_cold) | met |
 | `ref_pm` | Reference OTA loop phase margin | at least 45 deg | 62.4 deg (tt) | met |
-| `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 78.6 deg (tt) | met |
-| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 79.6 deg (ss_cold) | met |
-| `model_agree` | Model against transistors, settled duty before and after each step | at most 1 point | 0.180 point (tt) | met |
-| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 50.33 to 51.13 % | met |
-| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.85 to 50.71 % | printed |
-| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.64 point (ff_hot, din 45) | met |
-| `enable_tie` | With `en` low, magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 1.56 mV (ss_cold) | met |
-| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 50.10 to 50.87 % | met |
-| `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one (project row) | at most 0 | -0.019 point (ff_hot) | met |
-| `model_step_overshoot` | Model's step overshoot less the transistors', each step and output (project row) | within +-3 points | 0.36 point (ff_hot) | met |
-| `model_step_settle` | Model's settle time after each step against the transistors' (project row) | within +-25 % | 21.7 % (ff_hot) | met |
-| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 294.3 ps (ss_cold); 238.3 at tt, 217.1 at ff_hot | met |
+| `buf_pm` | Phase margin of each bias loop of the buffer | at least 45 deg | 78.5 deg (tt) | met |
+| `model_pm` | Duty-loop phase margin on the model | at least 50 deg | 81.3 deg (ff_hot) | met |
+| `model_agree` | Model against transistors, settled duty before and after each step | at most 1 point | 0.248 point (tt) | met |
+| `stretch_800` | Settled duty at 800 MHz (stretch) | 48 to 52 % | 50.16 to 51.32 % | met |
+| `open_duty` | Loop-open duty, input duty 50 % (printed only) | none | 49.89 to 50.74 % | printed |
+| `common_duty` | Duty error common to both outputs (project row) | within +-0.7 point | 0.68 point (ff_hot, din 45) | met |
+| `common_duty_800` | The same at 800 MHz, input duty 45 and 55 % (project row) | within +-0.7 point | 1.06 point (ff_hot, din 45) | **missed**, pending |
+| `reach` | Settled duty at input duty 40 and 60 %, every corner (project row) | 48.5 to 51.5 % | 47.72 to 52.78 % (ss_cold, din 60); 40 % met everywhere, 60 % at tt and ff_hot | **missed**, pending |
+| `vctl_window` | Settled `vctl` to the nearer window edge, 10 samples, tt and ss_cold, din 45 and 55 (project row) | at least 50 mV | 31.2 mV (ss_cold, din 55, sample 10); 58.9 mV nominal there | **missed**, pending |
+| `enable_tie` | With `en` low, magnitude of vctl - vfix 100 ns after the fall (project row) | at most 10 mV | 3.21 mV (ss_cold) | met |
+| `enable_duty` | Duty after `en` rises again, input duty 55 % (project row) | 48.5 to 51.5 % | 50.16 to 50.67 % | met |
+| `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one (project row) | at most 0 | -0.086 point (ff_hot) | met |
+| `model_step_overshoot` | Model's step overshoot less the transistors', each step and output (project row) | within +-3 points | 0.48 point (ff_hot) | met |
+| `model_step_settle` | Model's settle time after each step against the transistors' (project row) | within +-25 % | 17.3 % (ff_hot) | met |
+| `core_delay` | Core alone, CML input to converter output (`dcc_core.toml`) | at most 300 ps | 288.6 ps (ss_cold); 229.4 at tt, 209.8 at ff_hot | met |
 | `outbuf_edges` | Output buffer alone, 20-80 % edges into four inv_4 (`dcc_outbuf.toml`) | at most 130 ps | 103.6 ps (ss_cold); 73.2 at tt, 62.8 at ff_hot | met |
 
-The `jitter` row prints a random-jitter estimate from `.noise` at tt and ss_cold (each
-stage's own noise at its crossing, referred to its input, over the input's slope, summed
-in quadrature): 719.7 fs rms at tt and 636.0 fs at ss_cold, worst output edge, from
-`signoff sim signoff/dcc.toml jitter` at 4fbde4d. It gates nothing.
+The control window is where phase A's DC shift per volt of `vctl` is at least half its
+peak, from a sweep of `vctl` with the input balanced that `clock` runs after its
+transient. Each phase load is now a narrow lvt PMOS beside a standard-threshold one, which
+widened the window from 0.785-0.933 V to 0.382-0.902 V at ss_cold (Design failures). The
+settled `vctl` keeps 58.9 mV to the window's upper edge at ss_cold, input duty 55 %, and
+97.9 mV or more at tt and at input duty 45 %. `clock` also prints `centre_ps`, the mean
+of the edge delays: it moves 22.7 ps at ss_cold, 16.0 ps at tt and 7.7 ps at ff_hot
+between input duty 45 and 55 %.
 
-The core is 51.3 x 60.0 um (3105.9 um2) and the output buffer 12.6 x 17.3 um (223.7 um2),
-each DRC clean in KLayout and Magic with an LVS match. Drawing the output buffer cost
-delay: `delay` went from 523.6 ps with its schematic to 578.3 ps, `edges` from 86.5 to
-96.7 ps and `common_duty` from 0.56 to 0.64 point, since its first-stage outputs carry
-about 7 fF of wiring each (Design failures). `make crossings` at 18c8cbb (outside CI, with
-both drawn blocks) met every crossing row: `clock`'s delay reads at most 578.1 ps (ss_hot,
-din 55), duty 49.98 to 51.10 % (ff_hot_low, din 55), shift at least 205.7 mV
-(ff_hot_low), common error at most 0.58 point (ff_hot_rhigh). The design run
-(`make design_run` at 97aee90) gives the schematic core 202.5 to 220.7 ps at ss_cold
-with the delay table's wiring budgets; the drawn core's wiring is over those budgets,
-which with the other unmet budgets stands in `signoff/pending`, printed by CI.
+The `jitter` row prints a random-jitter estimate from `.noise`; in the sign-off run of
+11f0e07 it gave no value at ss_cold (its operating point fell back to a transient one,
+listed in `signoff/pending`); the last values, 719.7 fs rms at tt and 636.0 fs at ss_cold,
+are from `signoff sim signoff/dcc.toml jitter` at 4fbde4d, before the load change. It
+gates nothing.
+
+`make crossings` at 11f0e07 (outside CI, both drawn blocks) now also runs sf and fs at
+1.62 V, -40 C and at 1.98 V, 105 C, with `core_delay` at every crossing. Duty, delay and
+shift are met at every crossing (delay at most 571.6 ps, ss_hot; shift at least 198.7 mV,
+ff_hot_low). Missed there, and listed in `signoff/pending`: the converter pair's headroom
+(22.5 mV) and `core_delay` (312.2 ps) at sf cold; the converter's rise-fall skew at sf
+cold (+71.3 ps), fs hot (-36.8 ps), sf (+23.4 ps) and ss_cold_rlow (+20.4 ps); the common
+duty error at fs hot (0.765 point); and the window reserve at sf cold (33.1 mV) and fs cold
+(19.0 mV).
+
+The GDS bounding boxes at 11f0e07 are 51.55 x 60.25 um for the core and 12.85 x 17.41 um
+for the output buffer (read with KLayout's Python module). Each block is DRC clean in
+KLayout and Magic with an LVS match in the CI run below. The drawn output buffer costs
+delay through the wiring of its first-stage outputs, about 7 fF each (Design failures).
+The design run (`make design_run` at 97aee90) gives the schematic core 202.5 to 220.7 ps
+at ss_cold with the delay table's wiring budgets; the drawn core's wiring is over those
+budgets, which with the other unmet budgets stands in `signoff/pending`, printed by CI.
 
 ## Commands
 
@@ -242,6 +257,9 @@ Wall time on this machine (8 cores):
 | `signoff run signoff/dcc_core.toml` | about 75 s | 8e61aeb |
 | `signoff run signoff/dcc_outbuf.toml` | about 15 s | 8e61aeb |
 | `make` (one `clock` run at tt, one condition) | 92 s | cc98585 with the present Makefile |
+| one `clock` run with the control window's sweep (the transient, then a DC sweep of `vctl` in 5 mV steps) | 172 to 186 s, about 90 s of it the sweep | the CI run of f52e670, from the run folders' file times |
+| `signoff run signoff/dcc.toml`, simulator time of its 96 deck runs and 3 model benches, summed | 13,796 s (3.8 CPU-hours), 5,349 s of it the window sweeps | the CI run of f52e670, from each run folder's file times |
+| whole CI run (`.ci/run`, empty HOME, clean clone), with `reach`, `vctl_window` and the window sweep | 1905 s wall, over the 30-minute aim (`signoff/pending`) | the CI run of f52e670, 2026-12-23 23:10 to 23:42 UTC; its fault patches did not apply, mended in 25f2603 |
 | whole CI run (`.ci/run`, empty HOME, clean clone), both drawn blocks, model step, jitter | 1260 s wall, 131.5 CPU-minutes (2.2 CPU-hours) of user time | the CI run of 862bb57, 2026-12-23 17:30 to 17:51 UTC |
 | the same, after the refactoring | 1317 s wall, 138.1 CPU-minutes (2.3 CPU-hours) of user time | the CI run of 8d06cb7, 2026-12-23 18:28 to 18:50 UTC |
 | whole CI run (`.ci/run`, empty HOME, clean clone), redrawn core | 1338 s | the CI run of 23c6ea0, 2026-12-23 11:48 to 12:11 UTC |

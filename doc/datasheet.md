@@ -60,12 +60,10 @@ in this datasheet.
 
 ## Results
 
-The whole-circuit figures come from the sign-off run of commit e6b8fe6 (`signoff run
-signoff/dcc.toml`, 2026-12-23 from 16:30 UTC, SIGNOFF PASS, faults 3 of 3). The rows of
-the drawn blocks alone come from the sign-off runs of `signoff/dcc_core.toml` and
-`signoff/dcc_outbuf.toml` at 8e61aeb, whose circuits and layouts equal e6b8fe6's (both
-SIGNOFF PASS). The clean-clone CI run of 862bb57 gave every one of these figures again,
-and the jitter estimate below as well. The basis column says what was simulated:
+The whole-circuit figures come from the sign-off run of commit 11f0e07 (`signoff run
+signoff/dcc.toml`, 2026-12-23 from 22:33 UTC, rows only). The rows of the drawn blocks
+alone come from the clean-clone CI run of f52e670, whose circuits equal 11f0e07's and whose
+whole-circuit rows gave the same figures to the last digit. The basis column says what was simulated:
 
 - **extracted**: the drawn core (`dcc_buf` and `dcc_conv`) and the drawn output buffer
   from their extracted netlists with capacitance only, and `dcc_ref` and `dcc_err` from
@@ -82,42 +80,52 @@ the worst case. Duty figures cover both outputs.
 
 | Row | Parameter | Limit | Result | Basis | Status |
 |---|---|---|---|---|---|
-| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.14 to 50.37 % | extracted | met |
-| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.10 to 50.87 % (ff_hot, input duty 55 %) | extracted | met |
-| `mismatch` | Settled duty in 10 fixed-seed mismatch samples, tt and ss_cold, input duty 45 and 55 %, untrimmed | 47.5 to 52.5 % | 49.40 to 51.02 %, all 80 values inside (ss_cold, input duty 55 %, sample 7) | extracted | met |
-| `common_duty` | Duty error common to both outputs, (duty outp + duty outn)/2 - 50 | -0.7 to 0.7 point | 0.24 to 0.64 point (ff_hot, input duty 45 %) | extracted | met |
-| `function` | Output swing as a share of the supply | at least 90 % | 100.9 to 102.5 % (ff_hot, input duty 55 %) | extracted | met |
-| `delay` | Input zero crossing to output at `vdd`/2, both edges, input duty 45 to 55 % | at most 600 ps | 288.3 to 578.3 ps (ss_cold, input duty 55 %) | extracted | met |
-| `edges` | 20 to 80 % rise and fall into four inv_4 | at most 150 ps | 54.5 to 96.7 ps (ss_cold, rising) | extracted | met |
+| `function_tt` | Settled duty at tt, input duty 45 and 55 % | 48.5 to 51.5 % | 50.04 to 50.52 % | extracted | met |
+| `duty` | Settled duty, input duty 45 to 55 %, every corner | 48.5 to 51.5 % | 50.01 to 50.97 % (ff_hot, input duty 45 %) | extracted | met |
+| `mismatch` | Settled duty in 10 fixed-seed mismatch samples, tt and ss_cold, input duty 45 and 55 %, untrimmed | 47.5 to 52.5 % | 49.67 to 50.79 %, all 80 values inside (ss_cold, input duty 45 %) | extracted | met |
+| `common_duty` | Duty error common to both outputs, (duty outp + duty outn)/2 - 50 | -0.7 to 0.7 point | 0.24 to 0.68 point (ff_hot, input duty 45 %) | extracted | met |
+| `common_duty_800` | The same at 800 MHz, input duty 45 and 55 % | -0.7 to 0.7 point | 0.39 to 1.06 point (ff_hot, input duty 45 %) | extracted | missed, pending |
+| `reach` | Settled duty at input duty 40 and 60 %, every corner | 48.5 to 51.5 % | 47.72 to 52.78 % (ss_cold, input duty 60 %); met at 40 % everywhere and at 60 % at tt and ff_hot | extracted | missed, pending |
+| `vctl_window` | Settled `vctl` to the nearer edge of its window, 10 samples, tt and ss_cold, input duty 45 and 55 % | at least 50 mV | 31.2 to 229.4 mV (ss_cold, input duty 55 %, sample 10) | extracted | missed, pending |
+| `function` | Output swing as a share of the supply | at least 90 % | 100.9 to 102.5 % (ff_hot, input duty 50 %) | extracted | met |
+| `delay` | Input zero crossing to output at `vdd`/2, both edges, input duty 45 to 55 % | at most 600 ps | 286.6 to 575.1 ps (ss_cold, input duty 55 %) | extracted | met |
+| `edges` | 20 to 80 % rise and fall into four inv_4 | at most 150 ps | 54.1 to 96.7 ps (ss_cold) | extracted | met |
 | `current` | Supply current at tt and 500 MHz, load cells excluded | at most 3.6 mA | 2.27 mA | extracted | met |
-| `startup` | End of a 50 ns supply ramp to duty inside 48.5 to 51.5 %, reference start included | at most 600 ns | 259.6 to 400.6 ns (ss_cold, input duty 45 %) | extracted | met |
-| `overshoot` | Duty overshoot after an input step from 45 to 55 % and back, share of the step | at most 15 % | 0.10 to 0.82 % (ss_cold) | extracted | met |
-| `shift_range` | DC shift of phase A that the loop can command, each way | at least 190 mV | 222.9 to 289.5 mV (ss_cold) | extracted | met |
-| `buf_pm` | Phase margin of each bias loop of the buffer (swing replica, centring) | at least 45 deg | 78.6 to 106.9 deg (tt) | extracted | met |
+| `startup` | End of a 50 ns supply ramp to duty inside 48.5 to 51.5 %, reference start included | at most 600 ns | 209.6 to 307.7 ns (ss_cold, input duty 55 %) | extracted | met |
+| `overshoot` | Duty overshoot after an input step from 45 to 55 % and back, share of the step | at most 15 % | 0.08 to 1.23 % (ss_cold) | extracted | met |
+| `shift_range` | DC shift of phase A that the loop can command, each way | at least 190 mV | 211.1 to 285.3 mV (ss_cold) | extracted | met |
+| `buf_pm` | Phase margin of each bias loop of the buffer (swing replica, centring) | at least 45 deg | 78.5 to 94.7 deg (tt) | extracted | met |
 | `ref_startup` | Reference current within 5 % of final after a 50 ns and a 10 us supply ramp | at most 200 ns | 0 to 52.5 ns (ss_cold, 50 ns ramp) | schematic | met |
 | `ref_pm` | Phase margin of the reference's OTA loop | at least 45 deg | 62.4 to 63.1 deg (tt) | schematic | met |
-| `enable_tie` | Magnitude of `vctl` - `vfix` 100 ns after `en` falls, input duty 55 % | at most 10 mV | 0.08 to 1.56 mV (ss_cold) | extracted | met |
-| `enable_duty` | Settled duty after `en` rises again, input duty 55 % | 48.5 to 51.5 % | 50.10 to 50.87 % (ff_hot) | extracted | met |
-| `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one | at most 0 | -0.077 to -0.019 point (ff_hot) | extracted | met |
-| `stretch_800` | Settled duty at 800 MHz, input duty 45 and 55 % (stretch) | 48 to 52 % | 50.33 to 51.13 % (ff_hot, input duty 55 %) | extracted | met, gates nothing |
-| `open_duty` | Loop-open duty (`en` low), input duty 50 % | none | 49.85 to 50.71 % | extracted | printed |
-| `model_pm` | Duty-loop phase margin, on the model, worst of input duty 45, 50 and 55 % | at least 50 deg | 79.6 to 83.2 deg (ss_cold) | model | met |
-| `model_agree` | Model against transistors, settled duty before and after each step of the step bench | at most 1 point | 0.176 to 0.180 point (tt) | model against extracted | met |
-| `model_step_overshoot` | Model's step overshoot less the transistors', each step and output | -3 to 3 points | 0.12 to 0.36 point (ff_hot) | model against extracted | met |
-| `model_step_settle` | Model's settle time after each step against the transistors', share of theirs | -25 to 25 % | 3.3 to 21.7 % (ff_hot) | model against extracted | met |
-| `jitter` | Random jitter at the outputs, an estimate from `.noise` (printed only) | none | 636.0 to 719.7 fs rms (tt) | estimate, extracted core, run of 4fbde4d | printed |
-| `core_delay` | Drawn core alone, CML input zero crossing to converter output, both edges, input duty 50 % | at most 300 ps | 196.1 to 294.3 ps (ss_cold) | extracted core alone | met |
-| `outbuf_edges` | Drawn output buffer alone, 20 to 80 % rise and fall into four inv_4 and 20 fF | at most 130 ps | 54.2 to 103.6 ps (ss_cold, rising) | extracted buffer alone | met |
+| `enable_tie` | Magnitude of `vctl` - `vfix` 100 ns after `en` falls, input duty 55 % | at most 10 mV | 1.15 to 3.21 mV (ss_cold) | extracted | met |
+| `enable_duty` | Settled duty after `en` rises again, input duty 55 % | 48.5 to 51.5 % | 50.16 to 50.67 % (ff_hot) | extracted | met |
+| `enable_closing` | Largest cycle duty error after `en` rises, less the largest loop-open one | at most 0 | -0.102 to -0.086 point (ff_hot) | extracted | met |
+| `stretch_800` | Settled duty at 800 MHz, input duty 45 and 55 % (stretch) | 48 to 52 % | 50.16 to 51.32 % (ff_hot, input duty 45 %) | extracted | met, gates nothing |
+| `open_duty` | Loop-open duty (`en` low), input duty 50 % | none | 49.89 to 50.74 % | extracted | printed |
+| `model_pm` | Duty-loop phase margin, on the model, worst of input duty 45, 50 and 55 % | at least 50 deg | 81.3 to 83.5 deg (ff_hot) | model | met |
+| `model_agree` | Model against transistors, settled duty before and after each step of the step bench | at most 1 point | 0.205 to 0.248 point (tt) | model against extracted | met |
+| `model_step_overshoot` | Model's step overshoot less the transistors', each step and output | -3 to 3 points | 0.08 to 0.48 point (ff_hot) | model against extracted | met |
+| `model_step_settle` | Model's settle time after each step against the transistors', share of theirs | -25 to 25 % | 1.5 to 17.3 % (ff_hot) | model against extracted | met |
+| `jitter` | Random jitter at the outputs, an estimate from `.noise` (printed only) | none | 719.7 fs rms at tt (run of 4fbde4d, before the load change); no value at ss_cold in the run of 11f0e07 | estimate, extracted core | printed |
+| `core_delay` | Drawn core alone, CML input zero crossing to converter output, both edges, input duty 50 % | at most 300 ps | 186.6 to 288.6 ps (ss_cold), CI run of f52e670 | extracted core alone | met |
+| `outbuf_edges` | Drawn output buffer alone, 20 to 80 % rise and fall into four inv_4 and 20 fF | at most 130 ps | 54.2 to 103.6 ps (ss_cold, rising), CI run of f52e670 | extracted buffer alone | met |
 
-The limits of `common_duty`, `enable_*` and the two model step rows are the project's own.
+The control window is where phase A's DC shift moves at least half as fast per volt of
+`vctl` as at its steepest, from a sweep of `vctl` with the input balanced that `clock`
+runs after its transient. It spans 0.382 to 0.902 V at ss_cold, 0.624 to 1.286 V at tt
+and 0.898 to 1.625 V at ff_hot. The loop pulls input duty 40 % in at every corner and
+60 % at tt and ff_hot; at ss_cold 60 % needs more shift than load A's cut-off gives.
+
+The limits of `common_duty`, `common_duty_800`, `reach`, `vctl_window`, `enable_*` and the two model
+step rows are the project's own.
 The 300 ps of `core_delay` is the core's share of the delay budget, and the 130 ps of
 `outbuf_edges` the output buffer's edge budget. Every other limit is the specification's.
 
 Note that the worst edge grows with the correction. At input duty 45 and 55 % the rising
 and falling delays differ by about 100 ps, because the shift of phase A moves the stage-1
 crossing of one edge later and of the other earlier. Pulling 5 points of duty at 500 MHz
-means 100 ps between the two edges. At input duty 50 % the delay is 401.8 to 407.9 ps at
-tt and 515.1 to 521.1 ps at ss_cold.
+means 100 ps between the two edges. At input duty 50 % the delay is 391.4 to 399.4 ps at
+tt and 508.1 to 515.6 ps at ss_cold.
 
 Output swing reads above 100 % because the outputs briefly go past the rails at each edge,
 as the waveform below shows.
@@ -125,24 +133,26 @@ as the waveform below shows.
 ## Delay by stage
 
 The core's stages come from `core_delay` (drawn core, extracted, loaded by the schematic
-output buffer, input duty 50 %, loop held at balance). Each stage runs from the zero
+output buffer, input duty 50 %, loop held at balance) in the clean-clone CI run of f52e670;
+the output buffer's from `outbuf_edges` in the same run, and the whole circuit's from the
+sign-off run of 11f0e07. Each stage runs from the zero
 crossing of the node before it to its own, and each cell gives the range over both edges.
 The drawn output buffer's delay comes from `outbuf_edges`, where kit inverters drive it.
 The last line is the whole circuit's delay at input duty 50 % from `clock`.
 
 | Stage | tt (ps) | ss_cold (ps) | ff_hot (ps) | Basis |
 |---|---|---|---|---|
-| input to stage 1 (`s1p` - `s1n`) | 21.5 to 21.7 | 13.0 to 16.0 | 26.8 to 27.2 | extracted |
-| stage 1 to stage 2 (`bp` - `bn`) | 36.8 | 41.2 | 31.8 to 32.0 | extracted |
-| stage 2 to converter (`y` - `x`) | 39.3 to 39.9 | 37.2 to 38.3 | 37.4 to 37.9 | extracted |
-| `x`/`y` to `p`/`p_bar` | 80.1 to 85.2 | 100.5 to 105.8 | 56.8 to 81.1 | extracted |
-| `p` to converter output | 49.0 to 58.5 | 73.5 to 96.0 | 38.9 to 44.8 | extracted |
-| core, input to converter output | 231.4 to 238.3 | 268.5 to 294.3 | 196.1 to 217.1 | extracted |
+| input to stage 1 (`s1p` - `s1n`) | 11.3 to 11.4 | 6.2 | 15.8 | extracted |
+| stage 1 to stage 2 (`bp` - `bn`) | 37.0 to 37.1 | 41.2 to 41.4 | 32.1 to 32.4 | extracted |
+| stage 2 to converter (`y` - `x`) | 40.0 to 40.6 | 38.3 to 39.3 | 37.8 to 38.2 | extracted |
+| `x`/`y` to `p`/`p_bar` | 80.6 to 85.8 | 99.3 to 106.4 | 56.7 to 83.9 | extracted |
+| `p` to converter output | 48.9 to 58.5 | 73.1 to 95.4 | 39.5 to 45.6 | extracted |
+| core, input to converter output | 222.7 to 229.4 | 258.6 to 288.6 | 186.6 to 209.8 | extracted |
 | output buffer (drawn, driven by kit inverters) | 156.4 to 168.9 | 213.4 to 247.0 | 130.8 to 142.5 | extracted |
-| whole circuit, input duty 50 % (`clock`) | 401.8 to 407.9 | 515.1 to 521.1 | 344.0 to 357.3 | extracted |
+| whole circuit, input duty 50 % (`clock`) | 391.4 to 399.4 | 508.1 to 515.6 | 334.0 to 350.9 | extracted |
 
-The converter's rising output is the slow edge at ss_cold: its rise-fall skew is 22.0 to
-25.6 ps there, 1.7 to 6.9 ps at tt and -21.0 to -17.0 ps at ff_hot. This skew is common to
+The converter's rising output is the slow edge at ss_cold: its rise-fall skew is 20.8 to
+30.0 ps there, 2.2 to 6.7 ps at tt and -23.2 to -19.8 ps at ff_hot. This skew is common to
 both outputs, so the loop cannot see it, and it is what `common_duty` reads. The drawn
 output buffer takes 45 to 57 ps more than its schematic at ss_cold, almost all in the
 wiring of its first-stage outputs (Design failures).
@@ -151,15 +161,18 @@ wiring of its first-stage outputs (Design failures).
 
 The loop's parameters come from the model bench, which measures them at each corner from
 block simulations (extracted core and output buffer, transistor netlists of the other
-blocks) and runs the SystemVerilog model on them, in the same sign-off run of e6b8fe6. The
+blocks) and runs the SystemVerilog model on them, in the same sign-off run of 11f0e07. The
 crossover, loop gain and settle time are given at input duty 45, 50 and 55 %, in that
 order. Settle time counts from `en` rising with `vctl` at `vfix` and the averagers charged.
 
 | Corner | tau_a | OTA gain at vfix | OTA pole | OTA slew | L0 | Crossover | Phase margin | Model settle time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.7 ns | 24.8 | 28.5 kHz | 5.6 V/us | 89, 71, 46 | 2.41, 2.02, 1.44 MHz | 81.4 deg | 82.5, 1.6, 117.6 ns |
-| ss_cold | 11.4 ns | 24.8 | 27.4 kHz | 4.5 V/us | 93, 68, 42 | 2.51, 1.84, 1.15 MHz | 79.6 deg | 78.6, 1.7, 139.7 ns |
-| ff_hot | 8.2 ns | 11.0 | 68.4 kHz | 6.8 V/us | 54, 31, 13 | 2.39, 2.11, 1.71 MHz | 83.2 deg | 104.5, 1.5, 143.6 ns |
+| tt | 10.6 ns | 42.1 | 31.9 kHz | 6.0 V/us | 61, 49, 37 | 1.94, 1.56, 1.21 MHz | 82.8 deg | 126.5, 1.6, 133.6 ns |
+| ss_cold | 12.5 ns | 37.5 | 35.0 kHz | 4.8 V/us | 46, 45, 30 | 1.62, 1.57, 1.03 MHz | 83.5 deg | 122.6, 1.7, 151.7 ns |
+| ff_hot | 9.0 ns | 43.1 | 33.5 kHz | 7.7 V/us | 83, 53, 36 | 2.63, 1.78, 1.43 MHz | 81.3 deg | 132.5, 1.5, 141.6 ns |
+
+The duty OTA's degeneration was halved with the composite phase loads, whose K_d is about
+half the single lvt load's; its gain at `vfix` went from 11 to 25 to 38 to 43.
 
 The phase margin is the worst of the three operating points. A loop whose measured sign is
 positive, or whose gain is one or less where it settles, prints a negative margin, and a
@@ -171,23 +184,27 @@ duty 45 % until 400.6 ns, 55 % until 700.6 ns, then 45 % again, with the loop cl
 bench deck. Settle time counts from the first input rise after each step until every later
 cycle is inside 48.5 to 51.5 %.
 
-| Corner | Overshoot, up / down step, transistors | model | Settle time, up / down, transistors | model |
+| Corner | Overshoot, up / down step, transistors | Model less transistors | Settle time, up / down, transistors | Model against transistors |
 |---|---|---|---|---|
-| tt | 0.58 / 0.13 % | 0.79 / 0.40 % | 123.5 to 146.4 / 120.4 to 133.3 ns | 133.5 to 164.4 / 124.4 to 147.3 ns |
-| ss_cold | 0.82 / 0.11 % | 0.96 / 0.45 % | 133.6 to 164.6 / 128.5 to 141.4 ns | 147.6 to 186.6 / 136.5 to 153.5 ns |
-| ff_hot | 0.21 / 0.23 % | 0.57 / 0.39 % | 107.4 to 156.4 / 102.3 to 133.3 ns | 115.4 to 190.4 / 106.3 to 159.3 ns |
+| tt | 1.05 / 0.76 % | +0.16 to +0.37 point | 155.5 to 180.4 / 162.4 to 187.3 ns | +3.7 to +8.5 % |
+| ss_cold | 1.23 / 1.00 % | +0.08 to +0.47 point | 167.6 to 200.6 / 170.5 to 193.4 ns | +4.8 to +10.3 % |
+| ff_hot | 0.75 / 0.11 % | +0.21 to +0.48 point | 121.4 to 174.4 / 132.3 to 173.3 ns | +1.5 to +17.3 % |
 
-Overshoot is the larger of the two outputs. The model settles 3 to 22 % later than the
-transistors at every corner, and at ff_hot its slow output comes closest to the 25 % row.
-The settled duties before and after each step agree within 0.18 point.
+Overshoot is the larger of the two outputs, as a share of the 10-point step; the model's
+difference is in points of duty, over both steps and outputs. The model settles 1.5 to
+17 % later than the transistors at every corner, and at ff_hot its slow output comes
+closest to the 25 % row. The settled duties before and after each step agree within
+0.25 point.
 
 ## Random jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 random jitter is an estimate from `.noise`, made by the `jitter` bench at commit 4fbde4d
 (`signoff sim signoff/dcc.toml jitter`, extracted core, loop held open) and again in the
-clean-clone CI run of 862bb57. Each stage is
-biased at its crossing: stage 1 and stage 2 with both inputs at 1.2 V, and the converter
+clean-clone CI run of 862bb57, before the composite phase loads. With them, in the
+sign-off run of 11f0e07, the bench gave no value at ss_cold, because its operating point
+fell back to a transient one, and the figures below were not remade. Each stage is biased
+at its crossing: stage 1 and stage 2 with both inputs at 1.2 V, and the converter
 and output buffer with an input offset that a DC servo sets so that the node sits within
 1 mV of half the supply. The noise of each stage's own devices, integrated from 1 MHz to
 100 GHz, is referred to the stage's input by its DC gain and divided by the slope of that
@@ -211,45 +228,46 @@ noise below 1 MHz, where the duty loop acts, are not included.
 ![Settled output duty against input duty](duty.png)
 
 Settled duty of `outp` and `outn` at input duty 45, 50 and 55 %, three corners, clock
-bench (extracted), sign-off run of e6b8fe6.
+bench (extracted), sign-off run of 11f0e07.
 
 ![Settled duty, model against transistors](model_duty.png)
 
 Settled duty of `outp` and `outn` over the 50 ns before each step of the step bench, at
 input duty 45 and 55 %, transistors (extracted, solid) against the model (dashed), model
-bench of the sign-off run of e6b8fe6.
+bench of the sign-off run of 11f0e07.
 
 ![Step, model against transistors](model_step.png)
 
 Duty of each cycle of `outp` through the step from 45 to 55 % and back, transistors
-(extracted, solid) against the model (dashed), model bench of the sign-off run of e6b8fe6.
+(extracted, solid) against the model (dashed), model bench of the sign-off run of 11f0e07.
 
 ![Loop-open duty against vctl](duty_vctl.png)
 
 Loop-open duty of `outp` and `outn` against a forced `vctl` at input duty 50 %, three
 corners, with `vfix` marked. This is the table that the model interpolates, from the core
-sweep of the model bench (extracted), sign-off run of e6b8fe6. Below the window the shift
+sweep of the model bench (extracted), sign-off run of 11f0e07. Below the window the shift
 is so large that the comparator stops switching. Above the load's cut-off the duty no
 longer moves.
 
 ![Duty of each cycle after the supply ramp](startup.png)
 
 Duty of each cycle of `outp` and `outn` after the 50 ns supply ramp at ss_cold and tt,
-input duty 55 %, startup bench (extracted), sign-off run of e6b8fe6.
+input duty 55 %, startup bench (extracted), sign-off run of 11f0e07.
 
 ![Output waveform at ss_cold](waveform.png)
 
 `outp` and `outn` over the last 8 ns of the clock run at ss_cold, input duty 50 %,
-extracted, sign-off run of e6b8fe6.
+extracted, sign-off run of 11f0e07.
 
 ![Drawn core](dcc_core.png)
 
-The drawn core, 51.3 x 60.0 um (3105.9 um2 by LVS), from `make layout` at e6b8fe6.
+The drawn core, with its GDS bounding box 51.55 x 60.25 um, from `make layout` at 11f0e07. The
+standard-threshold phase loads stand in a row above the lvt ones.
 
 ![Drawn output buffer](dcc_outbuf.png)
 
 The drawn output buffer, 12.6 x 17.3 um (223.7 um2 by LVS), from `make layout` at
-e6b8fe6. The chain of `outp` is on the left, the chain of `outn` its mirror image on the
+e6b8fe6 and unchanged since. The chain of `outp` is on the left, the chain of `outn` its mirror image on the
 right, and the latch sits either side of the axis. PMOS devices are in the upper ring.
 
 ## Use
