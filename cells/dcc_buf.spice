@@ -14,14 +14,14 @@ XCS t1b t1a sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
 XM3 t1a ns1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM4 t1b ns1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* stage-1 loads: res_high_po, each with a parallel pfet_01v8_lvt
+* stage-1 loads: res_high_po, each with two parallel PMOS loads below
 XRL1 vdd s1p vss sky130_fd_pr__res_high_po_0p69 l=9.5
 XRL2 vdd s1n vss sky130_fd_pr__res_high_po_0p69 l=9.5
 * Phase loads, A on vctl and B on vfix, the same on both phases: a narrow lvt device for
 * the upper part of vctl's window and a standard-threshold one that turns on about 0.45 V
 * lower and takes the drop down for the span. The shift per volt of vctl stays above half
-* its peak from 0.38 to 0.90 V at ss_cold and from 0.62 to 1.29 V at tt (DC sweep of vctl
-* with the input balanced, drawn core). A wider lvt device narrows the window; a narrower
+* its peak from 0.38 to 0.90 V at ss_cold and from 0.62 to 1.29 V at tt (clock's window
+* sweep, extracted core, sign-off run of 11f0e07). A wider lvt device narrows the window; a narrower
 * standard one shortens the span at 1.62 V.
 XM5 s1p vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 XM30 s1p vctl vdd vdd sky130_fd_pr__pfet_01v8 W=22 L=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
