@@ -415,3 +415,9 @@ and quadrature plan. A status of *open* means the case is not closed yet and sta
      - The second gate takes the Q phases on the first gate's I pins.
      - ``quad_phase`` (not built)
      - open: pending ``dcc_quad``
+   * - H1
+     - Faster input edges narrow the pulled-in duty range, and the pin table took them in.
+     - ``duty`` missed in use
+     - Documents state 300 ps edges and the narrowing.
+     - ``clock``, ss_cold, input duty 55 %, 100 ps edges (fb56ded)
+     - covered

@@ -37,9 +37,9 @@ needs nothing from outside but its input clock and `en`.
 
 | Pin | Direction | Level | What it needs |
 |---|---|---|---|
-| `vdd` | supply | 1.62 to 1.98 V | about 1.8 mA at 1.8 V and 500 MHz, the output loads excluded |
+| `vdd` | supply | 1.62 to 1.98 V | 2.27 mA at tt and 500 MHz, the output loads excluded (row `current`, sign-off run of 11f0e07) |
 | `vss` | ground | 0 V | the only ground (it taps the substrate) |
-| `inp`, `inn` | input | CML, 1.0 to 1.4 V a side, 1.2 V common mode | a 500 MHz clock (800 MHz as a stretch) from 50 ohm a side, edges up to 300 ps, duty 45 to 55 %; `outp` is high while `inp` is above `inn` |
+| `inp`, `inn` | input | CML, 1.0 to 1.4 V a side, 1.2 V common mode | a 500 MHz clock (800 MHz as a stretch) from 50 ohm a side, 300 ps edges (10 to 90 %), duty 45 to 55 %; `outp` is high while `inp` is above `inn` |
 | `en` | input | CMOS, 0 or `vdd` | high closes the duty loop; low holds the loop open |
 | `outp`, `outn` | output | CMOS, rail to rail | complementary clocks at 50 % duty, each rated for four `sky130_fd_sc_hd__inv_4` and about 20 fF of wire |
 

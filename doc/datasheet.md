@@ -53,6 +53,12 @@ duty of 55 % at tt settles with both outputs at 50.14 to 50.37 %.
 | Input duty | 45 to 55 %, the share of the period with v(inp) > v(inn) |
 | Output load | four sky130_fd_sc_hd__inv_4 on each output |
 
+Faster input edges narrow the input duty range that the loop pulls in, and with 100 ps
+edges an input duty of 55 % at ss_cold fails the `duty` row, with the outputs settling at
+48.30 and 52.27 % (extracted, `signoff sim signoff/dcc.toml clock --corner ss_cold
+--samples 0 --at din=55 --at fin=5e8 --at en=1 --at edge=1.25e-10` at fb56ded, where
+`edge` is the source's full linear ramp).
+
 The results below were simulated at three corners: tt (1.8 V, 27 C, nominal passives),
 ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, resistors
 and capacitors low). Runs at the crossings of these ranges are made outside CI and are not
@@ -273,11 +279,12 @@ right, and the latch sits either side of the axis. PMOS devices are in the upper
 ## Use
 
 Tie `en` high for normal operation. The loop then starts by itself after power-up: with a
-50 ns supply ramp the duty of both outputs is inside 48.5 to 51.5 % within 400.6 ns of the
-ramp end at the worst corner (ss_cold, input duty 45 %). During the first few hundred
-nanoseconds the outputs can stay static, as the start-up plot shows, so logic that counts
-on the clock should wait for the settling time. A step of input duty from 45 to 55 %
-overshoots by at most 0.82 % of the step.
+50 ns supply ramp the duty of both outputs is inside 48.5 to 51.5 % within 307.7 ns of the
+ramp end at the worst corner (ss_cold, input duty 55 %, row `startup`, sign-off run of
+11f0e07). During the first few hundred nanoseconds the outputs can stay static, as the
+start-up plot shows, so logic that counts on the clock should wait for the settling time.
+A step of input duty from 45 to 55 % and back overshoots by at most 1.23 % of the step
+(ss_cold, row `overshoot`, sign-off run of 11f0e07).
 
 With `en` low the duty-error OTA stays biased with its inputs shorted, and `vctl` is tied
 to `vfix`, which opens the loop. The outputs then carry the duty of the open path, 49.85
@@ -290,4 +297,5 @@ two duties. An error common to both outputs, such as both sitting high a little 
 than half the period, goes uncorrected. At ff_hot and input duty 45 % the two outputs
 settle 0.64 point above 50 % on average, an error that the loop cannot see. Errors added
 after the outputs, in the clock wiring and loads of the receiving block, are outside the
-loop as well. Input duty beyond 45 to 55 % was not simulated here.
+loop as well. Input duty 40 and 60 % is run by the `reach` row, whose miss at 60 % at
+ss_cold is listed in `signoff/pending`.
